@@ -1,0 +1,43 @@
+* CCII output stage
+
+.subckt ccii_out vdd vss o1 o2 x z drv gate vbn vbp
+
+* pair load
+xm3 o1 o1 vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong inversion, low gm/I keeps its offset small
+xm4 o2 o1 vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to xm3
+
+* gain stage
+xm6 drv o2 vdd vdd sg13_hv_pmos w=100u l=1u ng=5 as=22p ad=22p ps=122.2u pd=122.2u $ near weak inversion at 20 uA, its gm over the gate load sets the second pole
+xm7 drv vbn vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ two units, 20 uA
+
+* Miller compensation with nulling resistor
+* Compensate for twice the X loop gain, because the Z loop closes through the same gate
+* with equal DC gain. 40 pF against a 1 uA tail keeps the 2T crossover below 2.5 MHz at 180 uA.
+xcc1 cm o2 cap_cmim w=81.5u l=81.5u $ 10 pF each
+xcc2 cm o2 cap_cmim w=81.5u l=81.5u
+xcc3 cm o2 cap_cmim w=81.5u l=81.5u
+xcc4 cm o2 cap_cmim w=81.5u l=81.5u
+xrz drv cm vss rppd w=1u l=19u b=0 $ 5 kohm, about twice 1/gm of xm6
+
+* cascode bias
+xmcn vcas vbn vss vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half unit, 5 uA
+xmcb vcas vcas vdd vdd sg13_hv_pmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 0.6 V above threshold for pass device headroom
+
+* X pass device and Z copy
+xmpx px gate vdd vdd sg13_hv_pmos w=240u l=2.8u ng=12 as=48.6p ad=48.6p ps=264.9u pd=264.9u $ 670 um2 for the Z copy match
+xmpz pz gate vdd vdd sg13_hv_pmos w=240u l=2.8u ng=12 as=48.6p ad=48.6p ps=264.9u pd=264.9u $ matched to xmpx
+xmcx x vcas px px sg13_hv_pmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u $ wide, so its V_GS leaves the pass device near 0.3 V at 180 uA
+xmcz z vcas pz pz sg13_hv_pmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u $ matched to xmcx
+
+* wire estimate
+cw_o1 o1 vss 10f
+cw_o2 o2 vss 10f
+cw_drv drv vss 20f
+cw_gate gate vss 30f
+cw_cm cm vss 10f
+cw_vcas vcas vss 20f
+cw_px px vss 10f
+cw_pz pz vss 10f
+cw_x x vss 20f
+cw_z z vss 20f
+.ends ccii_out

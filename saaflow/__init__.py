@@ -1,0 +1,1 @@
+"""saaflowheater: trim procedure and measurements of the constant-power heater driver."""
