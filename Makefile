@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-BLOCK_BENCHES := ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails
+BLOCK_BENCHES := tlmult_mult tlmult_loops tlmult_op ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails
 
 .PHONY: setup table test pytest signoff blocks clean
 

@@ -9,8 +9,12 @@
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 
 * Take the idle current from a transient, so that nothing rests on the operating point alone
-.tran 20n 30u
-.meas tran idd_ma avg par('-1e3*i(vdd)') from=20u to=30u
-.meas tran iheat_ma avg par('1e3*i(vheat)') from=20u to=30u
-.meas tran idd_extra_ma param='idd_ma - iheat_ma'
+.control
+optran 0 0 0 50n 30u 10u
+tran 20n 30u
+meas tran idd_a avg i(vdd) from=20u to=30u
+meas tran iheat_a avg i(vheat) from=20u to=30u
+let idd_extra_ma = 1e3*(-idd_a - iheat_a)
+echo idd_extra_ma = $&idd_extra_ma
+.endc
 .end

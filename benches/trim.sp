@@ -9,6 +9,9 @@
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 
 .control
+* Start operating points from a supply ramp, since Newton and stepping fail on the closed loop
+optran 0 0 0 50n 30u 10u
+
 let power = vector(32)
 let code = 0
 while code < 32

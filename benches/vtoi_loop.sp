@@ -13,6 +13,9 @@ vprobe vdrv vgate dc 0 ac 0
 iprobe 0 vgate dc 0 ac 0
 
 .control
+* Start operating points from a supply ramp, since Newton and stepping fail on the closed loop
+optran 0 0 0 50n 30u 10u
+
 * Set the power, then inject voltage and current in turn
 foreach ctrl 1 0.05
   alter vctrl dc = $ctrl

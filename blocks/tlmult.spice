@@ -87,9 +87,11 @@ xmpb4 vch3 vbp vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68
 xmd3 vch3 vch3 c vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Loop compensation
-xci1 i1 vss cap_cmim w=40u l=40u
-xci2 i2 vss cap_cmim w=30u l=30u
-xci3 i3 vss cap_cmim w=30u l=30u
+* About 10 pF on each servo input. With 1.5 pF to 2.4 pF the servos of the whole driver oscillated
+* rail to rail after a supply ramp, because the sink gm at 100 uA put their crossover near the follower poles.
+xci1 i1 vss cap_cmim w=80u l=80u
+xci2 i2 vss cap_cmim w=80u l=80u
+xci3 i3 vss cap_cmim w=80u l=80u
 
 * Wire estimate
 cw_i1 i1 vss 20f

@@ -40,6 +40,11 @@ xp_c7 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201
 xp_c8 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
 xp_c9 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
 
+* input compensation
+* 5.4 pF on iin. Without it the quad output and this mirror oscillated at about 1 MHz in the whole
+* driver with 3.16 mA into 100 ohm, although the mirror alone driven from an ideal sink was stable.
+xcin iin vss cap_cmim w=60u l=60u
+
 * wire estimate
 cw_iin iin vss 20f
 cw_out out vss 30f

@@ -9,6 +9,11 @@ from .trim import TrimLaw
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Operating points start from a 30 us transient with a 10 us supply ramp
+# Newton, gmin and source stepping all fail on the closed loop, whose servos start only from a ramp.
+# reset forgets this setting, so it is given again after each reset.
+OPTRAN = "optran 0 0 0 50n 30u 10u"
+
 # Trim at 27 C and 3.3 V, at 1 mW into 1 kohm
 TRIM_TEMP, TRIM_VDD, TRIM_CTRL, TRIM_LOAD = 27.0, 3.3, 1.0, 1000.0
 
@@ -19,7 +24,7 @@ DECK = """* saaflowheater command bench
 .include "{root}/benches/lib/sources.spice"
 .include "{root}/benches/lib/fixture.spice"
 .include "{root}/benches/lib/heater.spice"
-.param rlow=1k rhigh=1k tstep=1
+.param load_low=1k load_high=1k load_step=1
 {supply}
 vctrl ctrl 0 dc 1
 vbit4 bit4 0 dc 1
@@ -30,7 +35,7 @@ vbit0 bit0 0 dc 0
 xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 vheat heat film 0
-xheater film hsense 0 heater_step rlow={{rlow}} rhigh={{rhigh}} tstep={{tstep}}
+xheater film hsense 0 heater_step rlow={{load_low}} rhigh={{load_high}} tstep={{load_step}}
 .end
 """
 
@@ -60,7 +65,9 @@ def open_session(name, ramp=None):
         raise SystemExit("this bench runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
     supply = "vdd vdd 0 dc {vdd}" + (f" pwl(0 0 {ramp} {{vdd}})" if ramp else "")
     deck = DECK.format(header=header, netlist=netlist, root=ROOT, supply=supply)
-    return spice.Session(deck, folder, name)
+    session = spice.Session(deck, folder, name)
+    session.command([OPTRAN])
+    return session
 
 
 class Driver:
@@ -74,12 +81,13 @@ class Driver:
         """Temperature, supply, trim code, control voltage and heater (a resistance, or a (low, high, time) step)."""
         if not 0 <= code < self.law.codes:
             raise ValueError(f"trim code {code} is outside 0 to {self.law.codes - 1}")
-        commands = [f"option temp={conditions.temp}", f"alter vdd dc={conditions.vdd}", f"alter vctrl dc={ctrl}"]
-        commands += [f"alter vbit{bit} dc={(code >> bit) & 1}" for bit in range(5)]
-        heater = step or (load, load, 1.0)
+        # Change the heater first, since reset takes back every alter
+        commands, heater = [], step or (load, load, 1.0)
         if heater != self.load:
-            commands += [f"alterparam rlow={heater[0]}", f"alterparam rhigh={heater[1]}", f"alterparam tstep={heater[2]}", "reset"]
+            commands += [f"alterparam load_low={heater[0]}", f"alterparam load_high={heater[1]}", f"alterparam load_step={heater[2]}", "reset", OPTRAN]
             self.load = heater
+        commands += [f"option temp={conditions.temp}", f"alter vdd dc={conditions.vdd}", f"alter vctrl dc={ctrl}"]
+        commands += [f"alter vbit{bit} dc={(code >> bit) & 1}" for bit in range(5)]
         self.session.command(commands)
 
     def error_pct(self, conditions, code, ctrl, load):

@@ -32,14 +32,17 @@ def values(text, names):
 
 
 class Session:
-    """ngspice -p on a deck, taking commands and returning what each printed."""
+    """ngspice -p on a deck, taking commands and returning what each printed.
+
+    ngspice buffers its output into a pipe, so it runs under stdbuf -oL to answer each command at once.
+    """
 
     def __init__(self, deck, folder, name="session"):
         self.folder = Path(folder)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.markers = itertools.count()
         self.command([])
@@ -55,8 +58,13 @@ class Session:
         output = []
         for line in self.process.stdout:
             self.log.write(line)
+            self.log.flush()
             if line.strip() == marker:
                 break
+            if "y/n" in line:
+                # ngspice asks whether to go on after an error in the netlist, and would take the next command as the answer
+                self.process.kill()
+                raise SimulationError(f"ngspice: {line.strip()} after {lines}; see {self.log.name}")
             output.append(line)
         else:
             raise SimulationError(f"ngspice stopped before it finished {lines}; see {self.log.name}")

@@ -28,13 +28,11 @@ ip3 0 i3 dc 0 ac 0
 xdut vdd 0 i1 i1s i2 i2s i3 i3s iout vbn vbp tlmult
 
 .control
-let pm_worst = 1000
 compose i1list values 1u 120u
 compose i3list values 3u 180u
-let n = 0
-while n < 2
-  let i1v = i1list[n]
-  let i3v = i3list[n]
+foreach n 0 1
+  let i1v = i1list[$n]
+  let i3v = i3list[$n]
   alterparam i1set = $&i1v
   alterparam i3set = $&i3v
   reset
@@ -43,21 +41,22 @@ while n < 2
   foreach loop 1 2 3
 
     * Inject voltage, then current, at this probe
-    alter @vp$loop[acmag] = 1
-    alter @ip$loop[acmag] = 0
-    ac dec 10 1k 10g
+    alter vp$loop acmag = 1
+    alter ip$loop acmag = 0
+    ac dec 8 100k 10g
+    set first = $curplot
     let vdrive = v(i$loop)
-    let vsense = v(i$loop\s)
-    alter @vp$loop[acmag] = 0
-    alter @ip$loop[acmag] = 1
-    ac dec 10 1k 10g
+    alter vp$loop acmag = 0
+    alter ip$loop acmag = 1
+    ac dec 8 100k 10g
     let iload = -i(vp$loop)
-    alter @ip$loop[acmag] = 0
+    alter ip$loop acmag = 0
 
     * Combine both injections into the return ratio
-    let tv = -ac1.vdrive/ac1.vsense
-    let ti = -(iload - 1)/iload
-    let tloop = (tv*ti - 1)/(tv + ti + 2)
+    * The sense side sits 1 V above the drive side in the first run. The form avoids dividing by the
+    * load current, which is nearly zero into a gate.
+    let tv = -{$first}.vdrive/({$first}.vdrive + 1)
+    let tloop = (tv*(1 - iload) - iload)/(tv*iload + 1 + iload)
     let tmag = abs(tloop)
     let tphase = 180/pi*cph(tloop)
     let dc_gain_db = db(tmag[0])
@@ -68,24 +67,27 @@ while n < 2
       let pm = pm - 360
     end
     echo loop $loop dc_gain_db $&dc_gain_db ugf_hz $&fu pm_deg $&pm
-    if n = 0
-      let pm_i$loop\_low = pm
-      let ugf_i$loop\_low = fu
-    else
-      let pm_i$loop\_high = pm
-      let ugf_i$loop\_high = fu
-    end
-    destroy ac1 ac2
+    set value = "$&pm"
+    set pm$loop$n = $value
+    set value = "$&fu"
+    set ugf$loop$n = $value
+    destroy $first $curplot
   end
-  let n = n + 1
 end
 
 * Report the worse end of each loop
-foreach loop 1 2 3
-  let pmmin = min(pm_i$loop\_low, pm_i$loop\_high)
-  echo pm_i$loop\_deg = $&pmmin
-  echo ugf_i$loop\_low_hz = $&ugf_i$loop\_low
-  echo ugf_i$loop\_high_hz = $&ugf_i$loop\_high
-end
+setplot const
+let pm = min($pm10, $pm11)
+echo pm_i1_deg = $&pm
+echo ugf_i1_low_hz = $ugf10
+echo ugf_i1_high_hz = $ugf11
+let pm = min($pm20, $pm21)
+echo pm_i2_deg = $&pm
+echo ugf_i2_low_hz = $ugf20
+echo ugf_i2_high_hz = $ugf21
+let pm = min($pm30, $pm31)
+echo pm_i3_deg = $&pm
+echo ugf_i3_low_hz = $ugf30
+echo ugf_i3_high_hz = $ugf31
 .endc
 .end

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each entry names the failure as it was seen in simulation, its cause and the fix.
+
+V-to-I converter
+----------------
+
+Five-transistor OTA could not drive the follower
+   A PMOS-input five-transistor OTA tops out near V(f) + |V_tp|, while the NMOS pass gate needs
+   V(f) + V_GS with body effect, 2.13 V at 1 V of control at ss_cold against about 1.75 V available.
+   The OTA is now a folded cascode.
+
+Pass-device leakage copied into I1
+   The pass NMOS leaks to the substrate (GIDL) once its drain-to-gate voltage passes about 2 V, 13 nA at
+   tt and up to 0.5 uA at ff_hot. The mirror copied it into I1, an error of 1.2% at 5 uA at ff_hot. An
+   NMOS cascode now holds the pass drain at 1.2 V to 1.6 V.
+
+Offset of -0.26 mV at ff_hot
+   The fold sinks and the PMOS loads sat only 30 mV to 40 mV into saturation at 105 C, so the fold
+   voltages unbalanced the sinks. The sinks' W/L was doubled and the bias resistors raised from 40 kohm
+   to 64 kohm and from 60 kohm to 75 kohm. Shrinking the NMOS cascodes instead pushed the sinks into
+   triode (-2.8 mV) and was reverted.
+
+Phase margin of 38 degrees with 1 pF of compensation
+   The pole of the load mirror, whose gates are large, sits at a few MHz. The compensation is now
+   6.3 pF, which puts the unity-gain frequency near 1 MHz.
+
+Wilson mirror
+-------------
+
+Current clamp too close to 4.7 mA
+   At a 450:1 limiter ratio the clamp gave 4.55 mA at tt and 4.66 mA at ff_hot, because the bias
+   copies run about 6% high and the limiter sees channel-length modulation. The ratio is now 400:1,
+   which clamps at 3.93 mA to 4.14 mA.
+
+Current conveyor
+----------------
+
+X loop unstable at high current
+   The first cut (10 pF Miller, 2 uA tail, 10u/2u gain device) had a negative margin at 141 uA and
+   180 uA. The gain stage's gm against the 5 pF gate of the X and Z devices put the second pole near
+   3 MHz, while the loop gain through the pass device and R_REF reached about 9. The gain device is now
+   wide and short (100u/1u, near weak inversion), the tail 1 uA and the Miller capacitor 40 pF.
+
+Nulling resistor is sensitive
+   Between 0.8 kohm and 2.5 kohm (below 1/gm of the gain device), or at 10 kohm and above, the margin
+   of twice the loop gain fell to between -60 and +17 degrees. 5 kohm was chosen from a sweep, so the
+   rppd spread near this value matters.
+
+Follower sources as copies of the bias unit
+   Their current mismatch, divided by the follower's gm/I, lands directly in the X error (0.3 mV to
+   0.4 mV). They are now a local long-channel mirror (60u/8u) fed 2.5 uA from vbp.
+
+Benches
+-------
+
+Closed-form Tian formula
+   A closed-form return-ratio formula did not reproduce a test loop of known gain 50. The loop benches
+   combine the voltage-injection and current-injection ratios (Middlebrook), which return 50 on that
+   loop and 83.3 on a second test loop of known gain.
+
+Vectors across analyses in ngspice
+   Vectors made with let belong to the plot of the last analysis and are not found after a new one,
+   and meas prints its intermediate results as name = value lines. The loop decks name the first
+   plot explicitly ({$first}.vret) and print their figures with echo.
