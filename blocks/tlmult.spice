@@ -1,6 +1,6 @@
 * Translinear quad with base-current cancellation
 
-* Eight npn13G2 units of one quad device
+* Repeat eight npn13G2 units of one quad device
 .subckt tlmult_row c b e vss
 xq0 c b e vss npn13G2 Nx=2
 xq1 c b e vss npn13G2 Nx=2
@@ -14,7 +14,7 @@ xq7 c b e vss npn13G2 Nx=2
 
 .subckt tlmult vdd vss i1 i1s i2 i2s i3 i3s iout vbn vbp
 
-* Stacked loop
+* Stack the translinear loop
 * Q1 and Q2 are stacked against Q3 and Q4, so I_C1 I_C2 = I_C3 I_C4. Each input is forced into its own
 * collector by a servo: the i1 node drives the common base b through two followers, and the i2 and i3
 * nodes set the sinks at a and c. The base currents of Q1 and Q4 then come from the emitters of Q2 and Q3
@@ -56,42 +56,41 @@ xq4_5 q4c c vss vss tlmult_row
 xq4_6 q4c c vss vss tlmult_row
 xq4_7 q4c c vss vss tlmult_row
 
-* Base drive from i1
-xmf1 vdd i1s f1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; shifts i1 down before the PMOS follower
+* Drive the common base from i1
+xmf1 vdd i1s f1 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 5 uA near weak inversion keeps the shift small
 xmn1 f1 vbn vss vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 5 uA, half a vbn unit
 xmp1 vss f1 b b sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; own well at b, so i1 sits near b
-xmpb1 b vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, one vbp unit, carries Ib2 and Ib3
+xmpb1 b vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA, one vbp unit, also carries Ib2 and Ib3
 
-* Servo sink at a
-xmf2 vdd i2s g2 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Servo the sink at a from i2
+xmf2 vdd i2s g2 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 5 uA near weak inversion
 xmn2 g2 vbn vss vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 5 uA
-xms2 a g2 vss vss sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; carries I2 plus the vch2 current
+xms2 a g2 vss vss sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; V_GS near 0.8 V at 105 uA keeps i2 above 1.2 V
 
-* Servo sink at c
-xmf3 vdd i3s g3 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Servo the sink at c from i3
+xmf3 vdd i3s g3 vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; matches mf2
 xmn3 g3 vbn vss vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 5 uA
-xms3 c g3 vss vss sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; carries I3 plus the vch3 current
+xms3 c g3 vss vss sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; matches ms2, so i3 stays above 1.0 V down to 3 uA
 
-* Collector cascodes
-xmc1 i1 vcl q1c vss sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xmc2 i2 vch2 q2c vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmc3 i3 vch3 q3c vss sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xmc4 iout vcl q4c vss sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* Cascode every collector
+xmc1 i1 vcl q1c vss sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; same density as mc4, so Q1 shares its V_CE
+xmc2 i2 vch2 q2c vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V_DSsat near 0.1 V at 100 uA
+xmc3 i3 vch3 q3c vss sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; V_DSsat near 0.1 V up to 180 uA
+xmc4 iout vcl q4c vss sg13_hv_nmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; weak inversion, V_DSsat 0.14 V at 316 uA with iout at 0.6 V
 
-* Cascode gate bias
+* Bias the cascode gates
 xmpb2 vcl vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA
-xmd1 vcl vcl vss vss sg13_hv_nmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd1 vcl vcl vss vss sg13_hv_nmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, V_GS about 0.45 V above mc4 and lower when cold
 xmpb3 vch2 vbp vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
-xmd2 vch2 vch2 a vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd2 vch2 vch2 a vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, Q2 sits about 0.55 V above a
 xmpb4 vch3 vbp vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
-xmd3 vch3 vch3 c vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmd3 vch3 vch3 c vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, Q3 sits about 0.6 V above c
 
-* Loop compensation
-* About 10 pF on each servo input. With 1.5 pF to 2.4 pF the servos of the whole driver oscillated
-* rail to rail after a supply ramp, because the sink gm at 100 uA put their crossover near the follower poles.
-xci1 i1 vss cap_cmim w=80u l=80u
-xci2 i2 vss cap_cmim w=80u l=80u
-xci3 i3 vss cap_cmim w=80u l=80u
+* Compensate the servo loops
+xci1 i1 vss cap_cmim w=40u l=40u ; 2.4 pF, sets the i1 loop pole with cff1
+xci2 i2 vss cap_cmim w=45u l=45u ; 3 pF dominant pole
+xci3 i3 vss cap_cmim w=60u l=60u ; 5.4 pF, slow enough for the emitter pole of Q3 at 3 uA
+xcff1 i1 b cap_cmim w=26u l=26u ; 1 pF, carries i1 to b past both followers at high frequency
 
 * Wire estimate
 cw_i1 i1 vss 20f

@@ -9,10 +9,11 @@ from .trim import TrimLaw
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Operating points start from a 30 us transient with a 10 us supply ramp
-# Newton, gmin and source stepping all fail on the closed loop, whose servos start only from a ramp.
-# reset forgets this setting, so it is given again after each reset.
-OPTRAN = "optran 0 0 0 50n 30u 10u"
+# Operating points start from the last one (Newton), else from a 30 us transient with a 10 us supply ramp
+# Newton, gmin and source stepping from nothing all fail on the closed loop, whose servos start only from a ramp.
+# Where the transient stops on a timestep too small, slower ramps with finer steps are tried in turn.
+OPTRANS = ("optran 1 0 0 50n 30u 10u", "optran 0 0 0 20n 60u 30u", "optran 0 0 0 10n 100u 60u")
+OPTRAN = OPTRANS[0]
 
 # Trim at 27 C and 3.3 V, at 1 mW into 1 kohm
 TRIM_TEMP, TRIM_VDD, TRIM_CTRL, TRIM_LOAD = 27.0, 3.3, 1.0, 1000.0
@@ -24,8 +25,7 @@ DECK = """* saaflowheater command bench
 .include "{root}/benches/lib/sources.spice"
 .include "{root}/benches/lib/fixture.spice"
 .include "{root}/benches/lib/heater.spice"
-.param load_low=1k load_high=1k load_step=1
-{supply}
+vdd vdd 0 dc {{vdd}} pwl(0 {{vdd}} 1 {{vdd}})
 vctrl ctrl 0 dc 1
 vbit4 bit4 0 dc 1
 vbit3 bit3 0 dc 0
@@ -35,7 +35,8 @@ vbit0 bit0 0 dc 0
 xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 vheat heat film 0
-xheater film hsense 0 heater_step rlow={{load_low}} rhigh={{load_high}} tstep={{load_step}}
+vload rset 0 dc 1k pwl(0 1k 1 1k)
+xheater film hsense 0 rset heater_ctl
 .end
 """
 
@@ -54,17 +55,16 @@ def corner_conditions():
         raise SystemExit(f"this bench runs under signoff, which sets SIGNOFF_TEMP and SIGNOFF_VDD: {error}") from None
 
 
-def open_session(name, ramp=None):
+def open_session(name):
     """An ngspice session on the driver, with the corner's models and the listed cells.
 
-    With a ramp, the transient brings the supply up from 0 V in that many seconds; operating points use the DC value.
+    The supply is a PWL source, which Driver holds flat for operating points and a start-up bench ramps from 0 V.
     """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("this bench runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    supply = "vdd vdd 0 dc {vdd}" + (f" pwl(0 0 {ramp} {{vdd}})" if ramp else "")
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, supply=supply)
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT)
     session = spice.Session(deck, folder, name)
     session.command([OPTRAN])
     return session
@@ -75,25 +75,35 @@ class Driver:
 
     def __init__(self, session, law=TrimLaw()):
         self.session, self.law = session, law
-        self.load = None
 
     def set(self, conditions, code=16, ctrl=1.0, load=None, step=None):
         """Temperature, supply, trim code, control voltage and heater (a resistance, or a (low, high, time) step)."""
         if not 0 <= code < self.law.codes:
             raise ValueError(f"trim code {code} is outside 0 to {self.law.codes - 1}")
-        # Change the heater first, since reset takes back every alter
-        commands, heater = [], step or (load, load, 1.0)
-        if heater != self.load:
-            commands += [f"alterparam load_low={heater[0]}", f"alterparam load_high={heater[1]}", f"alterparam load_step={heater[2]}", "reset", OPTRAN]
-            self.load = heater
+        commands = []
+        if step:
+            low, high, at = step
+            commands.append(f"alter @vload[pwl] = [ 0 {low} {at} {low} {at + 100e-9} {high} 1 {high} ]")
+        else:
+            commands.append(f"alter @vload[pwl] = [ 0 {load} 1 {load} ]")
+        commands.append(f"alter vload dc={load if load else step[0]}")
         commands += [f"option temp={conditions.temp}", f"alter vdd dc={conditions.vdd}", f"alter vctrl dc={ctrl}"]
+        # The transient operating point reads the PWL at time zero, so hold it at the supply
+        commands.append(f"alter @vdd[pwl] = [ 0 {conditions.vdd} 1 {conditions.vdd} ]")
         commands += [f"alter vbit{bit} dc={(code >> bit) & 1}" for bit in range(5)]
         self.session.command(commands)
 
     def error_pct(self, conditions, code, ctrl, load):
         """Power error at one point, from an operating point."""
         self.set(conditions, code, ctrl, load)
-        text = self.session.command(["op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
+        for attempt, optran in enumerate(OPTRANS):
+            try:
+                text = self.session.command([optran, "op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
+                break
+            except spice.SimulationError as error:
+                if attempt == len(OPTRANS) - 1 or "Transient op failed" not in str(error):
+                    raise
+                print(f"operating point: {error.args[0].split(' after ')[0]}; trying {OPTRANS[attempt + 1]}", flush=True)
         read = spice.values(text, ["pw_vs", "pw_ih", "pw_vc"])
         return measure.power_error_pct(read["pw_vs"], read["pw_ih"], read["pw_vc"])
 

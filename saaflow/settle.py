@@ -29,7 +29,7 @@ def waveform(session, name, stop):
 
 def main(kind):
     conditions = rig.corner_conditions()
-    with rig.open_session(kind, ramp=RAMP if kind == "startup" else None) as session:
+    with rig.open_session(kind) as session:
         driver = rig.Driver(session)
         done = trim(driver.trim_measure())
         print(f"trim: code {done.code}, error {done.error_pct:+.3f}%", flush=True)
@@ -42,6 +42,7 @@ def main(kind):
             if not numpy.isfinite(load):
                 raise SystemExit("startup needs the heater resistance: SIGNOFF_RH or an argument")
             driver.set(conditions, done.code, 1.0, load)
+            session.command([f"alter @vdd[pwl] = [ 0 0 {RAMP} {conditions.vdd} ]"])
             time, power, ctrl = waveform(session, kind, 50e-6)
             start = RAMP
     settle = settling_time(time, power, start, WATTS_PER_VOLT * ctrl)

@@ -1,6 +1,6 @@
 tlmult servo loop gains with Tian probes
 .include benches/lib/sources.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .param i1set=1u i3set=3u
 
 vsup vdd 0 {vdd}
@@ -27,6 +27,9 @@ ip3 0 i3 dc 0 ac 0
 
 xdut vdd 0 i1 i1s i2 i2s i3 i3s iout vbn vbp tlmult
 
+* Start near the expected point, because self-heating npn13G2 stall from an all-zero guess
+.nodeset v(xdut.a)=0.7 v(xdut.b)=1.4 v(xdut.c)=0.7 v(i1)=1.5 v(i2)=2 v(i3)=1.8
+
 .control
 compose i1list values 1u 120u
 compose i3list values 3u 180u
@@ -37,6 +40,15 @@ foreach n 0 1
   alterparam i3set = $&i3v
   reset
   op
+
+  * Retry with a shunt on every node, which the hot corners need to converge
+  let converged = 0
+  let converged = length(v(i1))
+  if converged = 0
+    option rshunt=1e12
+    reset
+    op
+  end
   echo case I1 $&i1v I3 $&i3v
   foreach loop 1 2 3
 
@@ -59,14 +71,14 @@ foreach n 0 1
     let tloop = (tv*(1 - iload) - iload)/(tv*iload + 1 + iload)
     let tmag = abs(tloop)
     let tphase = 180/pi*cph(tloop)
-    let dc_gain_db = db(tmag[0])
+    let gain_low_db = db(tmag[0])
     meas ac fu when tmag=1 fall=1
     meas ac phase_u find tphase at=fu
     let pm = 180 + phase_u
     if pm > 180
       let pm = pm - 360
     end
-    echo loop $loop dc_gain_db $&dc_gain_db ugf_hz $&fu pm_deg $&pm
+    echo loop $loop gain_100k_db $&gain_low_db ugf_hz $&fu pm_deg $&pm
     set value = "$&pm"
     set pm$loop$n = $value
     set value = "$&fu"

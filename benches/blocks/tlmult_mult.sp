@@ -1,6 +1,6 @@
 tlmult product error over I3
 .include benches/lib/sources.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .param i1set=15u i3set=4.7u
 
 vsup vdd 0 {vdd}
@@ -23,6 +23,9 @@ vm3 s3 i3 0
 vout iout 0 1.0
 xdut vdd 0 i1 i1 i2 i2 i3 i3 iout vbn vbp tlmult
 
+* Start near the expected point, because self-heating npn13G2 stall from an all-zero guess
+.nodeset v(xdut.a)=0.7 v(xdut.b)=1.4 v(xdut.c)=0.7 v(i1)=1.5 v(i2)=2 v(i3)=1.8
+
 .control
 compose i1list values 15u 100u 5u
 compose i3list values 4.7u 5.7u 7.1u 15u 31.6u 68u 141u 180u
@@ -44,6 +47,18 @@ while k < 3
       alterparam i3set = $&i3v
       reset
       op
+
+      * Retry with a shunt on every node, which the hot corners need to converge
+      let converged = 0
+      let converged = length(v(i1))
+      if converged = 0
+        option rshunt=1e12
+        reset
+        op
+      end
+
+      * A point that did not converge reads as 100 percent
+      let ratio = 0
       let ratio = -i(vout)*i(vm3)/(i(vm1)*i(vm2))
       let err = 100*abs(ratio - 1)
       echo point I1 $&i1v I3 $&i3v error_pct $&err

@@ -1,6 +1,6 @@
 tlmult operating point at 1 mW into 100 ohm and with a shorted heater
 .include benches/lib/sources.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .param i3set=31.6u ioset=0 rhold=1
 
 vsup vdd 0 {vdd}
@@ -30,6 +30,15 @@ xdut vdddut 0 i1 i1 i2 i2 i3 i3 iout vbn vbp tlmult
 .control
 op
 
+* Retry with a shunt on every node, which the hot corners need to converge
+let converged = 0
+let converged = length(v(i1))
+if converged = 0
+  option rshunt=1e12
+  reset
+  op
+end
+
 * Report npn collector-emitter voltages
 let vce_q1 = v(xdut.q1c)
 let vce_q2 = v(xdut.q2c) - v(xdut.a)
@@ -50,6 +59,14 @@ echo margin_mc2 = $&margin_mc2
 echo margin_mc3 = $&margin_mc3
 echo margin_mc4 = $&margin_mc4
 
+* Report self-heating of one unit per device
+let dt_q1 = v(xdut.xq1_0.xq0.t)
+let dt_q2 = v(xdut.xq2_0.xq0.t)
+let dt_q3 = v(xdut.xq3_0.xq0.t)
+let dt_q4 = v(xdut.xq4_0.xq0.t)
+let dt_spread_k = max(max(dt_q1, dt_q2), max(dt_q3, dt_q4)) - min(min(dt_q1, dt_q2), min(dt_q3, dt_q4))
+echo dt_spread_k = $&dt_spread_k
+
 * Report pins and supply current
 let i_out_ua = i(vhold)*(-1e6)
 let idd_ua = i(vmdd)*1e6
@@ -65,6 +82,15 @@ alterparam ioset = 470u
 alterparam rhold = 1e12
 reset
 op
+
+* Retry with a shunt on every node, which the hot corners need to converge
+let converged = 0
+let converged = length(v(i1))
+if converged = 0
+  option rshunt=1e12
+  reset
+  op
+end
 let vce1 = v(xdut.q1c)
 let vce2 = v(xdut.q2c) - v(xdut.a)
 let vce3 = v(xdut.q3c) - v(xdut.c)

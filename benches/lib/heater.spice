@@ -8,10 +8,12 @@ rfilm film vss {rh}
 rsense film hsense 0.5
 .ends heater
 
-* Same film, stepped from rlow to rhigh at tstep with a 100 ns edge
-.subckt heater_step heat hsense vss rlow=200 rhigh=2k tstep=20u
+* Same film, of the resistance that the node rset carries in volts
+* A bench source on rset steps or sets the film without a reset of the circuit, which would lose the
+* operating point that the next one starts from.
+.subckt heater_ctl heat hsense vss rset
 cpad heat vss 20p
 rforce heat film 0.5
-bfilm film vss i=v(film)/({rlow}+({rhigh}-{rlow})*min(1,max(0,(time-{tstep})/100n)))
+bfilm film vss i=v(film)/v(rset)
 rsense film hsense 0.5
-.ends heater_step
+.ends heater_ctl

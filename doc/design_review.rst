@@ -1,0 +1,86 @@
+Design review
+=============
+
+The architecture was reviewed before design by hand calculation, against the specification and its locked
+limits. Each finding below gives the failing case, its severity, the fix that the design carries and the bench
+that covers it, with what that bench printed on the schematic at tt (run ``make blocks`` for the block benches,
+``signoff sim signoff/saaflowheater.toml BENCH --corner tt`` for the others). Where a bench has not been run at
+all three corners yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench, figure at tt
+   * - R1
+     - 50 uW into 100 ohm (V_H = 70.7 mV, V(vctrl) = 50 mV): the shares add to 5.4% against 5%, and a 1.2 mV X
+       error alone is 1.7%.
+     - risks power_50uw
+     - A budget of its own for 50 uW: CCII X error at most 0.5 mV from 70.7 mV to 1.41 V, V-to-I error at most
+       0.25 mV at 50 mV.
+     - ccii_xerr: xerr_max_mv = R1_XERR. vtoi_err: verr50_mv = R1_VERR. power: err_50uw_pct = R1_POWER.
+   * - R2
+     - pretrim_mc with 25 units per quad device: 10% area sigma per instance gives 4% sigma on the product.
+     - risks pretrim_mc, match_50uw
+     - 64 unit instances per quad device (Nx = 2), systematic error at code 16 below 2%.
+     - power: pretrim_err_pct = R2_PRETRIM. match: pretrim_err_pct over 30 samples, R2_MATCH.
+   * - R3
+     - A part at -12% cannot be reached by a series trim of R_REF in steps of 1% or less.
+     - risks power_1mw, match_50uw
+     - R_REF trims its conductance, G(c) = G(16) (1 + (c - 16) d), d = 0.84%, so the power falls as the code
+       rises (case C2 below).
+     - trim: span_pct = R3_SPAN, step_max_pct = R3_STEP. tests/test_trim.py: parts at +8% and -12% end within half
+       a step.
+   * - R4
+     - 1 mW into 100 ohm at ss_cold with Nx = 1: emitter resistance and the 148 uA imbalance give 1.2%, and a
+       30:1 sweep centred on 100 uA 2.3%.
+     - risks power_1mw, blocks mult_unity
+     - Nx = 2 per unit, and the mult sweep at I2 = 100 uA, I1 = 15 uA, I3 from 4.7 uA to 141 uA.
+     - mult: err_max_pct = R4_MULT.
+   * - R5
+     - The Z copy and the I1 copy, trimmed at 100 uA and used at 7.1 uA and 5 uA, bring back their V_th mismatch.
+     - risks match_50uw
+     - About 650 um2 per copy device (670 um2 Z copy, about 1000 um2 I1 copy), 0.55 mV for followers and pair.
+     - match: err_50uw_100_pct sigma R5_MATCH. An own 30-sample run of the CCII alone gave 0.547 mV sigma of
+       V(x) - V(y) at 70.7 mV and 0.24% for the Z copy between 100 uA and 7.1 uA.
+   * - R6
+     - 1 mW into 100 ohm at ss_cold: the Wilson input sits near vdd - 2 V_GS and the quad's output npn saturates.
+     - blocks power_1mw at ss_cold
+     - Wide Wilson units (200u/0.5u) and the output emitter at vss.
+     - wilson_gain: vin_min_v = R6_VIN at 3.16 mA. tlmult_op prints every V_CE at these currents.
+   * - R7
+     - The X pass device and the Z copy share a gate, so a probe at x alone misses the Z loop.
+     - risks xloop_pm, loadstep, startup
+     - The Tian probe sits at the shared gate (ports xdrv and xgate of the open top), and the amplifier is
+       compensated for twice the X-path gain.
+     - xloop: pm_deg = R7_PM100 (100 ohm), R7_PM2K (2 kohm), pm_50uw_deg = R7_PM50U. ccii_loop: pm2_deg = R7_PM2.
+   * - R8
+     - Trimmed at 1 kohm and run at 100 ohm, a plain Z copy sees a fixed drain while the X device follows V_H.
+     - risks power_1mw, power_50uw
+     - Matched hv PMOS cascodes on the X pass device and the Z copy.
+     - ccii_xerr: zx_dev_max_pct = R8_ZX.
+   * - R9
+     - Heater shorted at the film: I3 = 0 and the Wilson would carry 15 mA to 28 mA.
+     - minor, breaks the heat pin rating
+     - A limiter PMOS that feeds both halves of the Wilson, a 400:1 copy of a 10 uA replica.
+     - wilson_gain: iclamp_ma = R9_CLAMP.
+   * - C1
+     - A start-up or load step that ends at the wrong power (hung at the clamp, or never started) can pass as
+       settled if the 1% band is centred on the waveform's own end.
+     - risks loadstep, startup
+     - loadstep and startup are command benches: they trim the part with the production procedure, hold the
+       code, and measure. The band is centred on the final power, which must lie within 3% of the set power,
+       or the measurement fails.
+     - loadstep: settle_us = C1_LOAD. startup: settle_us = C1_START. tests/test_measure.py holds a part at
+       2.2 mW and one at 0 W, which both fail.
+   * - C2
+     - rtrim switches legs in with a high bit, so the power falls as the code rises, opposite to the first trim
+       formula.
+     - breaks the trim of every part
+     - The law is written G(c) = G(16) (1 + (c - 16) d), and saaflow.trim and the README use that direction.
+     - rtrim_law: p0_rel = 1.155, p31_rel = 0.888. trim: span_pct = R3_SPAN. tests/test_trim.py checks the
+       direction.
