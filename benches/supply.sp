@@ -9,8 +9,9 @@
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 
 * Take the idle current from a transient, so that nothing rests on the operating point alone
+.include benches/lib/corner_start.spice
+
 .control
-optran 0 0 0 50n 30u 10u
 tran 20n 30u
 meas tran idd_a avg i(vdd) from=20u to=30u
 meas tran iheat_a avg i(vheat) from=20u to=30u

@@ -8,10 +8,9 @@
 .include benches/lib/drive.spice
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 
-.control
-* Start operating points from a supply ramp, since Newton and stepping fail on the closed loop
-optran 0 0 0 50n 30u 10u
+.include benches/lib/corner_start.spice
 
+.control
 let power = vector(32)
 let code = 0
 while code < 32

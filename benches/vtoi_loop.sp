@@ -12,10 +12,9 @@ xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 i1 i1 iref2 i3 i3 xgate 
 vprobe vdrv vgate dc 0 ac 0
 iprobe 0 vgate dc 0 ac 0
 
-.control
-* Start operating points from a supply ramp, since Newton and stepping fail on the closed loop
-optran 0 0 0 50n 30u 10u
+.include benches/lib/corner_start.spice
 
+.control
 * Set the power, then inject voltage and current in turn
 foreach ctrl 1 0.05
   alter vctrl dc = $ctrl
