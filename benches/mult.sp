@@ -23,10 +23,11 @@ vo1 o1 0 dc 2.0
 vo2 o2 0 dc 2.0
 xcore vdd 0 i1 i1 i2 i2 i3 i3 iout y x o1 o2 vbn vbp core
 
-.control
-* Start operating points from a supply ramp, as in the whole driver
-optran 0 0 0 50n 30u 10u
+.include benches/lib/corner_start.spice
 
+.control
+* Keep the bench vectors in the constant plot, where every analysis can reach them
+setplot const
 let error = vector(11)
 let point = 0
 while point < 11

@@ -52,6 +52,49 @@ Follower sources as copies of the bias unit
    Their current mismatch, divided by the follower's gm/I, lands directly in the X error (0.3 mV to
    0.4 mV). They are now a local long-channel mirror (60u/8u) fed 2.5 uA from vbp.
 
+Whole driver
+------------
+
+Quad servos oscillated rail to rail
+   After a 10 us supply ramp into 1 kohm, i1 swung from 0 V to 3.3 V and node c from 0 V to 0.8 V, and the
+   film power ran between 0 mW and 9 mW. The servo inputs carried 1.5 pF to 2.4 pF, which put the
+   crossover of each servo, set by the sink's gm at 100 uA, near its follower's pole. About 10 pF on each
+   of i1, i2 and i3 made the driver settle to 1.001 mW by 13.5 us. The servos now carry 2.4 pF at i1 with
+   1 pF fed forward from i1 to the common base, 3 pF at i2 and 5.4 pF at i3, set from their own loop
+   benches (tlmult_loops), and the whole driver settles at every corner with them (startup, loadstep).
+
+Quad output and Wilson oscillated at 100 ohm
+   With 3.16 mA into 100 ohm the heater current swung between 0.4 mA and 6 mA at about 1 MHz, although
+   the Wilson alone, fed from an ideal sink, was stable and the CCII gate stayed still. 5.4 pF
+   (cap_cmim 60 um x 60 um) on the Wilson input settled the driver at 1.0005 mW.
+
+Closed loop had no operating point by Newton
+   gmin stepping and source stepping failed on the whole driver, and ngspice's default transient
+   operating point ran for over 15 minutes. Operating points now come from the last one by Newton, or
+   else from a 30 us transient with a 10 us supply ramp (optran), with finer steps tried in turn.
+
+Transient operating point failed at the extreme corners
+   At ss_cold and ff_hot the transient operating point stopped on a timestep too small in an npn13G2 of
+   Q1, which starts from zero current. Every bench now reaches the corner from the operating point at
+   27 C and 3.3 V, through one temperature half way.
+
+Bench infrastructure
+--------------------
+
+ngspice answered nothing through a pipe
+   ngspice buffers its output into a pipe, so the first command of a session waited for ever. The
+   session runs ngspice under stdbuf -oL.
+
+reset took back the settings
+   reset reloads the circuit, which takes back every alter and the optran setting, so a trim code set
+   before it was lost. The heater is now a bench source on a control node, so no bench resets the
+   circuit.
+
+The transient operating point read the supply ramp
+   With the supply written as a ramp from 0 V, the transient operating point read the ramp's value at
+   time zero and the trim measurement failed. The supply PWL is held flat for operating points and
+   ramped only for the start-up transient.
+
 Benches
 -------
 

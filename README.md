@@ -51,7 +51,40 @@ with Nx = 2, and every npn collector has an sg13_hv cascode.
 
 ## Results
 
-RESULTS
+Figures from the schematic of every block (no block is drawn yet), from `signoff run signoff/saaflowheater.toml`
+and `signoff sim signoff/saaflowheater.toml BENCH --corner CORNER` on the benches named. The trim code is chosen at 27 C and 3.3 V for each process corner and
+then held. A row whose bench has not yet run at a corner shows a dash.
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| power error at 1 mW, 100 ohm to 2 kohm (power) | 3% | 0.17% | 0.12% | 0.24% |
+| power error at 50 uW, 100 ohm to 2 kohm (power) | 5% | 0.40% | 0.36% | 0.68% |
+| error before trim, 1 mW into 1 kohm (power) | 12% | 0.17% | 0.12% | 0.23% |
+| trim span over 32 codes (trim) | at least 25% | 26.70% | | |
+| largest trim step (trim) | 1% | 0.960% | | |
+| multiplier error, I3 over 30:1 (mult) | 1% | 0.14% | 0.29% | 0.08% |
+| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 78.1 and 56.8 deg | 82.9 and 54.1 deg | 76.5 and 53.6 deg |
+| V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.3 deg | 56.0 deg | 57.1 deg |
+| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 4.5 us | 3.4 us | 5.5 us |
+| settling after the supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 0.0 and 4.1 us | 0.0 and 3.2 us | 0.1 and 4.8 us |
+| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 1.01% | 1.05% | 1.01% |
+| worst error before trim, 30 samples (match) | 12% | 5.74% | 5.76% | 5.67% |
+| supply current beyond the heater (supply) | 1.0 mA | 0.78 mA | | |
+| 10 uW into 100 ohm, stretch (power) | 5% | 0.89% | 0.77% | 1.95% |
+| 0.2 mW into 5 kohm, stretch (power) | 3% | 0.17% | 0.13% | 0.26% |
+
+Settling is timed from the step, or from the end of the 10 us supply ramp, to the last exit from a band of 1%
+around the final power, and the final power must lie within 3% of the set power. The Verilog-A model and its agreement with the transistors are not built yet and stand in signoff/pending.
+
+Power-by-load table at tt after trim (power, schematic):
+
+| R_H (ohm) | error at 1 mW (%) | error at 50 uW (%) |
+|---|---|---|
+| 100 | +0.048 | +0.404 |
+| 200 | +0.118 | +0.376 |
+| 500 | +0.163 | +0.348 |
+| 1000 | +0.166 | +0.330 |
+| 2000 | +0.143 | +0.313 |
 
 ## Trim
 
