@@ -1,4 +1,8 @@
 CCII X loop gain at the shared gate
+
+* Sub-blocks of the core cell, so they come from their own files
+.include blocks/lshift.spice
+.include blocks/ccii_pair.spice
 .include 'benches/lib/sources.spice'
 .option reltol=1e-4 method=gear
 

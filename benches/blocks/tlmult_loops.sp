@@ -1,6 +1,10 @@
 tlmult servo loop gains with Tian probes
+
+* Sub-block of the core cell, so it comes from its own file
+.include blocks/tlmult.spice
 .include benches/lib/sources.spice
-.option method=gear reltol=1e-4
+* Shunt every node with 1 Tohm, because the self-heating npn13G2 otherwise stall the operating point
+.option method=gear reltol=1e-4 rshunt=1e12
 .param i1set=1u i3set=3u
 
 vsup vdd 0 {vdd}
@@ -27,9 +31,6 @@ ip3 0 i3 dc 0 ac 0
 
 xdut vdd 0 i1 i1s i2 i2s i3 i3s iout vbn vbp tlmult
 
-* Start near the expected point, because self-heating npn13G2 stall from an all-zero guess
-.nodeset v(xdut.a)=0.7 v(xdut.b)=1.4 v(xdut.c)=0.7 v(i1)=1.5 v(i2)=2 v(i3)=1.8
-
 .control
 compose i1list values 1u 120u
 compose i3list values 3u 180u
@@ -41,14 +42,6 @@ foreach n 0 1
   reset
   op
 
-  * Retry with a shunt on every node, which the hot corners need to converge
-  let converged = 0
-  let converged = length(v(i1))
-  if converged = 0
-    option rshunt=1e12
-    reset
-    op
-  end
   echo case I1 $&i1v I3 $&i3v
   foreach loop 1 2 3
 

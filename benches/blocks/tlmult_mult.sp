@@ -1,6 +1,10 @@
 tlmult product error over I3
+
+* Sub-block of the core cell, so it comes from its own file
+.include blocks/tlmult.spice
 .include benches/lib/sources.spice
-.option method=gear reltol=1e-4
+* Shunt every node with 1 Tohm, because the self-heating npn13G2 otherwise stall the operating point
+.option method=gear reltol=1e-4 rshunt=1e12
 .param i1set=15u i3set=4.7u
 
 vsup vdd 0 {vdd}
@@ -22,9 +26,6 @@ vm3 s3 i3 0
 * Output held near 1 V
 vout iout 0 1.0
 xdut vdd 0 i1 i1 i2 i2 i3 i3 iout vbn vbp tlmult
-
-* Start near the expected point, because self-heating npn13G2 stall from an all-zero guess
-.nodeset v(xdut.a)=0.7 v(xdut.b)=1.4 v(xdut.c)=0.7 v(i1)=1.5 v(i2)=2 v(i3)=1.8
 
 .control
 compose i1list values 15u 100u 5u
@@ -48,14 +49,6 @@ while k < 3
       reset
       op
 
-      * Retry with a shunt on every node, which the hot corners need to converge
-      let converged = 0
-      let converged = length(v(i1))
-      if converged = 0
-        option rshunt=1e12
-        reset
-        op
-      end
 
       * A point that did not converge reads as 100 percent
       let ratio = 0

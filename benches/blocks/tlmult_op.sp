@@ -1,6 +1,10 @@
 tlmult operating point at 1 mW into 100 ohm and with a shorted heater
+
+* Sub-block of the core cell, so it comes from its own file
+.include blocks/tlmult.spice
 .include benches/lib/sources.spice
-.option method=gear reltol=1e-4
+* Shunt every node with 1 Tohm, because the self-heating npn13G2 otherwise stall the operating point
+.option method=gear reltol=1e-4 rshunt=1e12
 .param i3set=31.6u ioset=0 rhold=1
 
 vsup vdd 0 {vdd}
@@ -24,20 +28,9 @@ xrefo vdd iout refsrc iset={ioset}
 vmdd vdd vdddut 0
 xdut vdddut 0 i1 i1 i2 i2 i3 i3 iout vbn vbp tlmult
 
-* Start near the expected point, because self-heating npn13G2 stall from an all-zero guess
-.nodeset v(xdut.a)=0.7 v(xdut.b)=1.4 v(xdut.c)=0.7 v(i1)=1.5 v(i2)=2 v(i3)=1.8
-
 .control
 op
 
-* Retry with a shunt on every node, which the hot corners need to converge
-let converged = 0
-let converged = length(v(i1))
-if converged = 0
-  option rshunt=1e12
-  reset
-  op
-end
 
 * Report npn collector-emitter voltages
 let vce_q1 = v(xdut.q1c)
@@ -83,14 +76,6 @@ alterparam rhold = 1e12
 reset
 op
 
-* Retry with a shunt on every node, which the hot corners need to converge
-let converged = 0
-let converged = length(v(i1))
-if converged = 0
-  option rshunt=1e12
-  reset
-  op
-end
 let vce1 = v(xdut.q1c)
 let vce2 = v(xdut.q2c) - v(xdut.a)
 let vce3 = v(xdut.q3c) - v(xdut.c)

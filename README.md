@@ -51,8 +51,9 @@ with Nx = 2, and every npn collector has an sg13_hv cascode.
 
 ## Results
 
-Figures from the schematic of every block (no block is drawn yet), from `signoff run signoff/saaflowheater.toml`
-and `signoff sim signoff/saaflowheater.toml BENCH --corner CORNER` on the benches named. The trim code is chosen at 27 C and 3.3 V for each process corner and
+Figures from the schematic of every block (no block is drawn yet), from one whole `signoff run
+signoff/saaflowheater.toml` (the second command above) on the benches named. It ended SIGNOFF OPEN: every row is met
+on the schematic but model_agree, whose model is not built yet. The trim code is chosen at 27 C and 3.3 V for each process corner and
 then held. A row whose bench has not yet run at a corner shows a dash.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
