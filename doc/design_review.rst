@@ -54,13 +54,15 @@ that case C1 asks for comes from the production trim procedure.
      - 1 mW into 100 ohm at ss_cold: the Wilson input sits near vdd - 2 V_GS and the quad's output npn saturates.
      - blocks power_1mw at ss_cold
      - Wide Wilson units (200u/0.5u) and the output emitter at vss.
-     - wilson_gain: vin_min_v = 1.53 V (1.01 V at ss_cold) at 3.16 mA. tlmult_op prints every V_CE at these currents.
+     - wilson_gain: vin_min_v = 1.53 V (1.01 V at ss_cold) at 3.16 mA. tlmult_op, at tt with the currents of 1 mW
+       into 100 ohm and iout held at 0.6 V, printed V_CE from 0.49 V to 0.68 V, and a margin of -45 mV on the Q4
+       cascode, which leaves saturation below about 0.65 V at iout. It has not been run at ss_cold.
    * - R7
      - The X pass device and the Z copy share a gate, so a probe at x alone misses the Z loop.
      - risks xloop_pm, loadstep, startup
      - The Tian probe sits at the shared gate (ports xdrv and xgate of the open top), and the amplifier is
        compensated for twice the X-path gain.
-     - xloop: pm_deg = 78.1 deg (100 ohm), 56.8 deg (54.1 deg at ss_cold, 53.6 deg at ff_hot) (2 kohm), pm_50uw_deg = 82.1 deg (100 ohm) and 72.8 deg (2 kohm). ccii_loop: pm2_deg = 66.3 deg.
+     - xloop: pm_deg = 78.1 deg (100 ohm), 56.8 deg (54.1 deg at ss_cold, 53.6 deg at ff_hot) (2 kohm), pm_50uw_deg = 84.7 deg (100 ohm) and 73.7 deg (2 kohm). The check that the DC loop gain at the probe is twice the X-path gain has not been run. ccii_loop: pm2_deg = 66.3 deg.
    * - R8
      - Trimmed at 1 kohm and run at 100 ohm, a plain Z copy sees a fixed drain while the X device follows V_H.
      - risks power_1mw, power_50uw
@@ -87,3 +89,12 @@ that case C1 asks for comes from the production trim procedure.
      - The law is written G(c) = G(16) (1 + (c - 16) d), and saaflow.trim and the README use that direction.
      - rtrim_law: p0_rel = 1.155, p31_rel = 0.888. trim: span_pct = 26.70%. tests/test_trim.py checks the
        direction.
+
+Loops added in the design
+-------------------------
+
+The base-current cancellation closes three servo loops in the quad, one on each input. Their loop-gain bench,
+tlmult_loops, breaks each loop at its sense port (i1s, i2s, i3s) with a Tian probe, at the low and high ends of
+each input current. At tt it printed phase margins of 67.0 deg (i1), 71.3 deg (i2) and 74.0 deg (i3), with
+unity-gain frequencies from 1.5 MHz to 20 MHz (doc/records/tlmult_loops.txt). It has not been run at ss_cold and
+ff_hot through signoff. The Wilson's current limit is a plain limiter device and closes no loop.
