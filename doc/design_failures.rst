@@ -52,6 +52,32 @@ Follower sources as copies of the bias unit
    Their current mismatch, divided by the follower's gm/I, lands directly in the X error (0.3 mV to
    0.4 mV). They are now a local long-channel mirror (60u/8u) fed 2.5 uA from vbp.
 
+Translinear quad
+----------------
+
+i1 servo unstable at 120 uA
+   The i1 loop had -45 degrees of margin at 55 MHz, because the gm of Q1 reaches 4.6 mS while the two
+   followers' poles sit at tens of MHz. A 1 pF capacitor from i1 to the common base b carries the signal
+   past both followers and gives 84 degrees.
+
+i3 servo at 3 uA
+   With 1.35 pF at i3 the loop had 16.5 degrees, because the emitter pole of Q3 at low current lands near
+   the crossover. 5.4 pF at i3 and 3 pF at i2 give 71 degrees or more.
+
+i1 too high with one follower
+   With an NMOS follower alone from i1 to b, i1 sat near 2.5 V at ss_cold, above vdd - 0.7 V. A PMOS
+   source follower with its well at b follows the NMOS one and brings i1 near the voltage of b.
+
+Q1 and Q4 close to saturation
+   The first cascode bias left 0.25 V (Q1) and 0.32 V (Q4) of V_CE. The Q1 cascode now runs at the current
+   density of the Q4 cascode, and their common bias diode is 2.5 um long.
+
+Block operating point with 256 self-heating npn13G2
+   The operating point of tlmult alone stopped with "temperature limiting function received NaN". A
+   shunt of 1 Tohm on every node (rshunt) makes it converge at tt and ss_cold, and the whole-driver
+   benches reach every corner from the operating point at 27 C and 3.3 V. The block benches of tlmult
+   alone still fail to converge at some ff_hot points.
+
 Whole driver
 ------------
 
