@@ -68,7 +68,6 @@ class Session:
             output.append(line)
         else:
             raise SimulationError(f"ngspice stopped before it finished {lines}; see {self.log.name}")
-        self.log.flush()
         text = "".join(output)
         if errors := [line for line in output if ERROR.search(line)]:
             raise SimulationError(f"ngspice: {errors[0].strip()} after {lines}; see {self.log.name}")

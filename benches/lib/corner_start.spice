@@ -11,7 +11,6 @@ option temp=27
 alter vdd dc=3.3
 optran 1 0 0 50n 30u 10u
 op
-optran 1 0 0 50n 30u 10u
 option temp=$&mid_temp
 op
 option temp=$corner_temp
