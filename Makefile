@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 
 BLOCK_BENCHES := short tlmult_mult tlmult_loops tlmult_op ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails
 
-.PHONY: setup table test pytest signoff blocks plots clean
+.PHONY: setup table test pytest signoff blocks plots clean layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -21,8 +21,15 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Core layout, from the kit's PCells, written by Magic to build/layout/core.gds
+layout:
+	rm -rf build/layout
+	$(PYTHON_EXE) layout/pcells.py build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log
+	test -s build/layout/core.gds
+
 # Every configuration, whole; only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; done

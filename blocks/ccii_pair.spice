@@ -10,8 +10,4 @@ xm2 o2 xs tail vss sg13_hv_nmos w=100u l=12u ng=4 as=22.75p ad=22.75p ps=126.8u 
 * Run the tail at only 1 uA to keep gm1, and with it the Miller capacitor, small.
 xmt tail vbn vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ tenth of the unit, 1 uA
 
-* wire estimate
-cw_tail tail vss 10f
-cw_o1 o1 vss 10f
-cw_o2 o2 vss 10f
 .ends ccii_pair

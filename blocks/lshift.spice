@@ -18,11 +18,4 @@ xmsx xs pb vdd vdd sg13_hv_pmos w=60u l=8u ng=4 as=13.65p ad=13.65p ps=76.82u pd
 xmfy vss y ys ys sg13_hv_pmos w=80u l=6u ng=4 as=18.2p ad=18.2p ps=101.8u pd=101.8u $ 480 um2 for 0.2 mV, shift near 0.9 V
 xmfx vss x xs xs sg13_hv_pmos w=80u l=6u ng=4 as=18.2p ad=18.2p ps=101.8u pd=101.8u $ matched to xmfy
 
-* wire estimate
-cw_ys ys vss 15f
-cw_xs xs vss 15f
-cw_y y vss 20f
-cw_x x vss 20f
-cw_nb nb vss 5f
-cw_pb pb vss 10f
 .ends lshift

@@ -92,27 +92,4 @@ xci2 i2 vss cap_cmim w=45u l=45u ; 3 pF dominant pole
 xci3 i3 vss cap_cmim w=60u l=60u ; 5.4 pF, slow enough for the emitter pole of Q3 at 3 uA
 xcff1 i1 b cap_cmim w=26u l=26u ; 1 pF, carries i1 to b past both followers at high frequency
 
-* Wire estimate
-cw_i1 i1 vss 20f
-cw_i2 i2 vss 20f
-cw_i3 i3 vss 20f
-cw_iout iout vss 30f
-cw_i1s i1s vss 10f
-cw_i2s i2s vss 10f
-cw_i3s i3s vss 10f
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 20f
-cw_a a vss 20f
-cw_b b vss 20f
-cw_c c vss 20f
-cw_q1c q1c vss 15f
-cw_q2c q2c vss 15f
-cw_q3c q3c vss 15f
-cw_q4c q4c vss 15f
-cw_f1 f1 vss 10f
-cw_g2 g2 vss 10f
-cw_g3 g3 vss 10f
-cw_vcl vcl vss 15f
-cw_vch2 vch2 vss 10f
-cw_vch3 vch3 vss 10f
 .ends tlmult

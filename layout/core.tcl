@@ -1,0 +1,301 @@
+# Core layout
+
+set build build/layout
+set ports {vdd vss i1 i1s i2 i2s i3 i3s iout y x o1 o2 vbn vbp}
+set nets [concat $ports {q1c q2c q3c q4c a b c f1 g2 g3 vcl vch2 vch3 ys xs nb pb tail}]
+
+# Read the kit's cells
+gds readonly true
+gds rescale false
+foreach file [lsort [glob $build/*.gds]] {
+    if {[file tail $file] ne "core.gds"} { gds read $file }
+}
+load core
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent $x $y
+}
+
+# Note a stub, the vertical wire from a terminal up to its net's track above the band
+proc stub {net x y {layer m2}} {
+    global band stubs
+    lappend stubs [list $band $net $x $y $layer]
+}
+
+# Start a band of devices, whose channel of tracks lies above it
+proc band {name y} {
+    global band bandy bandtop cursor arrayx
+    set band $name
+    set bandy($name) $y
+    set bandtop $y
+    set cursor $arrayx
+}
+
+# Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
+proc mos {kind w l ng d g s b} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 4.3}]
+    set y $bandy($band)
+    set finger [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    set active [expr {$ng * $pitch + 0.3}]
+    place [format "%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng] $x $y
+
+    # Strap the sources
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect m1 $strip [expr {$y - 0.8}] [expr {$strip + 0.16}] [expr {$y + 0.05}]
+    }
+    rect m1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$strip + 0.16}] [expr {$y - 0.8}]
+    rect via1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$x - 1.05}] [expr {$y - 0.8}]
+    stub $s [expr {$x - 1.35}] [expr {$y - 1.1}]
+
+    # Strap the drains
+    set middle [expr {$y + $finger / 2.0}]
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect via1 [expr {$strip - 0.07}] [expr {$middle - 0.15}] [expr {$strip + 0.23}] [expr {$middle + 0.15}]
+    }
+    rect m2 [expr {$x + $pitch}] [expr {$middle - 0.15}] [expr {$x + $active + 1.35}] [expr {$middle + 0.15}]
+    stub $d [expr {$x + $active + 1.05}] [expr {$middle - 0.15}]
+
+    # Contact the gates on a poly bar above the fingers
+    set top [expr {$y + $finger}]
+    for {set k 0} {$k < $ng} {incr k} {
+        set gate [expr {$x + 0.34 + $k * $pitch}]
+        set centre [expr {$gate + $l / 2.0}]
+        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
+        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
+        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
+    }
+    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
+    set centre [expr {$x + $active / 2.0}]
+    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
+    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
+    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
+    rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
+    stub $g [expr {$centre - 0.15}] [expr {$top + 0.7}]
+
+    # Tie the body, a pmos in a well of its own
+    if {$kind eq "nmos"} { place ptap [expr {$x - 4.0}] $y } else { place ntap [expr {$x - 4.0}] $y }
+    rect via1 [expr {$x - 3.65}] [expr {$y + 1.85}] [expr {$x - 3.35}] [expr {$y + 2.15}]
+    stub $b [expr {$x - 3.65}] [expr {$y + 1.85}]
+    set height [expr {max($finger, 4.0)}]
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$x - 4.3}] [expr {$y - 0.62}] [expr {$x + $active + 0.62}] [expr {$y + $height + 0.62}]
+    }
+
+    set bandtop [expr {max($bandtop, $y + $height + 1.1)}]
+    set cursor [expr {$x + $active + 4.15}]
+}
+
+# Draw one MIM capacitor, bottom plate up on metal5 at its left, top plate up on TopMetal1 at its right
+proc cmim {size top bottom} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 1.0}]
+    set y $bandy($band)
+    place cmim$size $x $y
+    rect m5 [expr {$x - 0.6}] [expr {$y + $size - 2.0}] [expr {$x + 0.6}] [expr {$y + $size + 0.6}]
+    stub $bottom [expr {$x - 0.6}] [expr {$y + $size}] m5
+    rect m6 [expr {$x + $size - 2.4}] [expr {$y + $size - 2.4}] [expr {$x + $size - 0.4}] [expr {$y + $size}]
+    stub $top [expr {$x + $size - 2.4}] [expr {$y + $size}] m6
+    set bandtop [expr {max($bandtop, $y + $size + 0.6)}]
+    set cursor [expr {$x + $size + 6.0}]
+}
+
+# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
+proc channel {} {
+    global band bandtop stubs nets track bandright
+    set used {}
+    set right 0
+    foreach item $stubs {
+        lassign $item owner net x
+        if {$owner eq $band} {
+            if {$net ni $used} { lappend used $net }
+            set right [expr {max($right, $x + 1.0)}]
+        }
+    }
+    set y [expr {$bandtop + 1.5}]
+    foreach net $nets {
+        if {$net in $used} {
+            set track($band,$net) $y
+            set y [expr {$y + 1.0}]
+        }
+    }
+    set bandright($band) $right
+    return [expr {$y + 0.5}]
+}
+
+# Map the quad's 16 x 16 units in common centroid, mirrored about both middles, in a ring of dummies
+# Each device takes eight units in each of eight rows, and all four share the array's centre.
+set pattern {{1 2} {3 4}}
+array set collector {1 q1c 2 q2c 3 q3c 4 q4c}
+array set base {1 a 2 b 3 b 4 c}
+array set emitter {1 vss 2 a 3 c 4 vss}
+for {set row 0} {$row < 18} {incr row} {
+    for {set column 0} {$column < 18} {incr column} {
+        set cnet($column,$row) vss
+        set bnet($column,$row) vss
+        set enet($column,$row) vss
+        if {$row > 0 && $row < 17 && $column > 0 && $column < 17} {
+            set i [expr {$column - 1}]
+            set j [expr {$row - 1}]
+            set device [lindex $pattern [expr {($j % 2) ^ ($j >= 8)}] [expr {($i % 2) ^ ($i >= 8)}]]
+            set cnet($column,$row) $collector($device)
+            set bnet($column,$row) $base($device)
+            set enet($column,$row) $emitter($device)
+        }
+    }
+}
+
+set stubs {}
+set y 0.0
+set arrayx 10.0
+set pitch 10.0
+
+# Place the quad, a band for each row of units
+for {set row 0} {$row < 18} {incr row} {
+    band array$row [expr {$y + 3.33}]
+    set uy $bandy(array$row)
+    for {set column 0} {$column < 18} {incr column} {
+        set ux [expr {$arrayx + 3.35 + $column * $pitch}]
+        place npn2 $ux $uy
+        rect via1 [expr {$ux - 0.75}] [expr {$uy + 1.09}] [expr {$ux - 0.45}] [expr {$uy + 1.39}]
+        stub $cnet($column,$row) [expr {$ux - 0.75}] [expr {$uy + 1.09}]
+        stub $enet($column,$row) [expr {$ux + 2.3}] [expr {$uy + 0.3}]
+        # Bring the base out past the unit's ring, clear of the next unit's collector stub
+        rect m1 [expr {$ux + 2.7}] [expr {$uy - 1.26}] [expr {$ux + 6.0}] [expr {$uy - 1.02}]
+        rect m1 [expr {$ux + 5.55}] [expr {$uy - 1.34}] [expr {$ux + 5.95}] [expr {$uy - 0.94}]
+        rect via1 [expr {$ux + 5.6}] [expr {$uy - 1.29}] [expr {$ux + 5.9}] [expr {$uy - 0.99}]
+        stub $bnet($column,$row) [expr {$ux + 5.6}] [expr {$uy - 1.29}]
+    }
+    place ptap [expr {$arrayx - 2.0}] [expr {$uy - 2.0}]
+    rect via1 [expr {$arrayx - 1.65}] [expr {$uy - 0.15}] [expr {$arrayx - 1.35}] [expr {$uy + 0.15}]
+    stub vss [expr {$arrayx - 1.65}] [expr {$uy - 0.15}]
+    set bandtop [expr {$uy + 3.78}]
+    set y [channel]
+}
+
+# Place the quad's servos, followers and cascode bias
+band servo [expr {$y + 2.0}]
+mos nmos 10 1 1 vdd i1s f1 vss
+mos nmos 2.5 2 1 f1 vbn vss vss
+mos pmos 20 0.5 2 vss f1 b b
+mos pmos 10 2 1 b vbp vdd vdd
+mos nmos 10 1 1 vdd i2s g2 vss
+mos nmos 2.5 2 1 g2 vbn vss vss
+mos nmos 20 2 1 a g2 vss vss
+mos nmos 10 1 1 vdd i3s g3 vss
+mos nmos 2.5 2 1 g3 vbn vss vss
+mos nmos 20 2 1 c g3 vss vss
+mos pmos 10 2 1 vcl vbp vdd vdd
+mos nmos 1 2.5 1 vcl vcl vss vss
+mos pmos 5 2 1 vch2 vbp vdd vdd
+mos nmos 1 6 1 vch2 vch2 a vss
+mos pmos 5 2 1 vch3 vbp vdd vdd
+mos nmos 1 6 1 vch3 vch3 c vss
+set y [channel]
+
+# Place the collector cascodes
+band cascode [expr {$y + 2.0}]
+mos nmos 60 0.5 6 i1 vcl q1c vss
+mos nmos 40 0.5 4 i2 vch2 q2c vss
+mos nmos 60 0.5 6 i3 vch3 q3c vss
+mos nmos 400 0.5 40 iout vcl q4c vss
+set y [channel]
+
+# Place the level shifters' bias chain, then their sources and followers finger by finger, interdigitated
+band shift [expr {$y + 2.0}]
+mos pmos 2.5 2 1 nb vbp vdd vdd
+mos nmos 4 4 1 nb nb vss vss
+mos nmos 4 4 1 pb nb vss vss
+mos pmos 15 8 1 pb pb vdd vdd
+foreach side {y x x y y x x y} {
+    mos pmos 15 8 1 ${side}s pb vdd vdd
+}
+foreach side {y x x y y x x y} {
+    mos pmos 20 6 1 vss $side ${side}s ${side}s
+}
+set y [channel]
+
+# Place the CCII input pair finger by finger in common centroid, then its tail
+band pair [expr {$y + 2.0}]
+foreach side {1 2 2 1 1 2 2 1} {
+    if {$side == 1} { mos nmos 25 12 1 o1 ys tail vss } else { mos nmos 25 12 1 o2 xs tail vss }
+}
+mos nmos 0.5 2 1 tail vbn vss vss
+set y [channel]
+
+# Place the servo compensation capacitors
+band caps [expr {$y + 2.0}]
+cmim 40 i1 vss
+cmim 45 i2 vss
+cmim 60 i3 vss
+cmim 26 i1 b
+set y [channel]
+
+# Run every stub up to its track
+foreach item $stubs {
+    lassign $item owner net x y0 layer
+    set ty $track($owner,$net)
+    switch $layer {
+        m2 {
+            rect m2 $x $y0 [expr {$x + 0.3}] [expr {$ty + 0.35}]
+            rect via2 $x [expr {$ty + 0.05}] [expr {$x + 0.3}] [expr {$ty + 0.35}]
+        }
+        m5 {
+            rect m5 $x $y0 [expr {$x + 1.2}] [expr {$ty + 0.4}]
+            rect m4 [expr {$x + 0.4}] $ty [expr {$x + 0.8}] [expr {$ty + 0.4}]
+            rect via4 [expr {$x + 0.45}] [expr {$ty + 0.05}] [expr {$x + 0.75}] [expr {$ty + 0.35}]
+            rect via3 [expr {$x + 0.45}] [expr {$ty + 0.05}] [expr {$x + 0.75}] [expr {$ty + 0.35}]
+        }
+        m6 {
+            rect m6 $x $y0 [expr {$x + 2.0}] [expr {$ty + 1.0}]
+            rect m5 [expr {$x + 0.5}] [expr {$ty - 0.3}] [expr {$x + 1.5}] [expr {$ty + 0.7}]
+            rect via5 [expr {$x + 0.69}] [expr {$ty - 0.11}] [expr {$x + 1.31}] [expr {$ty + 0.51}]
+            rect m4 [expr {$x + 0.8}] $ty [expr {$x + 1.2}] [expr {$ty + 0.4}]
+            rect via4 [expr {$x + 0.85}] [expr {$ty + 0.05}] [expr {$x + 1.15}] [expr {$ty + 0.35}]
+            rect via3 [expr {$x + 0.85}] [expr {$ty + 0.05}] [expr {$x + 1.15}] [expr {$ty + 0.35}]
+        }
+    }
+}
+
+# Join each net's tracks by a metal4 trunk of its own along the left side
+set trunkx [expr {-[llength $nets] - 2.0}]
+set index 0
+foreach net $nets {
+    set tx [expr {$trunkx + $index}]
+    set low {}
+    set high {}
+    foreach key [array names track *,$net] {
+        set owner [lindex [split $key ,] 0]
+        set ty $track($key)
+        rect m3 $tx $ty $bandright($owner) [expr {$ty + 0.4}]
+        rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + 0.35}] [expr {$ty + 0.35}]
+        if {$low eq "" || $ty < $low} { set low $ty }
+        if {$high eq "" || $ty > $high} { set high $ty }
+    }
+    rect m4 $tx [expr {$low - 2.0}] [expr {$tx + 0.4}] [expr {$high + 0.4}]
+    set trunk($net) [list $tx [expr {$low - 2.0}]]
+    incr index
+}
+
+# Label the ports on their trunks, in the schematic's order
+set order 1
+foreach net $ports {
+    lassign $trunk($net) tx ty
+    box values $tx $ty [expr {$tx + 0.4}] [expr {$ty + 1.0}]
+    label $net c metal4
+    port make $order
+    incr order
+}
+
+select top cell
+puts "core size [box size]"
+gds write $build/core.gds
+quit -noprompt

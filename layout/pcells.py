@@ -1,0 +1,64 @@
+"""Kit PCells of the core, one GDS each under build/layout."""
+import os
+import sys
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# name: (pcell, parameters)
+CELLS = {
+    "npn2": ("npn13G2", {"Nx": 2}),
+    "ptap": ("ptap1", {"w": "1u", "l": "4u"}),
+    "ntap": ("ntap1", {"w": "1u", "l": "4u"}),
+    "cmim40": ("cmim", {"w": "40u", "l": "40u"}),
+    "cmim45": ("cmim", {"w": "45u", "l": "45u"}),
+    "cmim60": ("cmim", {"w": "60u", "l": "60u"}),
+    "cmim26": ("cmim", {"w": "26u", "l": "26u"}),
+}
+
+
+def mos_name(kind, width, length, fingers):
+    return f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
+
+
+# (kind, w in um, l in um, ng), one per distinct size that layout/core.tcl places
+MOS = [
+    ("nmos", 10, 1, 1), ("nmos", 2.5, 2, 1), ("nmos", 20, 2, 1), ("nmos", 60, 0.5, 6),
+    ("nmos", 40, 0.5, 4), ("nmos", 400, 0.5, 40), ("nmos", 1, 2.5, 1), ("nmos", 1, 6, 1),
+    ("nmos", 4, 4, 1), ("nmos", 25, 12, 1), ("nmos", 0.5, 2, 1),
+    ("pmos", 20, 0.5, 2), ("pmos", 10, 2, 1), ("pmos", 5, 2, 1), ("pmos", 2.5, 2, 1),
+    ("pmos", 15, 8, 1), ("pmos", 20, 6, 1),
+]
+for kind, width, length, fingers in MOS:
+    pcell = "nmosHV" if kind == "nmos" else "pmosHV"
+    CELLS[mos_name(kind, width, length, fingers)] = (
+        pcell, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
+
+
+def make(name, pcell, params, folder):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell(pcell, "SG13_dev", params)
+    if variant is None:
+        raise SystemExit(f"no PCell {pcell} in SG13_dev")
+    # Copy into a plain cell so that the GDS holds no library proxies
+    plain = layout.create_cell(name)
+    plain.copy_tree(variant)
+    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != plain.cell_index()]:
+        if layout.is_valid_cell_index(index):
+            layout.delete_cell(index)
+    layout.write(os.path.join(folder, name + ".gds"))
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(folder, exist_ok=True)
+    for name, (pcell, params) in CELLS.items():
+        print(f"pcell {name}", flush=True)
+        make(name, pcell, params, folder)
+
+
+if __name__ == "__main__":
+    main()
