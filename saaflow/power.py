@@ -26,7 +26,10 @@ def main():
         low = driver.error_pct(conditions, done.code, 0.01, 100.0)
         high_load = driver.error_pct(conditions, done.code, 0.2, 5000.0)
 
+    print(f"Power-by-load table at {rig.corner_name()} ({conditions.temp:g} C, {conditions.vdd:g} V), trim code {done.code}, "
+          f"{rig.describe(rig.views())}")
     print("| R_H (ohm) | " + " | ".join(f"error at {label} (%)" for _, label in LEVELS) + " |")
+    print("|---" * (len(LEVELS) + 1) + "|")
     for load in LOADS:
         print(f"| {load:g} | " + " | ".join(f"{grid[ctrl, load]:+.3f}" for ctrl, _ in LEVELS) + " |")
     print(f"trim_code = {done.code}")

@@ -55,6 +55,40 @@ def corner_conditions():
         raise SystemExit(f"this bench runs under signoff, which sets SIGNOFF_TEMP and SIGNOFF_VDD: {error}") from None
 
 
+def corner_name():
+    """The name of the corner that signoff runs this command at."""
+    try:
+        return os.environ["SIGNOFF_CORNER"]
+    except KeyError:
+        raise SystemExit("this bench runs under signoff, which sets SIGNOFF_CORNER") from None
+
+
+def views(netlist=None):
+    """How signoff gave each cell, from the title it writes above the cell in the netlist: {cell: view}."""
+    netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    try:
+        lines = netlist.read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"cannot read the cells' netlist: {error}") from None
+    found = {}
+    for line in lines[1:]:
+        if line.startswith("* ") and not line.startswith("* The cells"):
+            name, _, rest = line[2:].partition(",")
+            found[name.strip()] = "extracted" if "extracted" in rest else "schematic"
+    if not found:
+        raise SystemExit(f"{netlist} names no cell")
+    return found
+
+
+def describe(views):
+    """'extracted core, schematic of bias, ccii_out' from views()."""
+    extracted = sorted(name for name, view in views.items() if view == "extracted")
+    schematic = sorted(name for name, view in views.items() if view != "extracted")
+    parts = [f"extracted {', '.join(extracted)}"] if extracted else []
+    parts += [f"schematic of {', '.join(schematic)}"] if schematic else []
+    return "; ".join(parts)
+
+
 def open_session(name):
     """An ngspice session on the driver, with the corner's models and the listed cells.
 

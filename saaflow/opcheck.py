@@ -1,0 +1,104 @@
+"""Settled operating points: each figure again with the start transient doubled.
+
+Every operating point of the decks comes from ngspice's transient fallback (a supply ramp and a settling time).
+A figure counts as settled when doubling both moves it by less than a tenth of its margin to the limit.
+"""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "saaflowheater.limits.toml"
+
+
+class OpCheckError(ValueError):
+    """A figure that is missing, garbled or has no limit."""
+
+
+def read_values(path):
+    """{(row, where without the corner's run folder): value} from signoff's values.csv."""
+    try:
+        with open(path, newline="") as file:
+            rows = list(csv.DictReader(file))
+    except OSError as error:
+        raise OpCheckError(f"cannot read {path}: {error}") from None
+    values = {}
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise OpCheckError(f"{path}: a row without a number: {row}") from None
+        if not math.isfinite(value):
+            raise OpCheckError(f"{path}: {row['row']} at {row['where']} is {value}")
+        values[row["row"], row["where"]] = value
+    if not values:
+        raise OpCheckError(f"{path} holds no figure")
+    return values
+
+
+def limits(path=LIMITS):
+    """{row: (min, max)} of the locked rows."""
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    return {spec["name"]: (spec.get("min"), spec.get("max")) for spec in table["spec"]}
+
+
+def margin(value, bound):
+    """Distance from value to the nearer side of its limit; negative where it is missed."""
+    low, high = bound
+    sides = []
+    if low is not None:
+        sides.append(value - low)
+    if high is not None:
+        sides.append(high - abs(value))
+    if not sides:
+        raise OpCheckError("a row with neither min nor max")
+    return min(sides)
+
+
+def compare(base, doubled, bounds):
+    """One line for each figure of base: (row, where, base, doubled, shift, allowed, settled)."""
+    lines = []
+    for key in sorted(base):
+        row, where = key
+        if key not in doubled:
+            raise OpCheckError(f"{row} at {where} has no figure with the start doubled")
+        if row not in bounds:
+            raise OpCheckError(f"{row} has no limit")
+        shift = abs(doubled[key] - base[key])
+        allowed = margin(base[key], bounds[row]) / 10
+        lines.append((row, where, base[key], doubled[key], shift, allowed, shift < allowed))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("base", type=Path, help="folder of the benches' signoff sim runs, one per bench")
+    parser.add_argument("doubled", type=Path, help="the same with the start transient doubled")
+    parser.add_argument("benches", nargs="+")
+    args = parser.parse_args(argv)
+
+    bounds = limits()
+    print("| Row | Where | Figure | Start doubled | Shift | Tenth of margin | Settled |")
+    print("|---|---|---|---|---|---|---|")
+    settled = total = 0
+    for bench in args.benches:
+        print(f"opcheck: reading {bench}", file=sys.stderr, flush=True)
+        base = read_values(args.base / bench / "spec" / "values.csv")
+        doubled = read_values(args.doubled / bench / "spec" / "values.csv")
+        for row, where, first, second, shift, allowed, ok in compare(base, doubled, bounds):
+            print(f"| {row} | {where} | {first:.5g} | {second:.5g} | {shift:.3g} | {allowed:.3g} | {'yes' if ok else 'no'} |")
+            settled += ok
+            total += 1
+    print(f"opcheck: {settled} of {total} figures settled")
+    return 0 if settled == total else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except OpCheckError as error:
+        sys.exit(f"opcheck failed: {error}")

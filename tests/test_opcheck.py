@@ -1,0 +1,71 @@
+"""Settled operating points."""
+
+import pytest
+
+from saaflow import opcheck
+
+BOUNDS = {"xloop_pm": (50, None), "mult_unity": (None, 1)}
+
+
+def write(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},x,schematic\n" for row, where, value in rows))
+    return path
+
+
+def test_margin_of_min_and_max():
+    assert opcheck.margin(56.0, (50, None)) == pytest.approx(6.0)
+    assert opcheck.margin(0.3, (None, 1)) == pytest.approx(0.7)
+    assert opcheck.margin(-0.3, (None, 1)) == pytest.approx(0.7)
+    assert opcheck.margin(45.0, (50, None)) == pytest.approx(-5.0)
+
+
+def test_shift_within_a_tenth_is_settled():
+    lines = opcheck.compare({("xloop_pm", "tt rh=2000"): 56.0}, {("xloop_pm", "tt rh=2000"): 56.5}, BOUNDS)
+    assert lines[0][-1] is True
+    assert lines[0][5] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("first, second", [(56.0, 56.7), (56.7, 56.0)])
+def test_shift_beyond_a_tenth_fails_either_way(first, second):
+    lines = opcheck.compare({("xloop_pm", "tt"): first}, {("xloop_pm", "tt"): second}, BOUNDS)
+    assert lines[0][-1] is False
+
+
+def test_missed_row_never_settles():
+    lines = opcheck.compare({("mult_unity", "tt"): 1.2}, {("mult_unity", "tt"): 1.2}, BOUNDS)
+    assert lines[0][-1] is False
+
+
+def test_missing_doubled_figure_fails():
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.compare({("mult_unity", "tt"): 0.2}, {}, BOUNDS)
+
+
+def test_row_without_limit_fails():
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.compare({("nokit_row", "tt"): 0.2}, {("nokit_row", "tt"): 0.2}, BOUNDS)
+
+
+def test_read_values(tmp_path):
+    path = write(tmp_path / "values.csv", [("xloop_pm", "tt rh=100", 78.07), ("xloop_pm", "tt rh=2000", 56.81)])
+    assert opcheck.read_values(path) == {("xloop_pm", "tt rh=100"): 78.07, ("xloop_pm", "tt rh=2000"): 56.81}
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", ""])
+def test_garbled_values_fail(tmp_path, value):
+    path = write(tmp_path / "values.csv", [("mult_unity", "tt", value)])
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.read_values(path)
+
+
+def test_missing_or_empty_file_fails(tmp_path):
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.read_values(tmp_path / "absent.csv")
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.read_values(write(tmp_path / "values.csv", []))
+
+
+def test_locked_limits_are_read():
+    bounds = opcheck.limits()
+    assert bounds["xloop_pm"] == (50, None)
+    assert bounds["mult_unity"] == (None, 1)
