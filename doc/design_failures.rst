@@ -78,6 +78,29 @@ Block operating point with 256 self-heating npn13G2
    benches reach every corner from the operating point at 27 C and 3.3 V. The block benches of tlmult
    alone still fail to converge at some ff_hot points.
 
+Core layout
+-----------
+
+Metal4 below its minimum area
+   The first drawn core failed rule M4.d eight times, at the via3 and via4 stacks that bring the MIM plates
+   down to the metal3 tracks, whose only Metal4 was the 0.3 um via itself. Each stack now carries a 0.4 um
+   square of Metal4.
+
+Bias block refused in the core's own configuration
+   The mult row of the core alone failed with "bias has no layout yet" while the bias block was listed as a
+   schematic-only cell, because a configuration of kind analog takes no undrawn cell in a row's bench. The
+   core's row now runs benches/core_mult.sp, which biases vbn and vbp from a stand-in of kit devices.
+
+Cancellation fault went stale
+   The fault that leaves the Q3 servo sink off node c patched only the schematic, which the benches stop
+   simulating once the core's layout is listed, so mult_unity would no longer move. The patch now makes the
+   same slip in layout/core.tcl, so lvs still matches and the row fails on the extracted core (41014% at tt).
+
+A whole-unit swap is invisible to lvs
+   Q1 and Q4 units are identical cells, so moving one unit of each together with all three straps leaves the
+   extracted netlist unchanged. The planted layout fault exchanges only their collector straps, which lvs
+   reports as two npn13G2 that belong to no device.
+
 Whole driver
 ------------
 
@@ -100,9 +123,13 @@ Closed loop had no operating point by Newton
    else from a 30 us transient with a 10 us supply ramp (optran), with finer steps tried in turn.
 
 Transient operating point failed at the extreme corners
-   At ss_cold and ff_hot the transient operating point stopped on a timestep too small in an npn13G2 of
-   Q1, which starts from zero current. Every bench now reaches the corner from the operating point at
-   27 C and 3.3 V, through one temperature half way.
+   At ss_cold and ff_hot the transient operating point once stopped on a timestep too small in an npn13G2 of
+   Q1, which starts from zero current. The decks then stepped through 27 C and half way to the corner, in the
+   belief that Newton would continue from each point. It did not: optran with Newton skipped makes every op a
+   fresh transient from the supply ramp, and each later op passed at the corners by itself. A single op at the
+   corner gives the same mult figures to five digits at ss_cold and ff_hot, so benches/lib/corner_start.spice
+   now runs one, and make opcheck shows that doubling its ramp and settling time moves no figure by a tenth
+   of its margin.
 
 Bench infrastructure
 --------------------

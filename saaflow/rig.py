@@ -9,9 +9,9 @@ from .trim import TrimLaw
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Operating points start from the last one (Newton), else from a 30 us transient with a 10 us supply ramp
+# Operating points come from a 30 us transient with a 10 us supply ramp, with Newton skipped
 # Newton, gmin and source stepping from nothing all fail on the closed loop, whose servos start only from a ramp.
-# Where the transient stops on a timestep too small, slower ramps with finer steps are tried in turn.
+# Where the transient stops on a timestep too small, Newton and then slower ramps with finer steps are tried in turn.
 OPTRANS = ("optran 1 0 0 50n 30u 10u", "optran 0 0 0 20n 60u 30u", "optran 0 0 0 10n 100u 60u")
 OPTRAN = OPTRANS[0]
 
