@@ -10,7 +10,8 @@ xvtoi vdd vss vctrl i1 vdrv vgate vbn vbp vtoi
 xcore vdd vss i1 i1s iref2 i2s i3 i3s iout hsense x o1 o2 vbn vbp core
 xout vdd vss o1 o2 x i3 xdrv xgate vbn vbp ccii_out
 xref x vss trim4 trim3 trim2 trim1 trim0 rtrim
-xwilson vdd vss iout heat vbn vbp wilson
+* The Wilson's pair (iin/iins) is joined here, because its loop bench takes the mirror with the core alone
+xwilson vdd vss iout iout heat vbn vbp wilson
 .ends saaflowheater_open
 
 * Product: every pair closed

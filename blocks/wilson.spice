@@ -1,6 +1,6 @@
 * Heater current mirror, gain 10
 
-.subckt wilson vdd vss iin out vbn vbp
+.subckt wilson vdd vss iin iins out vbn vbp
 
 * current limit replica, 10 uA
 xn_lim_ref vl vbn vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -29,16 +29,18 @@ xp_b8 g g s s sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
 xp_b9 g g s s sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
 
 * output device, ten units
-xp_c0 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c1 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c2 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c3 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c4 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c5 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c6 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c7 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c8 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
-xp_c9 out iin g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+* Its gates are the port iins, which the top joins to iin. The loop bench breaks the mirror's own loop
+* there with a Tian probe.
+xp_c0 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c1 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c2 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c3 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c4 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c5 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c6 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c7 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c8 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
+xp_c9 out iins g g sg13_hv_pmos w=200u l=0.5u ng=4 as=53p ad=38p ps=302.1u pd=201.5u
 
 * input compensation
 * 5.4 pF on iin. Without it the quad output and this mirror oscillated at about 1 MHz in the whole

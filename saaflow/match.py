@@ -16,6 +16,7 @@ def main():
         error = driver.error_pct(conditions, done.code, 0.05, 100.0)
     print(f"trim_code = {done.code}")
     print(f"pretrim_err_pct = {abs(pretrim):.4f}")
+    print(f"pretrim_signed_pct = {pretrim:.4f}")
     print(f"err_50uw_100_pct = {error:.4f}")
 
 

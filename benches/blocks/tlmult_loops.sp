@@ -1,98 +1,102 @@
-tlmult servo loop gains with Tian probes
+* Quad servo loop gains of the core, Tian probes at i1s, i2s and i3s
 
-* Sub-block of the core cell, so it comes from its own file
-.include blocks/tlmult.spice
 .include benches/lib/sources.spice
-* Shunt every node with 1 Tohm, because the self-heating npn13G2 otherwise stall the operating point
-.option method=gear reltol=1e-4 rshunt=1e12
-.param i1set=1u i3set=3u
+* Shunt every node with 1 Tohm, because without it the ac analysis at ss_cold linearized the quad
+* into a positive loop gain that the operating point does not have
+.option rshunt=1e12
+vdd vdd 0 dc {vdd}
+xibias vdd ibias refsrc iset=10u
+xbias vdd 0 ibias vbn vbp bias
 
-vsup vdd 0 {vdd}
+* Input currents with 20 Mohm of source impedance
+i1src vdd i1 dc 15u
+r1src vdd i1 20meg
+xi2 vdd i2 refsrc iset=100u
+i3src vdd i3 dc 31.6u
+r3src vdd i3 20meg
 
-* Bias stand-in
-xrefb vdd vbn refsrc iset=10u
-xbn vbn vbn 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xbp vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbpn vbp vbn 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Wilson input level at iout, follower inputs and pair loads at mid-range levels
+viout iout 0 dc 1.0
+vy y 0 dc 0.5
+vx x 0 dc 0.5
+vo1 o1 0 dc 2.0
+vo2 o2 0 dc 2.0
 
-* Input currents
-xref1 vdd i1 refsrc iset={i1set}
-xref2 vdd i2 refsrc iset=100u
-xref3 vdd i3 refsrc iset={i3set}
-vout iout 0 1.0
+* Tian probes: series voltage from each input node into its sense gate, current into the gate
+vp1 i1 i1s dc 0 ac 0
+ip1 0 i1s dc 0 ac 0
+vp2 i2 i2s dc 0 ac 0
+ip2 0 i2s dc 0 ac 0
+vp3 i3 i3s dc 0 ac 0
+ip3 0 i3s dc 0 ac 0
+xcore vdd 0 i1 i1s i2 i2s i3 i3s iout y x o1 o2 vbn vbp core
 
-* Tian probes, one per servo loop
-vp1 i1s i1 dc 0 ac 0
-ip1 0 i1 dc 0 ac 0
-vp2 i2s i2 dc 0 ac 0
-ip2 0 i2 dc 0 ac 0
-vp3 i3s i3 dc 0 ac 0
-ip3 0 i3 dc 0 ac 0
-
-xdut vdd 0 i1 i1s i2 i2s i3 i3s iout vbn vbp tlmult
+.include benches/lib/corner_start.spice
 
 .control
+* Keep the bench vectors in the constant plot, where every analysis can reach them
+setplot const
 compose i1list values 1u 120u
 compose i3list values 3u 180u
-foreach n 0 1
-  let i1v = i1list[$n]
-  let i3v = i3list[$n]
-  alterparam i1set = $&i1v
-  alterparam i3set = $&i3v
-  reset
-  op
+let pm = vector(6)
+let ugf = vector(6)
+foreach case 0 1
 
-  echo case I1 $&i1v I3 $&i3v
+  * Set the inputs to this end of their ranges
+  let i1end = i1list[$case]
+  let i3end = i3list[$case]
+  alter i1src dc = $&i1end
+  alter i3src dc = $&i3end
+  op
+  echo case I1 $&i1end I3 $&i3end: V(i1) $&v(i1) V(i2) $&v(i2) V(i3) $&v(i3)
+
   foreach loop 1 2 3
 
     * Inject voltage, then current, at this probe
     alter vp$loop acmag = 1
-    alter ip$loop acmag = 0
-    ac dec 8 100k 10g
+    ac dec 10 10k 3g
+    let vfwd = v(i{$loop}s)
+    let vret = v(i$loop)
     set first = $curplot
-    let vdrive = v(i$loop)
     alter vp$loop acmag = 0
     alter ip$loop acmag = 1
-    ac dec 8 100k 10g
-    let iload = -i(vp$loop)
+    ac dec 10 10k 3g
     alter ip$loop acmag = 0
 
-    * Combine both injections into the return ratio
-    * The sense side sits 1 V above the drive side in the first run. The form avoids dividing by the
-    * load current, which is nearly zero into a gate.
-    let tv = -{$first}.vdrive/({$first}.vdrive + 1)
-    let tloop = (tv*(1 - iload) - iload)/(tv*iload + 1 + iload)
-    let tmag = abs(tloop)
-    let tphase = 180/pi*cph(tloop)
-    let gain_low_db = db(tmag[0])
-    meas ac fu when tmag=1 fall=1
-    meas ac phase_u find tphase at=fu
-    let pm = 180 + phase_u
-    if pm > 180
-      let pm = pm - 360
-    end
-    echo loop $loop gain_100k_db $&gain_low_db ugf_hz $&fu pm_deg $&pm
-    set value = "$&pm"
-    set pm$loop$n = $value
-    set value = "$&fu"
-    set ugf$loop$n = $value
-    destroy $first $curplot
+    * Combine both injections into the return ratio (Middlebrook)
+    let tv = -{$first}.vret/{$first}.vfwd
+    let ti = -i(vp$loop)/(1 + i(vp$loop))
+    let tloop = (tv*ti - 1)/(tv + ti + 2)
+    let tloop_db = db(tloop)
+    let tloop_deg = 180*cph(tloop)/pi
+    meas ac ugf_hz when tloop_db=0 fall=last
+    meas ac phase_deg find tloop_deg when tloop_db=0 fall=last
+    let index = 3*$case + $loop - 1
+    let pm[index] = 180 + phase_deg
+    let ugf[index] = ugf_hz
+    let low_db = tloop_db[0]
+    echo loop i$loop: $&low_db dB at 10 kHz, unity gain at $&ugf_hz Hz
+    destroy $first
   end
 end
 
 * Report the worse end of each loop
 setplot const
-let pm = min($pm10, $pm11)
-echo pm_i1_deg = $&pm
-echo ugf_i1_low_hz = $ugf10
-echo ugf_i1_high_hz = $ugf11
-let pm = min($pm20, $pm21)
-echo pm_i2_deg = $&pm
-echo ugf_i2_low_hz = $ugf20
-echo ugf_i2_high_hz = $ugf21
-let pm = min($pm30, $pm31)
-echo pm_i3_deg = $&pm
-echo ugf_i3_low_hz = $ugf30
-echo ugf_i3_high_hz = $ugf31
+let pm_i1_deg = min(pm[0], pm[3])
+let pm_i2_deg = min(pm[1], pm[4])
+let pm_i3_deg = min(pm[2], pm[5])
+let pm_i1_low_deg = pm[0]
+let pm_i1_high_deg = pm[3]
+let pm_i2_low_deg = pm[1]
+let pm_i2_high_deg = pm[4]
+let pm_i3_low_deg = pm[2]
+let pm_i3_high_deg = pm[5]
+let ugf_i1_low_hz = ugf[0]
+let ugf_i1_high_hz = ugf[3]
+let ugf_i3_low_hz = ugf[2]
+let ugf_i3_high_hz = ugf[5]
+print pm_i1_deg pm_i2_deg pm_i3_deg
+print pm_i1_low_deg pm_i1_high_deg pm_i2_low_deg pm_i2_high_deg pm_i3_low_deg pm_i3_high_deg
+print ugf_i1_low_hz ugf_i1_high_hz ugf_i3_low_hz ugf_i3_high_hz
 .endc
 .end

@@ -1,33 +1,35 @@
-tlmult product error over I3
+tlmult product error over I3, core cell
 
-* Sub-block of the core cell, so it comes from its own file
-.include blocks/tlmult.spice
 .include benches/lib/sources.spice
 * Shunt every node with 1 Tohm, because the self-heating npn13G2 otherwise stall the operating point
-.option method=gear reltol=1e-4 rshunt=1e12
-.param i1set=15u i3set=4.7u
+.option rshunt=1e12
+vdd vdd 0 dc {vdd}
+xibias vdd ibias refsrc iset=10u
+xbias vdd 0 ibias vbn vbp bias
 
-vsup vdd 0 {vdd}
-
-* Bias stand-in
-xrefb vdd vbn refsrc iset=10u
-xbn vbn vbn 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xbp vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xbpn vbp vbn 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* Input currents through ammeters
-xref1 vdd s1 refsrc iset={i1set}
+* Input currents through ammeters, with 20 Mohm of source impedance
+i1src vdd s1 dc 15u
+r1src vdd s1 20meg
 vm1 s1 i1 0
 xref2 vdd s2 refsrc iset=100u
 vm2 s2 i2 0
-xref3 vdd s3 refsrc iset={i3set}
+i3src vdd s3 dc 15u
+r3src vdd s3 20meg
 vm3 s3 i3 0
 
-* Output held near 1 V
+* Wilson input level at iout, follower inputs and pair loads at mid-range levels
 vout iout 0 1.0
-xdut vdd 0 i1 i1 i2 i2 i3 i3 iout vbn vbp tlmult
+vy y 0 dc 0.5
+vx x 0 dc 0.5
+vo1 o1 0 dc 2.0
+vo2 o2 0 dc 2.0
+xcore vdd 0 i1 i1 i2 i2 i3 i3 iout y x o1 o2 vbn vbp core
+
+.include benches/lib/corner_start.spice
 
 .control
+* Keep the bench vectors in the constant plot, where every analysis can reach them
+setplot const
 compose i1list values 15u 100u 5u
 compose i3list values 4.7u 5.7u 7.1u 15u 31.6u 68u 141u 180u
 let err_main = 0
@@ -35,7 +37,7 @@ let err_wide = 0
 let k = 0
 while k < 3
   let i1v = i1list[k]
-  alterparam i1set = $&i1v
+  alter i1src dc = $&i1v
   let j = 0
   while j < length(i3list)
     let i3v = i3list[j]
@@ -45,10 +47,8 @@ while k < 3
     let main = (k = 0) & (i3v <= 142u)
     let wide = (i3v >= 5.6u) & (ioutv >= 14.9u) & (ioutv <= 471u)
     if main | wide
-      alterparam i3set = $&i3v
-      reset
+      alter i3src dc = $&i3v
       op
-
 
       * A point that did not converge reads as 100 percent
       let ratio = 0
