@@ -66,6 +66,10 @@ mc200:
 	@cat doc/records/mc200.txt
 	@! grep -q '^mc200 failed' doc/records/mc200.txt
 
+# Block benches and the X loop at the crossings of the specification's ranges, into doc/records
+crossings: layout
+	$(PYTHON) doc/crossings.py --jobs 3
+
 # Settled operating points: the decks that start from ngspice's transient fallback, again with the start doubled
 OPCHECK_BENCHES := trim mult xloop vtoi_loop supply
 OPCHECK_CORNERS := tt,ss_cold,ff_hot

@@ -16,13 +16,17 @@ iprobe 0 xgate dc 0 ac 0
 
 .control
 * Set the power, then inject voltage and current in turn
+* Each AC analysis starts from the operating point found here. Without it, an analysis at 50 uW that
+* followed the one at 1 mW once read a loop with a pole near 3 kHz (ff, -40 C, res and cap wcs).
 foreach ctrl 1 0.05
   alter vctrl dc = $ctrl
+  op
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 20 10 10g
   let vfwd = v(xgate)
   let vret = v(xdrv)
+  let xshare_db = db(v(xdut.x)/(v(xdut.x) - v(hsense)))
   set first = $curplot
   alter vprobe acmag = 0
   alter iprobe acmag = 1
@@ -40,6 +44,11 @@ foreach ctrl 1 0.05
     echo pm_deg = $&pm
     echo ugf_1mw_hz = $&ugf_hz
     echo dc_1mw_db = $&dc_db
+    * X path's share of the returned signal: x and hsense reach the pair through matched followers
+    let dc_x_db = dc_db + {$first}.xshare_db[0]
+    let dc_ratio_db = dc_db - dc_x_db
+    echo dc_x_1mw_db = $&dc_x_db
+    echo dc_ratio_db = $&dc_ratio_db
   else
     echo pm_50uw_deg = $&pm
     echo ugf_50uw_hz = $&ugf_hz

@@ -17,7 +17,14 @@ xcc1 cm o2 cap_cmim w=81.5u l=81.5u $ 10 pF each
 xcc2 cm o2 cap_cmim w=81.5u l=81.5u
 xcc3 cm o2 cap_cmim w=81.5u l=81.5u
 xcc4 cm o2 cap_cmim w=81.5u l=81.5u
-xrz drv cm vss rppd w=1u l=19u b=0 $ 5 kohm, about twice 1/gm of xm6
+xrz drv cm vss rppd w=1u l=19u b=0 $ 5 kohm, about 1.4 times 1/gm of xm6 at 27 C
+
+* feed-forward from x
+* The crossover follows the pair's gm, which rises as 1/T in weak inversion, while the lag of the X
+* follower and of the Z path (quad, Wilson, 20 pF heater pad) stays put. This capacitor carries x into
+* the mirror input past the follower and the pair. Its zero at gm1/C tracks the pair's gm, so the
+* lead moves up with the crossover at -40 C.
+xcff x o1 cap_cmim w=44.72u l=44.72u $ 3 pF
 
 * cascode bias
 xmcn vcas vbn vss vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half unit, 5 uA

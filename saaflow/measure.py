@@ -74,3 +74,34 @@ def settling_time(time, power, start, target, band=0.01, accuracy=0.03):
     fraction = toward / (abs(low) - abs(high)) if abs(low) != abs(high) else 0.0
     crossing = time[last] + min(1.0, max(0.0, fraction)) * (time[last + 1] - time[last])
     return float(crossing - start)
+
+
+def peak_power(time, power, start):
+    """Largest power from start to the end of the run, in the waveform's unit."""
+    time, power = _waveform(time, power)
+    start = _number(start, "the start")
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"the event at {start:g} s lies outside the run from {time[0]:g} s to {time[-1]:g} s")
+    return float(numpy.max(power[time >= start]))
+
+
+def time_above(time, power, start, level):
+    """Seconds after start during which the power lies above level, crossings interpolated."""
+    time, power = _waveform(time, power)
+    start, level = _number(start, "the start"), _number(level, "the level")
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"the event at {start:g} s lies outside the run from {time[0]:g} s to {time[-1]:g} s")
+    # Clip the waveform to start, then sum each interval's share above the level
+    inside = time > start
+    t = numpy.concatenate(([start], time[inside]))
+    p = numpy.concatenate(([numpy.interp(start, time, power)], power[inside]))
+    low, high = p[:-1] - level, p[1:] - level
+    width = numpy.diff(t)
+    both = (low > 0) & (high > 0)
+    rising = (low <= 0) & (high > 0)
+    falling = (low > 0) & (high <= 0)
+    share = numpy.zeros_like(width)
+    share[both] = 1.0
+    share[rising] = high[rising] / (high[rising] - low[rising])
+    share[falling] = low[falling] / (low[falling] - high[falling])
+    return float(numpy.sum(share * width))

@@ -6,7 +6,7 @@ import sys
 import numpy
 
 from . import rig
-from .measure import WATTS_PER_VOLT, WaveformError, settling_time
+from .measure import WATTS_PER_VOLT, WaveformError, peak_power, settling_time, time_above
 from .trim import trim
 
 RAMP = 10e-6
@@ -44,9 +44,14 @@ def main(kind):
             driver.set(conditions, done.code, 1.0, load)
             session.command([f"alter @vdd[pwl] = [ 0 0 {RAMP} {conditions.vdd} ]"])
             time, power, ctrl = waveform(session, kind, 50e-6)
-            start = RAMP
+            # Count from the start of the ramp, so that the ramp itself is part of the settling time
+            start = 0.0
     settle = settling_time(time, power, start, WATTS_PER_VOLT * ctrl)
+    peak = peak_power(time, power, start)
+    high = time_above(time, power, start, 2 * WATTS_PER_VOLT * ctrl)
     print(f"final_mw = {1e3 * power[-1]:.4f}")
+    print(f"peak_mw = {1e3 * peak:.4f}")
+    print(f"above_2x_us = {1e6 * high:.3f}")
     print(f"settle_us = {1e6 * settle:.3f}")
 
 

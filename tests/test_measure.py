@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from saaflow.measure import WaveformError, power_error_pct, settling_time, worst
+from saaflow.measure import WaveformError, peak_power, power_error_pct, settling_time, time_above, worst
 
 
 def test_power_error_known_answers():
@@ -90,3 +90,78 @@ def test_garbled_waveforms_are_refused(case):
         start = 70e-6
     with pytest.raises(WaveformError):
         settling_time(time, power, start, 1e-3)
+
+
+def test_startup_counted_from_the_ramp_start():
+    # Nothing during a 10 us ramp, then an exponential rise with tau = 2 us: settled at 10 us + tau ln(100)
+    time, power = exponential(10e-6, 2e-6, 1e-3, 0.0)
+    from_ramp_start = settling_time(time, power, 0.0, 1e-3)
+    assert from_ramp_start == pytest.approx(10e-6 + 2e-6 * math.log(100), rel=0.02)
+    assert from_ramp_start - settling_time(time, power, 10e-6, 1e-3) == pytest.approx(10e-6, rel=0.01)
+
+
+def test_peak_power_after_the_event():
+    time, power = exponential(20e-6, 2e-6, 1e-3, 4.3e-3)
+    assert peak_power(time, power, 20e-6) == pytest.approx(4.3e-3)
+    time, power = exponential(20e-6, 2e-6, 1e-3, 0.5e-3)
+    assert peak_power(time, power, 20e-6) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_peak_power_takes_the_larger_peak_in_either_order():
+    time = numpy.linspace(0, 60e-6, 6001)
+    early = numpy.exp(-(((time - 25e-6) / 1e-6) ** 2))
+    late = numpy.exp(-(((time - 40e-6) / 1e-6) ** 2))
+    assert peak_power(time, 1e-3 + 3e-3 * early + 1e-3 * late, 20e-6) == pytest.approx(4e-3, rel=1e-3)
+    assert peak_power(time, 1e-3 + 1e-3 * early + 3e-3 * late, 20e-6) == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_peak_power_ignores_what_came_before_the_event():
+    time, power = exponential(20e-6, 2e-6, 1e-3, 0.5e-3)
+    power[time < 20e-6] = 9e-3
+    assert peak_power(time, power, 20e-6) == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "length", "outside", "start"])
+def test_peak_power_refuses_garbled_input(case):
+    time, power = exponential(20e-6, 2e-6, 1e-3, 4e-3)
+    start = 20e-6
+    if case == "nan":
+        power[3000] = math.nan
+    elif case == "length":
+        time = time[:-1]
+    elif case == "outside":
+        start = 70e-6
+    else:
+        start = None
+    with pytest.raises(WaveformError):
+        peak_power(time, power, start)
+
+
+def test_time_above_a_plateau():
+    # 4.3 mW from 20 us to 22.5 us, then back to 1 mW
+    time = numpy.linspace(0, 60e-6, 6001)
+    power = numpy.where((time >= 20e-6) & (time < 22.5e-6), 4.3e-3, 1e-3)
+    assert time_above(time, power, 20e-6, 2e-3) == pytest.approx(2.5e-6, abs=0.02e-6)
+    assert time_above(time, power, 21e-6, 2e-3) == pytest.approx(1.5e-6, abs=0.02e-6)
+    assert time_above(time, power, 20e-6, 5e-3) == 0.0
+
+
+def test_time_above_interpolates_the_crossings():
+    # A triangle from 0 to 4 mW and back over 4 us is above 2 mW for 2 us
+    time = numpy.array([0.0, 10e-6, 12e-6, 14e-6, 20e-6])
+    power = numpy.array([0.0, 0.0, 4e-3, 0.0, 0.0])
+    assert time_above(time, power, 0.0, 2e-3) == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "outside", "level"])
+def test_time_above_refuses_garbled_input(case):
+    time, power = exponential(20e-6, 2e-6, 1e-3, 4e-3)
+    start, level = 20e-6, 2e-3
+    if case == "nan":
+        power[10] = math.nan
+    elif case == "outside":
+        start = -1e-6
+    else:
+        level = "2 mW"
+    with pytest.raises(WaveformError):
+        time_above(time, power, start, level)
