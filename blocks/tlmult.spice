@@ -84,7 +84,7 @@ xmd1 vcl vcl vss vss sg13_hv_nmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmpb3 vch2 vbp vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
 xmd2 vch2 vch2 a vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, Q2 sits about 0.55 V above a
 xmpb4 vch3 vbp vdd vdd sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
-xmd3 vch3 vch3 c vss sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, Q3 sits about 0.6 V above c
+xmd3 vch3 vch3 c vss sg13_hv_nmos w=1.5u l=6u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; Q3 sits about 0.5 V above c, so mc3 stays saturated down to 3 uA when hot
 
 * Compensate the servo loops
 xci1 i1 vss cap_cmim w=40u l=40u ; 2.4 pF, sets the i1 loop pole with cff1

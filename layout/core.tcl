@@ -198,7 +198,7 @@ mos nmos 1 2.5 1 vcl vcl vss vss
 mos pmos 5 2 1 vch2 vbp vdd vdd
 mos nmos 1 6 1 vch2 vch2 a vss
 mos pmos 5 2 1 vch3 vbp vdd vdd
-mos nmos 1 6 1 vch3 vch3 c vss
+mos nmos 1.5 6 1 vch3 vch3 c vss
 set y [channel]
 
 # Place the collector cascodes

@@ -26,7 +26,7 @@ def mos_name(kind, width, length, fingers):
 # (kind, w in um, l in um, ng), one per distinct size that layout/core.tcl places
 MOS = [
     ("nmos", 10, 1, 1), ("nmos", 2.5, 2, 1), ("nmos", 20, 2, 1), ("nmos", 60, 0.5, 6),
-    ("nmos", 40, 0.5, 4), ("nmos", 400, 0.5, 40), ("nmos", 1, 2.5, 1), ("nmos", 1, 6, 1),
+    ("nmos", 40, 0.5, 4), ("nmos", 400, 0.5, 40), ("nmos", 1, 2.5, 1), ("nmos", 1, 6, 1), ("nmos", 1.5, 6, 1),
     ("nmos", 4, 4, 1), ("nmos", 25, 12, 1), ("nmos", 0.5, 2, 1),
     ("pmos", 20, 0.5, 2), ("pmos", 10, 2, 1), ("pmos", 5, 2, 1), ("pmos", 2.5, 2, 1),
     ("pmos", 15, 8, 1), ("pmos", 20, 6, 1),
