@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails
 
-.PHONY: setup table test pytest signoff blocks plots clean layout mc200 loops opcheck
+.PHONY: setup table test pytest signoff blocks plots clean layout mc200 loops opcheck crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt

@@ -131,6 +131,26 @@ Transient operating point failed at the extreme corners
    now runs one, and make opcheck shows that doubling its ramp and settling time moves no figure by a tenth
    of its margin.
 
+Transient operating point did not finish on the extracted core at ff_cold
+   The X loop bench at ff, -40 C and 3.6 V into 100 ohm sat in ngspice's transient operating point for over 25
+   minutes with the extracted core and the 1 Tohm shunts, as it had without them, and for over 3 minutes with
+   the step at 20 ns or 100 ns, the ramp at 20 us or gmin at 1e-15, where the runs that passed took under 2
+   minutes. With Newton tried first or without the ramp, the supply current came out as nan. The same deck as a
+   plain 40 us transient from a 10 us supply ramp settled in 27 s to 0.3178 V on the heater (1.01 mW), with less
+   than 2 nV of ripple over its last 10 us, so the extracted driver settles there. Taking the extracted coupling
+   capacitors out group by group left the stall with the six between the quad's collectors (148 fF from Q1's to
+   Q2's and 145 fF from Q3's to Q4's), and every other group passed. At ss_bcs, 2 kohm, the extracted core had
+   also stopped on a singular matrix at the nodes of the dummy units, which the 1 Tohm shunts cured (56.6 deg).
+   signoff/crossings.toml simulates the core from its schematic, and signoff/pending lists the extracted core at
+   the crossings.
+
+Transient operating point stopped at ss_bcs, 2 kohm
+   After the lower Q3 cascode bias, the X loop bench at ss_bcs into 2 kohm failed on the schematic with a
+   timestep too small in a Q1 unit, which starts from zero current, in two to four of the seven transient
+   operating points of one run; 1 Tohm shunts and gmin at 1e-10 did not help. With trtol=1 in place of ngspice's
+   7, which holds the transient to smaller steps, every operating point passed and the loop read 58.1 deg at 1
+   mW and 64.6 deg at 50 uW. signoff/crossings.toml sets it.
+
 Bench infrastructure
 --------------------
 

@@ -93,8 +93,106 @@ that case C1 asks for comes from the production trim procedure.
 Loops added in the design
 -------------------------
 
-The base-current cancellation closes three servo loops in the quad, one on each input. Their loop-gain bench,
-tlmult_loops, breaks each loop at its sense port (i1s, i2s, i3s) with a Tian probe, at the low and high ends of
-each input current. At tt it printed phase margins of 67.0 deg (i1), 71.3 deg (i2) and 74.0 deg (i3), with
-unity-gain frequencies from 1.5 MHz to 20 MHz (doc/records/tlmult_loops.txt). It has not been run at ss_cold and
-ff_hot through signoff. The Wilson's current limit is a plain limiter device and closes no loop.
+The base-current cancellation closes three servo loops in the quad, one on each input, and the Wilson mirror
+closes one loop through its input node. tlmult_loops breaks each servo at its sense port (i1s, i2s, i3s) and
+wilson_loop breaks the mirror between iin and the output gates (iins), each with a Tian probe at both ends of
+its current range. Each has a row of its own at 50 deg in signoff/saaflowheater.toml (tlmult_pm_i1,
+tlmult_pm_i2, tlmult_pm_i3, wilson_pm), so every ``signoff run`` shows them at the three corners. ``make loops``
+on the schematic printed least margins of 67.3, 67.8 and 72.1 deg (i1), 74.2, 74.1 and 72.2 deg (i2), 79.2, 79.5
+and 77.9 deg (i3) and 90.0, 91.6 and 90.3 deg (Wilson) at tt, ss_cold and ff_hot (doc/records). The Wilson's
+current limiter has a fixed replica gate and closes no loop.
+
+Repairs after the first whole run
+---------------------------------
+
+The first whole run met every locked row but model_agree on the schematic. Running it at the crossings of the
+specification's ranges and reading its netlists and waveforms found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run, figure
+   * - F1
+     - X loop at the crossings: 42.1 deg at 2 kohm with ss transistors against bcs passives, -40 C and 3.0 V, and
+       41.3 deg with everything ff at -40 C and 3.6 V. The crossover follows the weak-inversion pair's gm and
+       reaches 1.7 MHz, where the X follower and the Z path lag. A sweep of the nulling resistor showed that
+       it was not the cause.
+     - fails xloop_pm at a crossing
+     - 3 pF from x into the pair's mirror input. Its zero at gm1/C tracks the pair, so the lead rises with
+       the crossover when cold.
+     - xloop (locked row) and crossing_xloop_pm in signoff/crossings.toml. ``make opcheck`` on the extracted
+       core: 66.1, 72.2 and 61.0 deg at 2 kohm at tt, ss_cold and ff_hot. ``make crossings`` on the schematic
+       core: 58.1 deg at the worst crossing (ss_bcs, 2 kohm), at least 64.6 deg at 50 uW. The time at the rail
+       after the load step grew (see F7).
+   * - F2
+     - startup timed from the end of the 10 us ramp, which left up to 10 us of the 20 us uncounted.
+     - hides a startup miss
+     - Timed from the start of the ramp. peak_mw and above_2x_us (time above twice the set power) are printed
+       for loadstep and startup.
+     - startup: 12.89 us at tt, 12.95 us at ss_cold, 12.66 us at ff_hot (2 kohm), 16.64 us at ss, 105 C,
+       3.0 V (``signoff sim``, schematic).
+   * - F3
+     - trim, mult, xloop, vtoi_loop and supply reach their operating point only by ngspice's transient
+       fallback, so a node may be unsettled. Every op is a fresh 30 us transient from a 10 us supply ramp,
+       because optran skips Newton.
+     - may falsify any DC figure
+     - ``make opcheck`` runs the five benches at the three corners as committed and with the start transient
+       doubled (60 us from a 20 us ramp), and compares every figure against a tenth of its margin.
+     - ``make opcheck`` (extracted core): 21 of 21 figures settled (doc/records/opcheck.txt). The largest
+       shift is mult_unity's at ss_cold, 0.0106 points against a tenth of its margin of 0.065; the trim,
+       xloop, vtoi_loop and supply figures moved by less than 1e-6.
+   * - F4
+     - The quad's servo loops and the Wilson's input loop were shown at tt only, and the tlmult block benches did
+       not converge alone at ff_hot.
+     - risks every row at ff_hot
+     - The block benches run on the core and bias cells from the corner start, with 1 Tohm shunts, and each
+       loop has a row at 50 deg.
+     - tlmult_pm_i1 to i3 and wilson_pm at every corner (above). tlmult_op at three corners (doc/records).
+   * - F5
+     - ``make table`` printed the power bench's figures, not the power-by-load table.
+     - the main command misleads
+     - The power bench prints the table with its corner, trim code and the view of each cell, and
+       ``make table`` prints it.
+     - ``make table`` (extracted core).
+   * - F6
+     - tlmult_op at ff_hot, 50 uW into 100 ohm (I3 = 7.1 uA): the Q3 collector cascode was 89 mV out of
+       saturation, because V(i3) falls with I3 while vch3 held q3c up.
+     - minor (power_50uw met)
+     - The vch3 diode is 1.5u/6u instead of 1u/6u, which lowers Q3's V_CE by about 0.13 V.
+     - tlmult_op: margin of mc3 at 50 uW +50 mV at ff_hot, V_CE of Q3 at least 0.52 V (doc/records/tlmult_op.txt).
+       mult rose from 0.29% to 0.34% at ss_cold (schematic).
+   * - F7
+     - After the step from 200 ohm to 2 kohm the heater sits at the rail while the CCII slews 1 uA into 40 pF.
+       The feed-forward of F1 lowers the crossover further, so the time above 2 mW grew from 3.05 us to
+       4.12 us at tt and from 3.54 us to 4.81 us at ff_hot.
+     - open (loadstep met)
+     - None yet. In a weak-inversion pair the slew rate over the crossover is fixed, so only a slew boost in
+       the drawn pair can shorten it. signoff/pending lists it.
+     - loadstep: settle_us 6.60, 5.16 and 7.67 us at tt, ss_cold and ff_hot, peak_mw 4.67 mW at tt.
+   * - F8
+     - The quad's pretrim spread over 200 samples: design review R2 asks for at most 3% sigma.
+     - open (pretrim_mc met)
+     - None yet. signoff/pending lists it.
+     - ``make mc200`` (schematic, seeds 1 to 200): pretrim sigma 3.09%, worst 11.99%; the 50 uW, 100 ohm
+       error after trim has 0.913% sigma with a 95% upper bound of 0.996%.
+   * - F9
+     - R7's check that the DC loop gain at the xloop probe is twice the X-path gain had not been run.
+     - check missing
+     - xloop prints dc_ratio_db from the split of the returned signal between x and hsense at 10 Hz.
+     - xloop: 6.02 to 6.17 dB over the three corners (``make opcheck``, extracted core) and 5.84 to 6.16 dB at
+       the crossings (``make crossings``, schematic core), against 6.02 dB within 1 dB.
+
+Drawn core
+----------
+
+The core (quad, servos, cascodes, compensation capacitors, level shifters and CCII input pair) is drawn by
+layout/core.tcl from the kit's PCells. signoff/core.toml holds it to zero drc errors, an lvs match and the mult
+row on the extracted core at the three corners, and the planted layout fault (tests/faults/
+quad_collector_swap.patch, the collector straps of one Q1 unit and one Q4 unit exchanged) must fail lvs. The first
+fault (tests/faults/cancellation_open.patch) makes the same slip in the schematic and the layout script, so lvs
+matches and mult_unity fails on the extracted core.
