@@ -34,7 +34,8 @@ foreach ctrl 1 0.05
   let loop_deg = 180*cph(loop)/pi
   meas ac ugf_hz when loop_db=0 fall=last
   meas ac phase_deg find loop_deg when loop_db=0 fall=last
-  let pm = 180 + phase_deg
+  * The phase at unity gain is taken into (-360, 0], so that a wrapped phase never reads as a margin
+  let pm = 180 + phase_deg - 360*ceil(phase_deg/360)
   let dc_db = loop_db[0]
   if $ctrl = 1
     echo pm_1v_deg = $&pm

@@ -48,6 +48,31 @@ Nulling resistor is sensitive
    of twice the loop gain fell to between -60 and +17 degrees. 5 kohm was chosen from a sweep, so the
    rppd spread near this value matters.
 
+X loop below 50 degrees at the crossings
+   With ss MOS and npn against bcs rppd and MIM at -40 C and 3.0 V, xloop read 42.1 deg at 2 kohm and 1 mW, and
+   with everything ff at -40 C and 3.6 V 41.3 deg. The crossover follows the weak-inversion pair's gm, which
+   rises as 1/T, up to 1.7 MHz, where the X follower and the Z path (quad, Wilson, 20 pF heater pad) lag. A
+   sweep of the nulling resistor did not restore the margin. 3 pF from x into the pair load's input o1 adds a
+   zero at gm1/C that tracks the pair, so the lead moves up with the crossover when cold: 58.1 deg at the worst
+   crossing (ss_bcs, 2 kohm, make crossings, schematic core).
+
+Heater at the rail after the load step
+   After the step from 200 ohm to 2 kohm the heater current stays at 2.24 mA until the CCII gate moves, so the
+   heater sits near the supply at up to 5.5 mW. In a weak-inversion pair the slew rate is the crossover times 2
+   n U_T, so the 1 uA tail slews the 40 pF Miller capacitor at 25 mV/us, and the feed-forward capacitor above,
+   which lowered the crossover, stretched the time above 2 mW from 3.05 us to 4.12 us at tt (schematic). A slew
+   booster was tried: an offset pair of its own (1:8, 2 uA tail) compared hsense with x and, through a current
+   comparator, switched a 10 uA sink onto the pair load's input o1 once hsense led by about 0.2 V. With the
+   extracted core it cut the time above 2 mW from 4.06 us to 1.26 us at tt and 1.21 us at ff_hot and the
+   settling from 6.57 us to 4.69 us at tt, left the power table at tt unchanged to the last digit, and carried
+   at most 13 pA into o1 near balance (signoff sim, one bench at a time). But the trim bench then lost 7 of its
+   33 operating points at ss_cold and 1 at ff_hot to a timestep too small in the quad's npn units, and xloop at
+   ff_wcs, 100 ohm, 50 uW read -18.4 deg (with 1 Tohm shunts; 340.7 deg, wrapped, without) against 78.1 deg
+   without the booster, although the booster's switch node sat at 0.2 uV there; a 70 us transient of the same
+   netlist at that corner, with a 10% step of vctrl at 40 us, settled to 1.2 nV of ripple, so the reading may
+   come from the probe, but that was not resolved. The booster was taken out again, and signoff/pending lists
+   the time at the rail.
+
 Follower sources as copies of the bias unit
    Their current mismatch, divided by the follower's gm/I, lands directly in the X error (0.3 mV to
    0.4 mV). They are now a local long-channel mirror (60u/8u) fed 2.5 uA from vbp.
@@ -71,6 +96,12 @@ i1 too high with one follower
 Q1 and Q4 close to saturation
    The first cascode bias left 0.25 V (Q1) and 0.32 V (Q4) of V_CE. The Q1 cascode now runs at the current
    density of the Q4 cascode, and their common bias diode is 2.5 um long.
+
+Q3 cascode out of saturation at 50 uW when hot
+   tlmult_op at ff_hot, 50 uW into 100 ohm (I3 = 7.1 uA) found the Q3 collector cascode 89 mV out of saturation,
+   because V(i3) falls with I3 while the vch3 diode held the cascode gate up. The vch3 diode is now 1.5u/6u
+   instead of 1u/6u, which lowers Q3's V_CE by about 0.13 V and leaves the cascode 50 mV of margin there (make
+   loops, schematic).
 
 Block operating point with 256 self-heating npn13G2
    The operating point of tlmult alone stopped with "temperature limiting function received NaN". A
@@ -170,6 +201,19 @@ The transient operating point read the supply ramp
 
 Benches
 -------
+
+A wrapped phase read as a margin
+   With the slew booster in, xloop printed a 50 uW margin of 340.7 deg at ff_wcs, 100 ohm, which the 50 deg row
+   would have passed: the phase from cph had run past +180 deg at unity gain, and the margin was -19.3 deg.
+   xloop, vtoi_loop, tlmult_loops and wilson_loop now take the phase at unity gain into (-360, 0] before adding
+   180 deg (the block benches ccii_loop and vtoi_block_loop keep their own arithmetic). That showed that the
+   first whole run on the extracted core had passed tlmult_pm_i1 and tlmult_pm_i3 at ss_cold only because each
+   row takes the lesser of the two ends: at I1 = 1 uA and I3 = 3 uA the i1 and i3 loops had read 237.8 deg and
+   213.6 deg, from a loop gain of 14 dB and 6 dB at 10 kHz with unity gain near 100 kHz, where the schematic
+   reads 67.8 deg and 79.9 deg with unity gain above 1 MHz (make loops). A 100 us transient of the same
+   extracted netlist at ss_cold, with I1 stepped from 1 uA by 5% at 40 us and I3 from 3 uA by 5% at 60 us,
+   settled within 1% in 0.25 us with 0.5% overshoot and no ringing, so the ac reading is not the loop's. It was
+   not resolved; signoff/pending lists both rows.
 
 Closed-form Tian formula
    A closed-form return-ratio formula did not reproduce a test loop of known gain 50. The loop benches

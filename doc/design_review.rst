@@ -169,11 +169,13 @@ specification's ranges and reading its netlists and waveforms found the cases be
    * - F7
      - After the step from 200 ohm to 2 kohm the heater sits at the rail while the CCII slews 1 uA into 40 pF.
        The feed-forward of F1 lowers the crossover further, so the time above 2 mW grew from 3.05 us to
-       4.12 us at tt and from 3.54 us to 4.81 us at ff_hot.
+       4.12 us at tt and from 3.54 us to 4.81 us at ff_hot (schematic).
      - open (loadstep met)
-     - None yet. In a weak-inversion pair the slew rate over the crossover is fixed, so only a slew boost in
-       the drawn pair can shorten it. signoff/pending lists it.
-     - loadstep: settle_us 6.60, 5.16 and 7.67 us at tt, ss_cold and ff_hot, peak_mw 4.67 mW at tt.
+     - None yet. In a weak-inversion pair the slew rate over the crossover is fixed. A slew booster on an
+       offset pair of its own cut the time to 1.26 us but upset the trim bench's operating points and the
+       X loop at ff_wcs, 50 uW, and was taken out (doc/design_failures.rst). signoff/pending lists it.
+     - loadstep (.ci/run, extracted core): time above 2 mW 4.06, 3.89 and 4.74 us, peak 4.67, 3.89 and
+       5.49 mW, settling 6.57, 5.13 and 7.64 us at tt, ss_cold and ff_hot.
    * - F8
      - The quad's pretrim spread over 200 samples: design review R2 asks for at most 3% sigma.
      - open (pretrim_mc met)
@@ -186,6 +188,15 @@ specification's ranges and reading its netlists and waveforms found the cases be
      - xloop prints dc_ratio_db from the split of the returned signal between x and hsense at 10 Hz.
      - xloop: 6.02 to 6.17 dB over the three corners (``make opcheck``, extracted core) and 5.84 to 6.16 dB at
        the crossings (``make crossings``, schematic core), against 6.02 dB within 1 dB.
+   * - F10
+     - The loop benches added 180 deg to the phase at unity gain as cph gave it, so a phase past +180 deg read as
+       a large margin. tlmult_pm_i1 and tlmult_pm_i3 passed at ss_cold on the extracted core only through their
+       high ends: the low ends (I1 = 1 uA, I3 = 3 uA) had read 237.8 and 213.6 deg.
+     - false pass
+     - xloop, vtoi_loop, tlmult_loops and wilson_loop take the phase into (-360, 0]. The two low ends now read
+       -122.2 and -146.4 deg; a transient step of the same extracted netlist settles in 0.25 us with 0.5%
+       overshoot, so signoff/pending lists both rows as an ac reading not resolved.
+     - tlmult_loops at ss_cold (``make opcheck``'s base run, extracted core); doc/design_failures.rst.
 
 Drawn core
 ----------

@@ -72,7 +72,8 @@ foreach case 0 1
     meas ac ugf_hz when tloop_db=0 fall=last
     meas ac phase_deg find tloop_deg when tloop_db=0 fall=last
     let index = 3*$case + $loop - 1
-    let pm[index] = 180 + phase_deg
+    * The phase at unity gain is taken into (-360, 0], so that a wrapped phase never reads as a margin
+    let pm[index] = 180 + phase_deg - 360*ceil(phase_deg/360)
     let ugf[index] = ugf_hz
     let low_db = tloop_db[0]
     echo loop i$loop: $&low_db dB at 10 kHz, unity gain at $&ugf_hz Hz

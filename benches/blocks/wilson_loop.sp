@@ -71,7 +71,8 @@ foreach case 0 1
   let tloop_deg = 180*cph(tloop)/pi
   meas ac ugf_hz when tloop_db=0 fall=last
   meas ac phase_deg find tloop_deg when tloop_db=0 fall=last
-  let pm[$case] = 180 + phase_deg
+  * The phase at unity gain is taken into (-360, 0], so that a wrapped phase never reads as a margin
+  let pm[$case] = 180 + phase_deg - 360*ceil(phase_deg/360)
   let ugf[$case] = ugf_hz
   let low_db = tloop_db[0]
   echo loop: $&low_db dB at 10 kHz, unity gain at $&ugf_hz Hz

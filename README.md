@@ -37,6 +37,17 @@ base-current cancellation (see the thesis "A controllable constant-power generat
 thermal-anemometry applications", section 3.3, for the principle). Every quad device is 64 repeated npn13G2 units
 with Nx = 2, and every npn collector has an sg13_hv cascode.
 
+## Drawn core
+
+The core (the quad with its servos, followers, cascodes and compensation capacitors, the two level shifters and
+the CCII input pair) is drawn: layout/pcells.py makes each kit PCell once with KLayout, and layout/core.tcl places
+them in Magic and writes build/layout/core.gds (`make layout`). The quad is a common-centroid array of its 256
+npn13G2 units (Nx = 2) ringed by dummy units. Every system bench in signoff/saaflowheater.toml simulates the
+extracted core with the other blocks from their schematics; signoff/core.toml holds the core to zero drc errors,
+an lvs match and the multiplier row on its own. doc/core_layout.png (made by layout/core_png.py) shows it.
+
+![drawn core](doc/core_layout.png)
+
 ## Pins
 
 | Pin | Direction | Range | Function |
@@ -51,41 +62,67 @@ with Nx = 2, and every npn collector has an sg13_hv cascode.
 
 ## Results
 
-Figures from the schematic of every block (no block is drawn yet), from one whole `signoff run
-signoff/saaflowheater.toml` (the second command above) on the benches named. It ended SIGNOFF OPEN: every row is met
-on the schematic but model_agree, whose model is not built yet. The trim code is chosen at 27 C and 3.3 V for each process corner and
-then held. A row whose bench has not yet run at a corner shows a dash.
+Figures from one whole run of `.ci/run` on a clean clone (`make test`, the second command above; 20 min 35 s on
+8 cores). Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
+build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
+schematic", because those blocks have no layout yet. signoff/saaflowheater.toml ended SIGNOFF OPEN: every row is met
+but model_agree, whose Verilog-A model is not built yet. signoff/core.toml and signoff/crossings.toml ended SIGNOFF
+PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and then held. A row that the
+specification states at typical only has one figure. The planted fault of the saaflowheater configuration (the
+quad's cancellation branch left open in the schematic and the layout script alike) failed mult_unity, as it must.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| power error at 1 mW, 100 ohm to 2 kohm (power) | 3% | 0.17% | 0.12% | 0.24% |
-| power error at 50 uW, 100 ohm to 2 kohm (power) | 5% | 0.40% | 0.36% | 0.68% |
-| error before trim, 1 mW into 1 kohm (power) | 12% | 0.17% | 0.12% | 0.23% |
+| power error at 1 mW, 100 ohm to 2 kohm (power) | 3% | 0.10% | 0.16% | 0.17% |
+| power error at 50 uW, 100 ohm to 2 kohm (power) | 5% | 0.34% | 0.31% | 0.62% |
+| error before trim, 1 mW into 1 kohm (power) | 12% | 0.10% | 0.06% | 0.16% |
 | trim span over 32 codes (trim) | at least 25% | 26.70% | | |
 | largest trim step (trim) | 1% | 0.960% | | |
-| multiplier error, I3 over 30:1 (mult) | 1% | 0.14% | 0.29% | 0.08% |
-| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 78.1 and 56.8 deg | 82.9 and 54.1 deg | 76.5 and 53.6 deg |
-| V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.3 deg | 56.0 deg | 57.1 deg |
-| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 4.5 us | 3.4 us | 5.5 us |
-| settling after the supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 0.0 and 4.1 us | 0.0 and 3.2 us | 0.1 and 4.8 us |
-| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 1.01% | 1.05% | 1.01% |
-| worst error before trim, 30 samples (match) | 12% | 5.74% | 5.76% | 5.67% |
+| multiplier error, I3 over 30:1 (mult) | 1% | 0.21% | 0.35% | 0.10% |
+| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 72.4 and 66.1 deg | 78.1 and 72.2 deg | 70.0 and 61.0 deg |
+| V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.4 deg | 56.0 deg | 57.1 deg |
+| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 6.6 us | 5.1 us | 7.6 us |
+| settling from the start of the 10 us supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.3 and 12.9 us | 12.4 and 12.6 us |
+| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 0.89% | | |
+| worst error before trim, 30 samples (match) | 12% | 7.05% | 6.83% | 7.23% |
 | supply current beyond the heater (supply) | 1.0 mA | 0.78 mA | | |
-| 10 uW into 100 ohm, stretch (power) | 5% | 0.89% | 0.77% | 1.95% |
-| 0.2 mW into 5 kohm, stretch (power) | 3% | 0.17% | 0.13% | 0.26% |
+| 10 uW into 100 ohm, stretch (power) | 5% | 0.81% | 0.71% | 1.88% |
+| 0.2 mW into 5 kohm, stretch (power) | 3% | 0.10% | 0.07% | 0.18% |
+| quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 63.1, 70.6, 71.5 deg | 81.0, 73.9, 76.5 deg | 65.6, 70.5, 74.5 deg |
+| Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.2 deg | 89.2 deg | 88.6 deg |
 
-Settling is timed from the step, or from the end of the 10 us supply ramp, to the last exit from a band of 1%
-around the final power, and the final power must lie within 3% of the set power. The Verilog-A model and its agreement with the transistors are not built yet and stand in signoff/pending.
+Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
+around the final power, and the final power must lie within 3% of the set power. After the load step the heater
+peaks at 4.67 mW (tt), 3.89 mW (ss_cold) and 5.49 mW (ff_hot) and stays above 2 mW for 4.06 us, 3.89 us and 4.74
+us, while the CCII slews; signoff/pending lists it. The last four rows are the project's own, not the
+specification's.
 
-Power-by-load table at tt after trim (power, schematic):
+Power-by-load table at tt after trim, as `make table` prints it (power bench, same run, extracted core):
 
 | R_H (ohm) | error at 1 mW (%) | error at 50 uW (%) |
 |---|---|---|
-| 100 | +0.048 | +0.404 |
-| 200 | +0.118 | +0.376 |
-| 500 | +0.163 | +0.348 |
-| 1000 | +0.166 | +0.330 |
-| 2000 | +0.143 | +0.313 |
+| 100 | -0.015 | +0.343 |
+| 200 | +0.054 | +0.314 |
+| 500 | +0.097 | +0.286 |
+| 1000 | +0.098 | +0.268 |
+| 2000 | +0.072 | +0.249 |
+
+The core alone (signoff/core.toml, same run): zero drc errors, an lvs match, the multiplier row on the extracted
+core at the three corners, and the planted layout fault caught by lvs.
+
+At the crossings of the specification's ranges (signoff/crossings.toml, same run, core from its schematic: see
+signoff/pending) the X loop held at least 58.1 deg at 1 mW (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2
+kohm) and 64.6 deg at 50 uW, and the CCII copied V_H onto R_REF within 0.25 mV. `make crossings` ran every block
+bench there; doc/records/crossings_*.txt hold what each printed.
+
+### Runs outside CI
+
+| Target | What it ran | Result (record) |
+|---|---|---|
+| `make loops` | quad and Wilson loop benches and the quad's operating point at three corners, schematic | doc/records/tlmult_*.txt, wilson_loop.txt |
+| `make crossings` | every block bench and xloop at five crossings, schematic | doc/records/crossings_*.txt |
+| `make mc200` | 200 mismatch samples at tt, seeds 1 to 200, schematic | pretrim sigma 3.09%, worst 11.99%; 50 uW, 100 ohm after trim: sigma 0.913%, 95% upper bound 0.996% (doc/records/mc200.txt) |
+| `make opcheck` | the benches whose operating points come from the transient fallback, again with the start transient doubled, extracted core | doc/records/opcheck.txt |
 
 ## Trim
 
@@ -99,8 +136,10 @@ measurement as a callable, so the same function serves the benches and a tester.
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off; only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending) |
+| `signoff` | the project's sign-off, which the project needs; only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending) |
 | ngspice 45 | every bench, on the kit's models under $PDK_ROOT/ihp-sg13g2 |
+| Magic | places the core's PCells and writes its GDS (layout/core.tcl) |
+| KLayout | its Python module in $PYTHON_EXE (default /opt/eda/bin/python3) makes the kit's PCells (layout/pcells.py); the klayout program draws doc/core_layout.png (layout/core_png.py) |
 | Python 3 with numpy and pytest | trim procedure, measurements and their tests |
 
 The open items are in signoff/pending, which CI prints. Design failures met on the way are in
