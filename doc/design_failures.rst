@@ -194,6 +194,11 @@ reset took back the settings
    before it was lost. The heater is now a bench source on a control node, so no bench resets the
    circuit.
 
+Block benches probed schematic nets on the extracted core
+   Once the core's layout was listed, make blocks ran the shorted-heater bench on the extracted core, where the
+   quad's inner nets that it probes (v(xdut.xopen.xcore.xmult.q1c) and the like) do not exist under those names,
+   and every figure failed. make blocks now passes --schematic, as its records always said.
+
 The transient operating point read the supply ramp
    With the supply written as a ramp from 0 V, the transient operating point read the ramp's value at
    time zero and the trim measurement failed. The supply PWL is held flat for operating points and

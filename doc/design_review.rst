@@ -98,8 +98,9 @@ closes one loop through its input node. tlmult_loops breaks each servo at its se
 wilson_loop breaks the mirror between iin and the output gates (iins), each with a Tian probe at both ends of
 its current range. Each has a row of its own at 50 deg in signoff/saaflowheater.toml (tlmult_pm_i1,
 tlmult_pm_i2, tlmult_pm_i3, wilson_pm), so every ``signoff run`` shows them at the three corners. ``make loops``
-on the schematic printed least margins of 67.3, 67.8 and 72.1 deg (i1), 74.2, 74.1 and 72.2 deg (i2), 79.2, 79.5
-and 77.9 deg (i3) and 90.0, 91.6 and 90.3 deg (Wilson) at tt, ss_cold and ff_hot (doc/records). The Wilson's
+on the schematic printed least margins of 68.6, 67.8 and 68.2 deg (i1), 73.3, 74.2 and 73.8 deg (i2), 78.8, 79.8
+and 77.9 deg (i3) and 90.2, 90.2 and 91.2 deg (Wilson) at tt, ss_cold and ff_hot (doc/records). On the extracted
+core (.ci/run) the ss_cold low ends of i1 and i3 read no margin (F10). The Wilson's
 current limiter has a fixed replica gate and closes no loop.
 
 Repairs after the first whole run
@@ -196,7 +197,7 @@ specification's ranges and reading its netlists and waveforms found the cases be
      - xloop, vtoi_loop, tlmult_loops and wilson_loop take the phase into (-360, 0]. The two low ends now read
        -122.2 and -146.4 deg; a transient step of the same extracted netlist settles in 0.25 us with 0.5%
        overshoot, so signoff/pending lists both rows as an ac reading not resolved.
-     - tlmult_loops at ss_cold (``make opcheck``'s base run, extracted core); doc/design_failures.rst.
+     - tlmult_loops at ss_cold in .ci/run (extracted core); doc/design_failures.rst.
 
 Drawn core
 ----------
