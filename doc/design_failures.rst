@@ -217,8 +217,19 @@ A wrapped phase read as a margin
    213.6 deg, from a loop gain of 14 dB and 6 dB at 10 kHz with unity gain near 100 kHz, where the schematic
    reads 67.8 deg and 79.9 deg with unity gain above 1 MHz (make loops). A 100 us transient of the same
    extracted netlist at ss_cold, with I1 stepped from 1 uA by 5% at 40 us and I3 from 3 uA by 5% at 60 us,
-   settled within 1% in 0.25 us with 0.5% overshoot and no ringing, so the ac reading is not the loop's. It was
-   not resolved; signoff/pending lists both rows.
+   settled within 1% in 0.25 us with 0.5% overshoot and no ringing, so the ac reading is not the loop's. The
+   next note gives its cause.
+
+The loop bench linearized an unsettled start
+   Swept from 1 Hz, the i1 loop gain of the extracted core at ss_cold, I1 = 1 uA, stayed flat at 14.8 dB down to
+   0.1 mHz, where the schematic read 42.6 dB, although both printed the same node voltages to six digits. A dc
+   sweep of the probe source over +-100 uV moved the sense node by a few uV at most in both, so the dc loop
+   gain of the extracted core was far above 14.8 dB. In a copy of the netlist without the self-heating of Q4 the
+   ac analysis read 44 dB, which the few mK of self-heating at these currents cannot explain. An ac analysis
+   from a Newton operating point, started with the transient's node voltages as nodesets, read 58.6 dB, and one
+   from a start of 60 us after a 20 us ramp read 41.9 dB: the 30 us start of corner_start had not settled the
+   state that the ac analysis linearizes. tlmult_loops now starts each operating point from 60 us after a
+   20 us ramp, and make opcheck runs it, and wilson_loop, again with that start doubled.
 
 Closed-form Tian formula
    A closed-form return-ratio formula did not reproduce a test loop of known gain 50. The loop benches

@@ -98,9 +98,10 @@ closes one loop through its input node. tlmult_loops breaks each servo at its se
 wilson_loop breaks the mirror between iin and the output gates (iins), each with a Tian probe at both ends of
 its current range. Each has a row of its own at 50 deg in signoff/saaflowheater.toml (tlmult_pm_i1,
 tlmult_pm_i2, tlmult_pm_i3, wilson_pm), so every ``signoff run`` shows them at the three corners. ``make loops``
-on the schematic printed least margins of 68.6, 67.8 and 68.2 deg (i1), 73.3, 74.2 and 73.8 deg (i2), 78.8, 79.8
+on the schematic printed least margins of 68.3, 67.8 and 69.7 deg (i1), 73.5, 74.3 and 72.3 deg (i2), 78.8, 79.8
 and 77.9 deg (i3) and 90.2, 90.2 and 91.2 deg (Wilson) at tt, ss_cold and ff_hot (doc/records). On the extracted
-core (.ci/run) the ss_cold low ends of i1 and i3 read no margin (F10). The Wilson's
+core (``make opcheck``, the figures as committed) they read 63.7, 62.9 and 64.6 deg (i1), 70.9, 72.3 and 70.0
+deg (i2), 73.3, 75.0 and 71.6 deg (i3) and 89.2, 89.2 and 88.6 deg (Wilson), after the repair of F10. The Wilson's
 current limiter has a fixed replica gate and closes no loop.
 
 Repairs after the first whole run
@@ -142,11 +143,13 @@ specification's ranges and reading its netlists and waveforms found the cases be
        fallback, so a node may be unsettled. Every op is a fresh 30 us transient from a 10 us supply ramp,
        because optran skips Newton.
      - may falsify any DC figure
-     - ``make opcheck`` runs the five benches at the three corners as committed and with the start transient
-       doubled (60 us from a 20 us ramp), and compares every figure against a tenth of its margin.
-     - ``make opcheck`` (extracted core): 21 of 21 figures settled (doc/records/opcheck.txt). The largest
-       shift is mult_unity's at ss_cold, 0.0106 points against a tenth of its margin of 0.065; the trim,
-       xloop, vtoi_loop and supply figures moved by less than 1e-6.
+     - ``make opcheck`` runs the five benches, and the loop benches tlmult_loops and wilson_loop (F10), at the
+       three corners as committed and with the start transient doubled (60 us from a 20 us ramp; 120 us from
+       40 us for tlmult_loops), and compares every figure against a tenth of its margin.
+     - ``make opcheck`` (extracted core): 33 of 33 figures settled (doc/records/opcheck.txt). The largest
+       shift against its allowance is tlmult_pm_i1's at ss_cold, 0.55 deg against 1.29 deg; mult_unity moved
+       0.0106 points at ss_cold against 0.065; the trim, xloop, vtoi_loop and supply figures moved by less
+       than 1e-6.
    * - F4
      - The quad's servo loops and the Wilson's input loop were shown at tt only, and the tlmult block benches did
        not converge alone at ff_hot.
@@ -194,10 +197,12 @@ specification's ranges and reading its netlists and waveforms found the cases be
        a large margin. tlmult_pm_i1 and tlmult_pm_i3 passed at ss_cold on the extracted core only through their
        high ends: the low ends (I1 = 1 uA, I3 = 3 uA) had read 237.8 and 213.6 deg.
      - false pass
-     - xloop, vtoi_loop, tlmult_loops and wilson_loop take the phase into (-360, 0]. The two low ends now read
-       -122.2 and -146.4 deg; a transient step of the same extracted netlist settles in 0.25 us with 0.5%
-       overshoot, so signoff/pending lists both rows as an ac reading not resolved.
-     - tlmult_loops at ss_cold in .ci/run (extracted core); doc/design_failures.rst.
+     - xloop, vtoi_loop, tlmult_loops and wilson_loop take the phase into (-360, 0]. The two low ends then
+       read -122.2 and -146.4 deg, from 14.8 dB and 6.3 dB of loop gain at 1 Hz, while a transient step settled
+       in 0.25 us with 0.5% overshoot: the ac analysis had linearized a 30 us start that was not settled (a
+       60 us start read 41.9 dB for i1). tlmult_loops starts from 60 us after a 20 us ramp.
+     - tlmult_loops in ``make opcheck`` (extracted core): i1 62.9 deg and i3 75.0 deg at ss_cold, 63.5 and
+       76.0 deg with the start doubled; doc/design_failures.rst.
 
 Drawn core
 ----------

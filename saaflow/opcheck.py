@@ -11,7 +11,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "saaflowheater.limits.toml"
+SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
+LIMITS = SIGNOFF / "saaflowheater.limits.toml"
+PROJECT = SIGNOFF / "saaflowheater.toml"
 
 
 class OpCheckError(ValueError):
@@ -39,11 +41,17 @@ def read_values(path):
     return values
 
 
-def limits(path=LIMITS):
-    """{row: (min, max)} of the locked rows."""
-    with open(path, "rb") as file:
-        table = tomllib.load(file)
-    return {spec["name"]: (spec.get("min"), spec.get("max")) for spec in table["spec"]}
+def limits(paths=(LIMITS, PROJECT)):
+    """{row: (min, max)} of the locked rows and of the project's own rows."""
+    bounds = {}
+    for path in paths:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+        for spec in table.get("spec", []):
+            if spec["name"] in bounds:
+                raise OpCheckError(f"{spec['name']} has a limit in two files")
+            bounds[spec["name"]] = (spec.get("min"), spec.get("max"))
+    return bounds
 
 
 def margin(value, bound):

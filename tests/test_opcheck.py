@@ -69,3 +69,16 @@ def test_locked_limits_are_read():
     bounds = opcheck.limits()
     assert bounds["xloop_pm"] == (50, None)
     assert bounds["mult_unity"] == (None, 1)
+
+
+def test_project_rows_are_read():
+    bounds = opcheck.limits()
+    assert bounds["tlmult_pm_i1"] == (50, None)
+    assert bounds["wilson_pm"] == (50, None)
+
+
+def test_a_row_limited_twice_fails(tmp_path):
+    path = tmp_path / "rows.toml"
+    path.write_text('[[spec]]\nname = "xloop_pm"\nmin = 40\n')
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.limits((opcheck.LIMITS, path))

@@ -66,9 +66,8 @@ Figures from one whole run of `.ci/run` on a clean clone (`make test`, the secon
 8 cores). Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
 schematic", because those blocks have no layout yet. signoff/saaflowheater.toml ended SIGNOFF OPEN: every row is met
-but model_agree, whose Verilog-A model is not built yet, and tlmult_pm_i1 and tlmult_pm_i3, whose ac reading at
-ss_cold at the low end of the input currents is not the loop's (signoff/pending, doc/design_failures.rst). signoff/core.toml and signoff/crossings.toml ended SIGNOFF
-PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and then held. A row that the
+but model_agree, whose Verilog-A model is not built yet (signoff/pending). signoff/core.toml and
+signoff/crossings.toml ended SIGNOFF PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and then held. A row that the
 specification states at typical only has one figure. The planted fault of the saaflowheater configuration (the
 quad's cancellation branch left open in the schematic and the layout script alike) failed mult_unity, as it must.
 
@@ -89,7 +88,7 @@ quad's cancellation branch left open in the schematic and the layout script alik
 | supply current beyond the heater (supply) | 1.0 mA | 0.78 mA | | |
 | 10 uW into 100 ohm, stretch (power) | 5% | 0.81% | 0.71% | 1.88% |
 | 0.2 mW into 5 kohm, stretch (power) | 3% | 0.10% | 0.07% | 0.18% |
-| quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 63.1, 70.6, 71.5 deg | -122.2 (open), 73.9, -146.4 deg (open) | 65.6, 70.5, 74.5 deg |
+| quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 63.7, 70.9, 73.3 deg | 62.9, 72.3, 75.0 deg | 64.6, 70.0, 71.6 deg |
 | Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.2 deg | 89.2 deg | 88.6 deg |
 
 Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
@@ -120,10 +119,10 @@ bench there; doc/records/crossings_*.txt hold what each printed.
 
 | Target | What it ran | Result (record) |
 |---|---|---|
-| `make loops` | quad and Wilson loop benches and the quad's operating point at three corners, schematic | least margins 67.8 deg (i1), 73.3 deg (i2), 77.9 deg (i3), 90.2 deg (Wilson); Q3 cascode margin 50 mV at ff_hot, 50 uW (doc/records/tlmult_*.txt, wilson_loop.txt) |
+| `make loops` | quad and Wilson loop benches and the quad's operating point at three corners, schematic | least margins 67.8 deg (i1), 72.3 deg (i2), 77.9 deg (i3), 90.2 deg (Wilson); Q3 cascode margin 50 mV at ff_hot, 50 uW (doc/records/tlmult_*.txt, wilson_loop.txt) |
 | `make crossings` | every block bench and xloop at five crossings, schematic | every bench gave its figures; X loop at least 58.1 deg (doc/records/crossings_*.txt) |
 | `make mc200` | 200 mismatch samples at tt, seeds 1 to 200, schematic | pretrim sigma 3.09%, worst 11.99%; 50 uW, 100 ohm after trim: sigma 0.913%, 95% upper bound 0.996% (doc/records/mc200.txt) |
-| `make opcheck` | trim, mult, xloop, vtoi_loop and supply at three corners, again with the start transient doubled, extracted core | 21 of 21 figures moved by less than a tenth of their margin (doc/records/opcheck.txt) |
+| `make opcheck` | trim, mult, xloop, vtoi_loop, supply, tlmult_loops and wilson_loop at three corners, again with the start transient doubled, extracted core | 33 of 33 figures moved by less than a tenth of their margin (doc/records/opcheck.txt) |
 
 ## Trim
 
