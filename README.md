@@ -62,7 +62,7 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone (`make test`, the second command above; 19 min 46 s on
+Figures from one whole run of `.ci/run` on a clean clone (`make test`, the second command above; 17 min 50 s on
 8 cores). Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
 schematic", because those blocks have no layout yet. signoff/saaflowheater.toml ended SIGNOFF OPEN: every row is met
