@@ -1,6 +1,7 @@
 * Return ratio at the shared gate of the X pass device and the Z copy
 
 .include benches/lib/sources.spice
+.include benches/lib/loop_margin.spice
 .include benches/lib/fixture.spice
 .include benches/lib/heater.spice
 .include blocks/saaflowheater.spice
@@ -38,8 +39,7 @@ foreach ctrl 1 0.05
   let loop_deg = 180*cph(loop)/pi
   meas ac ugf_hz when loop_db=0 fall=last
   meas ac phase_deg find loop_deg when loop_db=0 fall=last
-  * The phase at unity gain is taken into (-360, 0], so that a wrapped phase never reads as a margin
-  let pm = 180 + phase_deg - 360*ceil(phase_deg/360)
+  let pm = margin_deg(phase_deg)
   let dc_db = loop_db[0]
   if $ctrl = 1
     echo pm_deg = $&pm

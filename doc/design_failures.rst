@@ -210,9 +210,10 @@ Benches
 A wrapped phase read as a margin
    With the slew booster in, xloop printed a 50 uW margin of 340.7 deg at ff_wcs, 100 ohm, which the 50 deg row
    would have passed: the phase from cph had run past +180 deg at unity gain, and the margin was -19.3 deg.
-   xloop, vtoi_loop, tlmult_loops and wilson_loop now take the phase at unity gain into (-360, 0] before adding
-   180 deg (the block benches ccii_loop and vtoi_block_loop keep their own arithmetic). That showed that the
-   first whole run on the extracted core had passed tlmult_pm_i1 and tlmult_pm_i3 at ss_cold only because each
+   Every loop bench (xloop, vtoi_loop, tlmult_loops, wilson_loop, ccii_loop and vtoi_block_loop) now takes the
+   phase at unity gain into (-360, 0] before adding 180 deg, through margin_deg of benches/lib/loop_margin.spice.
+   That showed that the first whole run on the extracted core had passed tlmult_pm_i1 and tlmult_pm_i3 at
+   ss_cold only because each
    row takes the lesser of the two ends: at I1 = 1 uA and I3 = 3 uA the i1 and i3 loops had read 237.8 deg and
    213.6 deg, from a loop gain of 14 dB and 6 dB at 10 kHz with unity gain near 100 kHz, where the schematic
    reads 67.8 deg and 79.9 deg with unity gain above 1 MHz (make loops). A 100 us transient of the same

@@ -197,7 +197,7 @@ specification's ranges and reading its netlists and waveforms found the cases be
        a large margin. tlmult_pm_i1 and tlmult_pm_i3 passed at ss_cold on the extracted core only through their
        high ends: the low ends (I1 = 1 uA, I3 = 3 uA) had read 237.8 and 213.6 deg.
      - false pass
-     - xloop, vtoi_loop, tlmult_loops and wilson_loop take the phase into (-360, 0]. The two low ends then
+     - Every loop bench takes the phase into (-360, 0] (benches/lib/loop_margin.spice). The two low ends then
        read -122.2 and -146.4 deg, from 14.8 dB and 6.3 dB of loop gain at 1 Hz, while a transient step settled
        in 0.25 us with 0.5% overshoot: the ac analysis had linearized a 30 us start that was not settled (a
        60 us start read 41.9 dB for i1). tlmult_loops starts from 60 us after a 20 us ramp.

@@ -4,6 +4,7 @@ CCII X loop gain at the shared gate
 .include blocks/lshift.spice
 .include blocks/ccii_pair.spice
 .include 'benches/lib/sources.spice'
+.include benches/lib/loop_margin.spice
 .option reltol=1e-4 method=gear
 
 * supply and bias stand-in
@@ -62,12 +63,12 @@ foreach vy 0.0707 1.41 1.8
   let k = real(mean(loop_db gt 0)) * length(loop_db)
   let part = loop_db[k - 1] / (loop_db[k - 1] - loop_db[k])
   let ugf = exp(logf[k - 1] + part * (logf[k] - logf[k - 1]))
-  let pm = 180 + loop_ph[k - 1] + part * (loop_ph[k] - loop_ph[k - 1])
+  let pm = margin_deg(loop_ph[k - 1] + part * (loop_ph[k] - loop_ph[k - 1]))
 
   * crossing of 2T, where T is at -6.02 dB
   let k = real(mean(loop_db gt -6.0206)) * length(loop_db)
   let part = (loop_db[k - 1] + 6.0206) / (loop_db[k - 1] - loop_db[k])
-  let pm2 = 180 + loop_ph[k - 1] + part * (loop_ph[k] - loop_ph[k - 1])
+  let pm2 = margin_deg(loop_ph[k - 1] + part * (loop_ph[k] - loop_ph[k - 1]))
 
   let t_low = loop_db[0]
   echo "V(y) $vy V, I_Z $iz_now uA: T(1 Hz) $&t_low dB, ugf $&ugf Hz, margin $&pm deg, with 2T $&pm2 deg"

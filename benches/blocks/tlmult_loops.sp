@@ -1,6 +1,7 @@
 * Quad servo loop gains of the core, Tian probes at i1s, i2s and i3s
 
 .include benches/lib/sources.spice
+.include benches/lib/loop_margin.spice
 * Shunt every node with 1 Tohm, because without it the ac analysis at ss_cold linearized the quad
 * into a positive loop gain that the operating point does not have
 .option rshunt=1e12
@@ -76,8 +77,7 @@ foreach case 0 1
     meas ac ugf_hz when tloop_db=0 fall=last
     meas ac phase_deg find tloop_deg when tloop_db=0 fall=last
     let index = 3*$case + $loop - 1
-    * The phase at unity gain is taken into (-360, 0], so that a wrapped phase never reads as a margin
-    let pm[index] = 180 + phase_deg - 360*ceil(phase_deg/360)
+    let pm[index] = margin_deg(phase_deg)
     let ugf[index] = ugf_hz
     let low_db = tloop_db[0]
     echo loop i$loop: $&low_db dB at 10 kHz, unity gain at $&ugf_hz Hz

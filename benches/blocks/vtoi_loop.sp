@@ -1,5 +1,6 @@
 V-to-I loop gain, Tian probe between drv and gate
 .include benches/lib/sources.spice
+.include benches/lib/loop_margin.spice
 .option method=gear reltol=1e-5
 
 * converter with its bias, control behind 1 kohm, i1 into 1.8 V
@@ -41,7 +42,7 @@ foreach vc 0.05 1.0 0.01
   let tph = 180/pi*cph(t)
   meas ac ugf when tdb=0 cross=1
   meas ac phu find tph at=ugf
-  let pm = 180 + phu
+  let pm = margin_deg(phu)
   let gdc = tdb[0]
   let pm_all[level] = pm
   let ugf_all[level] = ugf

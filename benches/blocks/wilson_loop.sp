@@ -1,6 +1,7 @@
 * Wilson mirror input loop, Tian probe between iin and the output gates
 
 .include benches/lib/sources.spice
+.include benches/lib/loop_margin.spice
 .include benches/lib/heater.spice
 * Shunt every node with 1 Tohm, because without it the ac analysis at ss_cold linearized the quad
 * into a positive loop gain that the operating point does not have
@@ -71,8 +72,7 @@ foreach case 0 1
   let tloop_deg = 180*cph(tloop)/pi
   meas ac ugf_hz when tloop_db=0 fall=last
   meas ac phase_deg find tloop_deg when tloop_db=0 fall=last
-  * The phase at unity gain is taken into (-360, 0], so that a wrapped phase never reads as a margin
-  let pm[$case] = 180 + phase_deg - 360*ceil(phase_deg/360)
+  let pm[$case] = margin_deg(phase_deg)
   let ugf[$case] = ugf_hz
   let low_db = tloop_db[0]
   echo loop: $&low_db dB at 10 kHz, unity gain at $&ugf_hz Hz
