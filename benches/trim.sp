@@ -31,5 +31,14 @@ let p16_mw = 1e3*power[16]
 let span_pct = 100*(vecmax(power) - vecmin(power))/power[16]
 let step_max_pct = 100*vecmax(abs(power[1,31]/power[0,30] - 1))
 print p16_mw span_pct step_max_pct
+
+* Law for the datasheet plot, in a plot of its own, since wrdata needs the code as its scale
+setplot new
+let trim_code = vector(32)
+let trim_power = power
+setscale trim_code
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat trim_power
 .endc
 .end

@@ -42,6 +42,10 @@ foreach ctrl 1 0.05
   let pm = margin_deg(phase_deg)
   let dc_db = loop_db[0]
   if $ctrl = 1
+    * Loop at 1 mW for the datasheet plot
+    set wr_singlescale
+    set wr_vecnames
+    wrdata xloop.dat loop_db loop_deg
     echo pm_deg = $&pm
     echo ugf_1mw_hz = $&ugf_hz
     echo dc_1mw_db = $&dc_db

@@ -182,6 +182,22 @@ Transient operating point stopped at ss_bcs, 2 kohm
    7, which holds the transient to smaller steps, every operating point passed and the loop read 58.1 deg at 1
    mW and 64.6 deg at 50 uW. signoff/crossings.toml sets it.
 
+Verilog-A model
+---------------
+
+The model's grid found a second heater current
+   The first model_grid run at tt printed power errors of 1e9% at 20 uW and 50 uW into 100 ohm to 500 ohm.
+   Each error term of the model is linear in the block currents, and at a start from zero heater voltage
+   I3 is near zero, so the quad's ideal output ran to amperes and the term q_iout I_out turned the heater
+   current negative. The solver then settled on that second solution. The quad's output is now bounded
+   by the Wilson's clamp current over its gain, as the transistors bound it, and the heater current is
+   kept between zero and the clamp. The same run then printed 0.41% at 50 uW at worst.
+
+A shorter start for the block benches
+   A 15 us transient start (5 us ramp) in place of the 30 us start cut the quad bench by a quarter, but its
+   readings moved by up to 20% of a small current at ff_hot and 1.2% at ss_cold. The block benches keep the
+   start of the whole-driver benches.
+
 Bench infrastructure
 --------------------
 

@@ -22,10 +22,13 @@ DECK = """* saaflowheater command bench
 .include "{header}"
 .include "{netlist}"
 .include "{root}/blocks/saaflowheater.spice"
-.include "{root}/benches/lib/sources.spice"
+{bench}.end
+"""
+
+BENCH = """.include "{root}/benches/lib/sources.spice"
 .include "{root}/benches/lib/fixture.spice"
 .include "{root}/benches/lib/heater.spice"
-vdd vdd 0 dc {{vdd}} pwl(0 {{vdd}} 1 {{vdd}})
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vctrl ctrl 0 dc 1
 vbit4 bit4 0 dc 1
 vbit3 bit3 0 dc 0
@@ -33,12 +36,16 @@ vbit2 bit2 0 dc 0
 vbit1 bit1 0 dc 0
 vbit0 bit0 0 dc 0
 xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
-xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
+{name} vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 {cell}
 vheat heat film 0
 vload rset 0 dc 1k pwl(0 1k 1 1k)
 xheater film hsense 0 rset heater_ctl
-.end
 """
+
+
+def bench(name, cell, vdd="{vdd}"):
+    """The driver's bench (supply, control, trim bits, references and heater) around one instance."""
+    return BENCH.format(root=ROOT, name=name, cell=cell, vdd=vdd)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -98,7 +105,7 @@ def open_session(name):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("this bench runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT)
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, bench=bench("xdut", "saaflowheater"))
     session = spice.Session(deck, folder, name)
     session.command([OPTRAN])
     return session
@@ -107,8 +114,8 @@ def open_session(name):
 class Driver:
     """Sets the driver's conditions and reads its power."""
 
-    def __init__(self, session, law=TrimLaw()):
-        self.session, self.law = session, law
+    def __init__(self, session, law=TrimLaw(), starts=OPTRANS):
+        self.session, self.law, self.starts = session, law, starts
 
     def set(self, conditions, code=16, ctrl=1.0, load=None, step=None):
         """Temperature, supply, trim code, control voltage and heater (a resistance, or a (low, high, time) step)."""
@@ -130,14 +137,14 @@ class Driver:
     def error_pct(self, conditions, code, ctrl, load):
         """Power error at one point, from an operating point."""
         self.set(conditions, code, ctrl, load)
-        for attempt, optran in enumerate(OPTRANS):
+        for attempt, optran in enumerate(self.starts):
             try:
                 text = self.session.command([optran, "op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
                 break
             except spice.SimulationError as error:
-                if attempt == len(OPTRANS) - 1 or "Transient op failed" not in str(error):
+                if attempt == len(self.starts) - 1 or "Transient op failed" not in str(error):
                     raise
-                print(f"operating point: {error.args[0].split(' after ')[0]}; trying {OPTRANS[attempt + 1]}", flush=True)
+                print(f"operating point: {error.args[0].split(' after ')[0]}; trying {self.starts[attempt + 1]}", flush=True)
         read = spice.values(text, ["pw_vs", "pw_ih", "pw_vc"])
         return measure.power_error_pct(read["pw_vs"], read["pw_ih"], read["pw_vc"])
 

@@ -1,0 +1,356 @@
+"""Verilog-A model of the driver, its parameters from block simulations."""
+
+import dataclasses
+import math
+import numbers
+import os
+from pathlib import Path
+
+import numpy
+
+from . import rig, spice
+
+OSDI = rig.ROOT / "build" / "model" / "saaflowheater.osdi"
+
+# Parameters of model/saaflowheater.va that the blocks set, each with its drift terms _t1, _t2 and _v
+BASE = ("i2_pin", "ibias_pin", "vtoi_gm", "vtoi_vos", "q_err", "q_i1", "q_i3", "q_iout", "x_off", "x_slope",
+        "z_err", "z_slope", "gref_main", "gref_leg4", "gref_leg3", "gref_leg2", "gref_leg1", "gref_leg0", "gref_vc",
+        "w_gain", "w_iout", "w_vout", "w_clamp")
+DRIFTS = ("_t1", "_t2", "_v")
+R_PIN = 100.0
+
+# Operating points of the quad and CCII bench: (power, heater), spanning I1, I3 and I_out of the grid
+QUAD_POINTS = ((1e-3, 100.0), (1e-3, 1000.0), (1e-3, 2000.0), (50e-6, 100.0), (50e-6, 2000.0), (10e-6, 100.0),
+               (200e-6, 5000.0))
+
+# Light bench points: control voltages, Wilson input and output, R_REF code and voltage
+CONTROLS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
+MIRROR_POINTS = tuple((math.sqrt(power / load) / 10.0, math.sqrt(power * load))
+                      for power in (10e-6, 50e-6, 200e-6, 1e-3) for load in (100.0, 500.0, 2000.0, 5000.0)
+                      if math.sqrt(power * load) <= 1.6)
+LEGS = ((0, 1.0), (1, 1.0), (2, 1.0), (4, 1.0), (8, 1.0), (16, 1.0), (16, 0.1), (16, 0.5), (16, 1.5))
+
+# Heater voltage range that the block benches span, and so the model's
+V_HEAT_MAX = 1.6
+
+# I1 = 0.1 A/W x P, from 1 V of control at 1 mW
+AMPS_PER_WATT = 0.1
+
+QUAD_DECK = """* quad and CCII block bench
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/lib/sources.spice"
+vdd vdd 0 dc {{vdd}}
+xibias vdd ibias refsrc iset=10u
+xbias vdd 0 ibias vbn vbp bias
+
+* I1 from a source of 20 Mohm, I2 from the bench reference, through ammeters
+ii1 vdd s1 dc 100u
+r1src vdd s1 20meg
+vm1 s1 i1 0
+xi2 vdd s2 refsrc iset=100u
+vm2 s2 i2 0
+
+* core, CCII output stage and R_REF at code 16, heater voltage forced at hsense
+xcore vdd 0 i1 i1 i2 i2 i3 i3 iout hsense x o1 o2 vbn vbp core
+xout vdd 0 o1 o2 x z gate gate vbn vbp ccii_out
+vm3 z i3 0
+vmx x xr 0
+xref xr 0 vdd 0 0 0 0 rtrim
+vh hsense 0 dc 1
+
+* Wilson mirror as the quad's load, its output at the heater voltage
+vmo win iout 0
+xwilson vdd 0 win win heat vbn vbp wilson
+vmh hsense heat 0
+.end
+"""
+
+LIGHT_DECK = """* V-to-I, Wilson and R_REF block benches
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/lib/sources.spice"
+vdd vdd 0 dc {{vdd}}
+
+* V-to-I with its bias, control behind 1 kohm, I1 into the quad's input level
+xibias_v vdd ibias_v refsrc iset=10u
+vmb ibias_v ibias_vm 0
+xbias_v vdd 0 ibias_vm vbn_v vbp_v bias
+vctl ctl 0 dc 1
+rctl ctl vctrl 1k
+xvtoi vdd 0 vctrl i1 drv drv vbn_v vbp_v vtoi
+vi1 i1 0 dc 1.44
+
+* Wilson with its bias, fed by a sink of 20 Mohm through an ammeter, output forced
+xibias_w vdd ibias_w refsrc iset=10u
+xbias_w vdd 0 ibias_w vbn_w vbp_w bias
+iw wsink 0 dc 100u
+rw wsink 0 20meg
+vmw win wsink 0
+xwilson vdd 0 win win wout vbn_w vbp_w wilson
+vout wout 0 dc 1
+
+* Wilson pulled far past its range by an NMOS, output into 1 ohm, for the clamp
+xwilson_clamp vdd 0 cin cin cout vbn_w vbp_w wilson
+xn_pull cin vdd 0 0 sg13_hv_nmos w=100u l=0.45u ng=4 as=10.4p ad=7.6p ps=62.72u pd=53.52u
+vmc cout cload 0
+rclamp cload 0 1
+
+* R_REF alone, x forced, trim pins at 0 or vdd
+vxr xr 0 dc 1
+xref xr 0 r4 r3 r2 r1 r0 rtrim
+vr4 r4 0 dc 0
+vr3 r3 0 dc 0
+vr2 r2 0 dc 0
+vr1 r1 0 dc 0
+vr0 r0 0 dc 0
+.end
+"""
+
+MODEL_DECK = """* saaflowheater Verilog-A model in the driver's bench
+.control
+pre_osdi {osdi}
+.endc
+{bench}{card}
+.end
+"""
+
+# The model is static: Newton with gmin and source stepping finds its operating point, and a transient is the fallback
+MODEL_STARTS = ("optran 1 1 1 50n 30u 10u",)
+
+
+class ModelError(ValueError):
+    """A parameter or curve that is missing, not a number, or does not fit."""
+
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ModelError(f"{name} is {value!r}, not a finite number")
+    return float(value)
+
+
+def fit(columns, target, name):
+    """Least-squares coefficients of target over the columns (a constant first), and the largest residual."""
+    columns = [numpy.asarray(column, dtype=float) for column in columns]
+    target = numpy.asarray(target, dtype=float)
+    matrix = numpy.column_stack([numpy.ones_like(target), *columns])
+    if not numpy.all(numpy.isfinite(matrix)) or not numpy.all(numpy.isfinite(target)):
+        raise ModelError(f"the {name} readings hold a value that is not a finite number")
+    if len(target) <= matrix.shape[1]:
+        raise ModelError(f"{len(target)} {name} readings cannot fit {matrix.shape[1]} coefficients")
+    coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+    return coefficients, float(numpy.max(numpy.abs(matrix @ coefficients - target)))
+
+
+# Block simulations
+
+def operating_point(session, commands, names, starts=rig.OPTRANS):
+    """Set the conditions, find the operating point and read the named vectors."""
+    session.command(commands)
+    prints = [f"let {name} = {expression}" for name, expression in names.items()]
+    for attempt, start in enumerate(starts):
+        try:
+            text = session.command([start, "op", *prints, "print " + " ".join(names)])
+            return spice.values(text, list(names))
+        except spice.SimulationError as error:
+            if attempt == len(starts) - 1 or "Transient op failed" not in str(error):
+                raise
+            print(f"operating point: {error.args[0].split(' after ')[0]}; trying {starts[attempt + 1]}", flush=True)
+
+
+def condition_commands(conditions):
+    return [f"option temp={conditions.temp}", f"alter vdd dc={conditions.vdd}"]
+
+
+def quad_readings(session, conditions, starts=rig.OPTRANS):
+    """Currents and voltages of the quad and CCII bench at QUAD_POINTS."""
+    readings = []
+    for power, load in QUAD_POINTS:
+        commands = condition_commands(conditions) + [f"alter ii1 dc={AMPS_PER_WATT * power}", f"alter vh dc={math.sqrt(power * load)}"]
+        readings.append(operating_point(session, commands, starts=starts, names={
+            "m_i1": "i(vm1)", "m_i2": "i(vm2)", "m_i3": "i(vm3)", "m_ix": "i(vmx)", "m_io": "i(vmo)", "m_ih": "-i(vmh)",
+            "m_vx": "v(x)", "m_vh": "v(hsense)", "m_vi2": "v(i2)", "m_vi1": "v(i1)"}))
+    return readings
+
+
+def light_readings(session, conditions, i1_level):
+    """V-to-I, Wilson and R_REF readings, one point of each per operating point."""
+    count = max(len(CONTROLS), len(MIRROR_POINTS), len(LEGS))
+    readings = []
+    for index in range(count):
+        control = CONTROLS[min(index, len(CONTROLS) - 1)]
+        current, voltage = MIRROR_POINTS[min(index, len(MIRROR_POINTS) - 1)]
+        code, level = LEGS[min(index, len(LEGS) - 1)]
+        commands = condition_commands(conditions) + [f"alter vctl dc={control}", f"alter vi1 dc={i1_level}",
+                                                     f"alter iw dc={current}", f"alter vout dc={voltage}", f"alter vxr dc={level}"]
+        commands += [f"alter vr{bit} dc={conditions.vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+        reading = operating_point(session, commands, {
+            "m_vc": "v(vctrl)", "m_i1": "i(vi1)", "m_vb": "v(ibias_vm)", "m_ib": "i(vmb)",
+            "m_iw": "i(vmw)", "m_ih": "i(vout)", "m_vo": "v(wout)", "m_ir": "-i(vxr)", "m_vr": "v(xr)", "m_clamp": "i(vmc)"})
+        reading.update(control=control, current=current, voltage=voltage, code=code, level=level)
+        readings.append(reading)
+    return readings
+
+
+def derive(quad, light):
+    """Model parameters at one condition from the block readings, and the largest residual of each fit."""
+    params, residuals = {}, {}
+
+    # Reference pins
+    params["i2_pin"] = float(numpy.mean([point["m_vi2"] - R_PIN * point["m_i2"] for point in quad]))
+    params["ibias_pin"] = float(numpy.mean([point["m_vb"] - R_PIN * point["m_ib"] for point in light]))
+
+    # V-to-I converter: I1 = gm (V - vos)
+    controls = {point["control"]: point for point in light}
+    volts = [controls[control]["m_vc"] for control in CONTROLS]
+    amps = [controls[control]["m_i1"] for control in CONTROLS]
+    (intercept, slope), residuals["vtoi_a"] = fit([volts], amps, "V-to-I")
+    params["vtoi_gm"], params["vtoi_vos"] = slope, -intercept / slope
+
+    # Quad residual, linear in its currents
+    i1 = numpy.array([point["m_i1"] for point in quad])
+    i2 = numpy.array([point["m_i2"] for point in quad])
+    i3 = numpy.array([point["m_i3"] for point in quad])
+    iout = numpy.array([point["m_io"] for point in quad])
+    ideal = i1 * i2 / i3
+    (params["q_err"], params["q_i1"], params["q_i3"], params["q_iout"]), residuals["quad"] = fit(
+        [i1, i3, ideal], iout / ideal - 1.0, "quad")
+
+    # CCII X follower and Z copy
+    vh = numpy.array([point["m_vh"] for point in quad])
+    vx = numpy.array([point["m_vx"] for point in quad])
+    ix = numpy.array([point["m_ix"] for point in quad])
+    (params["x_off"], params["x_slope"]), residuals["x_v"] = fit([vh], vx - vh, "X follower")
+    (params["z_err"], params["z_slope"]), residuals["z"] = fit([vx], i3 / ix - 1.0, "Z copy")
+
+    # R_REF: code 16 over its voltage for the coefficient, each leg at 1 V
+    legs = {(point["code"], point["level"]): point["m_ir"] / point["m_vr"] for point in light}
+    levels = [level for code, level in LEGS if code == 16]
+    (conductance, slope), residuals["gref_s"] = fit([levels], [legs[16, level] for level in levels], "R_REF")
+    params["gref_vc"] = slope / conductance
+    scale = 1.0 / (1.0 + params["gref_vc"] * 1.0)
+    params["gref_main"] = legs[0, 1.0] * scale
+    for bit in range(5):
+        params[f"gref_leg{bit}"] = (legs[1 << bit, 1.0] - legs[0, 1.0]) * scale
+
+    # Wilson gain over its current and output voltage
+    mirror = {(point["current"], point["voltage"]): point for point in light}
+    points = [mirror[key] for key in MIRROR_POINTS]
+    (gain, per_amp, per_volt), residuals["wilson"] = fit(
+        [[point["m_iw"] for point in points], [point["m_vo"] - 1.0 for point in points]],
+        [point["m_ih"] / point["m_iw"] for point in points], "Wilson")
+    params["w_gain"], params["w_iout"], params["w_vout"] = gain, per_amp / gain, per_volt / gain
+    params["w_clamp"] = float(numpy.mean([point["m_clamp"] for point in light]))
+    return {name: _finite(params[name], name) for name in BASE}, residuals
+
+
+def characterize(quad_session, light_session, conditions):
+    """Model parameters at one temperature and supply, from the blocks."""
+    print(f"blocks at {conditions.temp:g} C, {conditions.vdd:g} V", flush=True)
+    quad = quad_readings(quad_session, conditions)
+    i1_level = float(numpy.mean([point["m_vi1"] for point in quad if point["m_i1"] > 50e-6]))
+    light = light_readings(light_session, conditions, i1_level)
+    params, residuals = derive(quad, light)
+    print("fit residuals: " + ", ".join(f"{name} {value:.3g}" for name, value in residuals.items()), flush=True)
+    return params
+
+
+@dataclasses.dataclass
+class Blocks:
+    """The block benches of the model in two ngspice sessions on the corner's netlist."""
+
+    folder: Path
+    header: str
+    netlist: str
+
+    def __enter__(self):
+        self.quad = spice.Session(QUAD_DECK.format(header=self.header, netlist=self.netlist, root=rig.ROOT), self.folder, "model_quad")
+        self.light = spice.Session(LIGHT_DECK.format(header=self.header, netlist=self.netlist, root=rig.ROOT), self.folder, "model_light")
+        return self
+
+    def __exit__(self, *exception):
+        self.quad.close()
+        self.light.close()
+
+    def parameters(self, conditions):
+        return characterize(self.quad, self.light, conditions)
+
+
+def blocks_from_signoff():
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SystemExit("this bench runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    return Blocks(Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist)
+
+
+# Temperature and supply terms
+
+def drifted(tables, tnom=27.0, vnom=3.3):
+    """Parameters with drift terms from tables {(temp, vdd): parameters}.
+
+    p is taken at (tnom, vnom), p_v from tnom at two other supplies, and p_t1 and p_t2 from the quadratic
+    through vnom at tnom and two other temperatures.
+    """
+    supplies = sorted(vdd for temp, vdd in tables if temp == tnom and vdd != vnom)
+    temps = sorted(temp for temp, vdd in tables if vdd == vnom and temp != tnom)
+    if len(supplies) != 2 or len(temps) != 2 or (tnom, vnom) not in tables:
+        raise ModelError(f"drift terms need {tnom:g} C at {vnom:g} V and two other supplies, and {vnom:g} V at two other temperatures")
+    low, high = supplies
+    cold, hot = (temp - tnom for temp in temps)
+    card = {}
+    for name in BASE:
+        centre = tables[tnom, vnom][name]
+        rise_cold = tables[temps[0], vnom][name] - centre
+        rise_hot = tables[temps[1], vnom][name] - centre
+        curve = (rise_hot / hot - rise_cold / cold) / (hot - cold)
+        card[name] = centre
+        card[name + "_t1"] = rise_hot / hot - curve * hot
+        card[name + "_t2"] = curve
+        card[name + "_v"] = (tables[tnom, high][name] - tables[tnom, low][name]) / (high - low)
+    return card
+
+
+def model_card(params, tnom, vnom, name="driver"):
+    """The .model line of the compiled model; every parameter of BASE must be there as a finite number."""
+    missing = [key for key in BASE if key not in params]
+    if missing:
+        raise ModelError(f"the model card lacks {', '.join(missing)}")
+    known = set(BASE) | {key + drift for key in BASE for drift in DRIFTS}
+    if unknown := sorted(set(params) - known):
+        raise ModelError(f"the model has no parameter {', '.join(unknown)}")
+    values = {"tnom": _finite(tnom, "tnom"), "vnom": _finite(vnom, "vnom"), "r_pin": R_PIN}
+    values.update({key: _finite(value, key) for key, value in params.items()})
+    lines = [f".model {name} saaflowheater"] + [f"+ {key}={value:.10g}" for key, value in values.items()]
+    return "\n".join(lines)
+
+
+class Model:
+    """The compiled model in the driver's bench, read as rig.Driver reads the transistors."""
+
+    def __init__(self, card, folder, name="model"):
+        if not OSDI.is_file():
+            raise SystemExit(f"{OSDI} is missing: build it with make model")
+        deck = MODEL_DECK.format(osdi=OSDI, bench=rig.bench("ndut", "driver", "3.3"), card=card)
+        self.session = spice.Session(deck, folder, name)
+        self.driver = rig.Driver(self.session, starts=MODEL_STARTS)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.session.close()
+
+
+# Curves
+
+def agreement(model_curve, transistor_curve):
+    """Largest |model - transistors| in percentage points over the loads of two error curves {R_H: error %}."""
+    if not transistor_curve or set(model_curve) != set(transistor_curve):
+        raise ModelError(f"the curves cover different loads: {sorted(model_curve)} and {sorted(transistor_curve)}")
+    return max(abs(_finite(model_curve[load], f"model error at {load:g} ohm") - _finite(transistor_curve[load], f"transistor error at {load:g} ohm"))
+               for load in transistor_curve)
+
+
+def in_range(power, load):
+    """Whether the heater voltage stays within the pins' range, which the block benches span."""
+    return math.sqrt(power * load) <= V_HEAT_MAX + 1e-9

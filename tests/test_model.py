@@ -1,0 +1,124 @@
+"""Model bench arithmetic and the compiled model against hand-worked points."""
+
+import math
+import subprocess
+
+import numpy
+import pytest
+
+from saaflow import model, rig
+from saaflow.model import BASE, ModelError, agreement, drifted, fit, model_card
+
+# Ideal blocks: I1 = 100 uS V(vctrl), R_REF 10 kohm at code 16, gain 10, no error terms
+IDEAL = {name: 0.0 for name in BASE}
+IDEAL.update(i2_pin=2.0, ibias_pin=0.8, vtoi_gm=100e-6, gref_main=86.6e-6, gref_leg4=13.4e-6, gref_leg3=6.7e-6,
+             gref_leg2=3.35e-6, gref_leg1=1.675e-6, gref_leg0=0.8375e-6, w_gain=10.0, w_clamp=4e-3)
+
+
+def test_agreement_of_a_known_difference():
+    print("curves 0.2 pp apart at 100 ohm")
+    assert agreement({100.0: 0.1, 2000.0: -0.2}, {100.0: 0.3, 2000.0: -0.2}) == pytest.approx(0.2)
+
+
+def test_agreement_takes_the_largest_difference_of_either_sign():
+    print("model above at one load and below at the other, both ways round")
+    above, below = {100.0: 0.4, 1000.0: -0.1}, {100.0: 0.0, 1000.0: 0.5}
+    assert agreement(above, below) == pytest.approx(0.6)
+    assert agreement(below, above) == pytest.approx(0.6)
+    assert agreement({100.0: 0.3, 1000.0: 0.0}, {100.0: 0.0, 1000.0: 0.1}) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("model_curve", [{100.0: 0.1}, {100.0: 0.1, 2000.0: math.nan}, {100.0: 0.1, 2000.0: "0.2"},
+                                         {100.0: 0.1, 2000.0: None}, {}])
+def test_a_missing_or_garbled_curve_is_refused(model_curve):
+    with pytest.raises(ModelError):
+        agreement(model_curve, {100.0: 0.3, 2000.0: -0.2})
+
+
+def test_the_card_holds_every_parameter():
+    card = model_card(IDEAL, 27.0, 3.3)
+    assert card.startswith(".model driver saaflowheater")
+    for name in BASE:
+        assert f"+ {name}=" in card
+
+
+@pytest.mark.parametrize("name, value", [("q_err", math.nan), ("x_off", "0.1m"), ("w_gain", None), ("vtoi_gm", math.inf)])
+def test_a_garbled_parameter_is_refused(name, value):
+    with pytest.raises(ModelError, match=name):
+        model_card({**IDEAL, name: value}, 27.0, 3.3)
+
+
+def test_a_missing_or_unknown_parameter_is_refused():
+    short = dict(IDEAL)
+    del short["z_slope"]
+    with pytest.raises(ModelError, match="z_slope"):
+        model_card(short, 27.0, 3.3)
+    with pytest.raises(ModelError, match="q_beta"):
+        model_card({**IDEAL, "q_beta": 1.0}, 27.0, 3.3)
+
+
+def test_fit_recovers_a_known_line_and_refuses_too_few_points():
+    x = numpy.array([0.1, 0.5, 1.0, 1.4])
+    (offset, slope), residual = fit([x], 2e-4 - 3e-5 * x, "line")
+    assert offset == pytest.approx(2e-4) and slope == pytest.approx(-3e-5)
+    assert residual < 1e-15
+    with pytest.raises(ModelError):
+        fit([x[:2]], x[:2], "line")
+    with pytest.raises(ModelError):
+        fit([x], [1.0, math.nan, 2.0, 3.0], "line")
+
+
+def test_drift_terms_of_a_known_surface():
+    print("p = 1 + 2e-3 dT - 1e-5 dT^2 + 0.05 dV")
+    surface = lambda temp, vdd: 1.0 + 2e-3 * (temp - 27) - 1e-5 * (temp - 27) ** 2 + 0.05 * (vdd - 3.3)
+    tables = {(temp, vdd): {name: surface(temp, vdd) for name in BASE}
+              for temp, vdd in ((27, 3.3), (-40, 3.3), (105, 3.3), (27, 3.0), (27, 3.6))}
+    card = drifted(tables)
+    assert card["q_err"] == pytest.approx(1.0)
+    assert card["q_err_t1"] == pytest.approx(2e-3)
+    assert card["q_err_t2"] == pytest.approx(-1e-5)
+    assert card["q_err_v"] == pytest.approx(0.05)
+    del tables[105, 3.3]
+    with pytest.raises(ModelError):
+        drifted(tables)
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("osdi")
+    target = folder / "saaflowheater.osdi"
+    print("compiling model/saaflowheater.va")
+    subprocess.run(["openvaf", str(rig.ROOT / "model" / "saaflowheater.va"), "-o", str(target)], check=True)
+    return target
+
+
+def model_error(compiled, folder, params, load, ctrl=1.0, monkeypatch=None):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    with model.Model(model_card(params, 27.0, 3.3), folder) as run:
+        return run.driver.error_pct(rig.Conditions(27.0, 3.3), 16, ctrl, load)
+
+
+def test_ideal_blocks_give_the_reference_source_error(compiled, tmp_path, monkeypatch):
+    # I2 = 100 uA + (3.3 V - 2.01 V) / 20 Mohm from the bench source, so P is 0.0645% high
+    print("ideal blocks at 1 mW into 1 kohm and 100 ohm")
+    expected = 100.0 * (3.3 - 2.01) / 20e6 / 100e-6
+    assert model_error(compiled, tmp_path, IDEAL, 1000.0, monkeypatch=monkeypatch) == pytest.approx(expected, abs=0.002)
+    assert model_error(compiled, tmp_path, IDEAL, 100.0, monkeypatch=monkeypatch) == pytest.approx(expected, abs=0.002)
+
+
+def test_an_x_offset_weighs_by_the_heater_voltage(compiled, tmp_path, monkeypatch):
+    # V(x) 1 mV above V_H raises I3 by 1 mV / V_H, which lowers the power by as much
+    print("1 mV of X offset at 1 kohm and 100 ohm")
+    base = 100.0 * (3.3 - 2.01) / 20e6 / 100e-6
+    shifted = {**IDEAL, "x_off": 1e-3}
+    assert model_error(compiled, tmp_path, shifted, 1000.0, monkeypatch=monkeypatch) == pytest.approx(base - 0.1, abs=0.005)
+    assert model_error(compiled, tmp_path, shifted, 100.0, monkeypatch=monkeypatch) == pytest.approx(base - 0.316, abs=0.005)
+
+
+def test_a_control_offset_weighs_by_the_control_voltage(compiled, tmp_path, monkeypatch):
+    # 1 mV of V-to-I offset takes 2% off at 50 mV and 0.1% at 1 V
+    print("1 mV of V-to-I offset at 1 V and 50 mV")
+    base = 100.0 * (3.3 - 2.01) / 20e6 / 100e-6
+    shifted = {**IDEAL, "vtoi_vos": 1e-3}
+    assert model_error(compiled, tmp_path, shifted, 1000.0, 1.0, monkeypatch) == pytest.approx(base - 0.1, abs=0.005)
+    assert model_error(compiled, tmp_path, shifted, 1000.0, 0.05, monkeypatch) == pytest.approx(base - 2.0, abs=0.01)

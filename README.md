@@ -90,6 +90,9 @@ quad's cancellation branch left open in the schematic and the layout script alik
 | 0.2 mW into 5 kohm, stretch (power) | 3% | 0.10% | 0.07% | 0.18% |
 | quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 63.7, 70.9, 73.3 deg | 62.9, 72.3, 75.0 deg | 64.6, 70.0, 71.6 deg |
 | Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.2 deg | 89.2 deg | 88.6 deg |
+| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.001 pp | 0.004 pp | 0.024 pp |
+| model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.15% | 0.16% | 0.14% |
+| model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.41% | 0.41% | 0.41% |
 
 Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
 around the final power, and the final power must lie within 3% of the set power. After the load step the heater
@@ -122,6 +125,7 @@ bench there; doc/records/crossings_*.txt hold what each printed.
 | `make loops` | quad and Wilson loop benches and the quad's operating point at three corners, schematic | least margins 67.8 deg (i1), 72.3 deg (i2), 77.9 deg (i3), 90.2 deg (Wilson); Q3 cascode margin 50 mV at ff_hot, 50 uW (doc/records/tlmult_*.txt, wilson_loop.txt) |
 | `make crossings` | every block bench and xloop at five crossings, schematic | every bench gave its figures; X loop at least 58.1 deg (doc/records/crossings_*.txt) |
 | `make mc200` | 200 mismatch samples at tt, seeds 1 to 200, schematic | pretrim sigma 3.09%, worst 11.99%; 50 uW, 100 ohm after trim: sigma 0.913%, 95% upper bound 0.996% (doc/records/mc200.txt) |
+| `make grid` | model_grid at three corners: the model's power-by-load grid and its temperature sweeps, with doc/model_grid.png and doc/model_temperature.png | see the results table (doc/records/model_grid.txt and model_grid_*.csv) |
 | `make opcheck` | trim, mult, xloop, vtoi_loop, supply, tlmult_loops and wilson_loop at three corners, again with the start transient doubled, extracted core | 33 of 33 figures moved by less than a tenth of their margin (doc/records/opcheck.txt) |
 
 ## Trim
@@ -140,7 +144,11 @@ measurement as a callable, so the same function serves the benches and a tester.
 | ngspice 45 | every bench, on the kit's models under $PDK_ROOT/ihp-sg13g2 |
 | Magic | places the core's PCells and writes its GDS (layout/core.tcl) |
 | KLayout | its Python module in $PYTHON_EXE (default /opt/eda/bin/python3) makes the kit's PCells (layout/pcells.py); the klayout program draws doc/core_layout.png (layout/core_png.py) |
-| Python 3 with numpy and pytest | trim procedure, measurements and their tests |
+| OpenVAF | compiles model/saaflowheater.va into build/model/saaflowheater.osdi (`make model`) |
+| Python 3 with numpy and pytest | trim procedure, measurements, the model's parameters and their tests; matplotlib for `make plots` and `make grid` |
+
+The specification asks for no logic, so the project has no logic bench, no Icarus reset test and no OpenROAD
+flow, and no logic fault is planted.
 
 The open items are in signoff/pending, which CI prints. Design failures met on the way are in
 doc/design_failures.rst, and the review of the architecture with its covering benches in doc/design_review.rst.
