@@ -62,14 +62,22 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone (`make test`, the second command above; 17 min 50 s on
-8 cores). Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
+Figures from one whole run of `.ci/run` on a clean clone (`make test`, the second command above). It took
+30 min 51 s on 8 cores with the model benches listed last. A second run, with them listed first, shared the
+machine with `make grid` for its first 9 minutes and took longer, so its time says nothing of the order. Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
-schematic", because those blocks have no layout yet. signoff/saaflowheater.toml ended SIGNOFF OPEN: every row is met
-but model_agree, whose Verilog-A model is not built yet (signoff/pending). signoff/core.toml and
-signoff/crossings.toml ended SIGNOFF PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and then held. A row that the
-specification states at typical only has one figure. The planted fault of the saaflowheater configuration (the
-quad's cancellation branch left open in the schematic and the layout script alike) failed mult_unity, as it must.
+schematic", because those blocks have no layout yet. signoff/saaflowheater.toml, signoff/core.toml and
+signoff/crossings.toml ended SIGNOFF PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and
+then held. A row that the specification states at typical only has one figure. Both planted faults of the
+saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
+layout script alike) failed mult_unity, and the V-to-I input pair drawn 450 um against 500 um failed the model's
+50 uW grid row (12.0% at tt).
+
+The Verilog-A model (model/saaflowheater.va, `make model`) takes its parameters from block simulations at the
+corner being judged: the core with the CCII output stage, R_REF and the Wilson mirror at seven operating points,
+and the V-to-I converter, the Wilson mirror and R_REF alone. The model bench compares it with the transistors on
+the 1 mW error curve at the transistors' trim code, and model_grid runs it over the power-by-load grid and from
+-40 C to 105 C at 3.0 V and 3.6 V. doc/datasheet.rst describes it.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,15 +98,15 @@ quad's cancellation branch left open in the schematic and the layout script alik
 | 0.2 mW into 5 kohm, stretch (power) | 3% | 0.10% | 0.07% | 0.18% |
 | quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 63.7, 70.9, 73.3 deg | 62.9, 72.3, 75.0 deg | 64.6, 70.0, 71.6 deg |
 | Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.2 deg | 89.2 deg | 88.6 deg |
-| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.001 pp | 0.004 pp | 0.024 pp |
+| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.001 pp | 0.004 pp | 0.035 pp |
 | model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.15% | 0.16% | 0.14% |
 | model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.41% | 0.41% | 0.41% |
 
 Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
 around the final power, and the final power must lie within 3% of the set power. After the load step the heater
 peaks at 4.67 mW (tt), 3.89 mW (ss_cold) and 5.49 mW (ff_hot) and stays above 2 mW for 4.06 us, 3.89 us and 4.74
-us, while the CCII slews; signoff/pending lists it. The last four rows are the project's own, not the
-specification's.
+us, while the CCII slews; signoff/pending lists it. The quad servo, Wilson and model grid rows are the
+project's own, not the specification's.
 
 Power-by-load table at tt after trim, as `make table` prints it (power bench, same run, extracted core):
 
