@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails
 
-.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings
+.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -30,6 +30,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log
 	test -s build/layout/core.gds
 
+# Quad wiring page and wired quad deck, from the geometry that make layout writes
+quad_wiring: layout
+	$(PYTHON) doc/quad_wiring.py
+
 # Verilog-A model, compiled by OpenVAF
 model: build/model/saaflowheater.osdi
 
@@ -39,6 +43,7 @@ build/model/saaflowheater.osdi: model/saaflowheater.va
 
 # Every configuration, whole; only SIGNOFF PASS is signed off
 signoff: layout model
+	$(PYTHON) doc/quad_wiring.py --check
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; done

@@ -22,9 +22,16 @@ proc place {cell x y} {
 }
 
 # Note a stub, the vertical wire from a terminal up to its net's track above the band
-proc stub {net x y {layer m2}} {
+proc stub {net x y {layer m2} {width 0.3}} {
     global band stubs
-    lappend stubs [list $band $net $x $y $layer]
+    lappend stubs [list $band $net $x $y $layer $width]
+}
+
+# Width of a net's track, wide for the quad's emitter and base straps in the array's bands
+proc trackwidth {owner net} {
+    global quadnets strapwidth
+    if {[string match array* $owner] && $net in $quadnets} { return $strapwidth }
+    return 0.4
 }
 
 # Start a band of devices, whose channel of tracks lies above it
@@ -114,17 +121,17 @@ proc channel {} {
     set used {}
     set right 0
     foreach item $stubs {
-        lassign $item owner net x
+        lassign $item owner net x y layer width
         if {$owner eq $band} {
             if {$net ni $used} { lappend used $net }
-            set right [expr {max($right, $x + 1.0)}]
+            set right [expr {max($right, $x + $width + 0.7)}]
         }
     }
     set y [expr {$bandtop + 1.5}]
     foreach net $nets {
         if {$net in $used} {
             set track($band,$net) $y
-            set y [expr {$y + 1.0}]
+            set y [expr {$y + [trackwidth $band $net] + 0.6}]
         }
     }
     set bandright($band) $right
@@ -158,6 +165,21 @@ set y 0.0
 set arrayx 10.0
 set pitch 10.0
 
+# Quad wiring, which doc/quad_wiring.py reads back from build/layout/quad_wiring.txt
+# Every array row has a strap of metal3 to metal5 for each of its emitter and base nets, and each
+# net's straps meet on a TopMetal1 spine of its own near the array's middle column. The spine is fed
+# at the array's centre by a TopMetal2 bar from the net's trunk, its only joint with the rest of the net,
+# so that no other block's current flows through the quad's wiring.
+set quadnets {vss a b c}
+set strapwidth 2.4
+set emitterwidth 2.6
+set basewidth 2.0
+set baselow 2.45
+set spinewidth 16.0
+set feedwidth 4.0
+array set spinex {a 71.5 vss 90.0 c 108.5 b 127.0}
+set wiring [open $build/quad_wiring.txt w]
+
 # Place the quad, a band for each row of units
 for {set row 0} {$row < 18} {incr row} {
     band array$row [expr {$y + 3.33}]
@@ -167,12 +189,12 @@ for {set row 0} {$row < 18} {incr row} {
         place npn2 $ux $uy
         rect via1 [expr {$ux - 0.75}] [expr {$uy + 1.09}] [expr {$ux - 0.45}] [expr {$uy + 1.39}]
         stub $cnet($column,$row) [expr {$ux - 0.75}] [expr {$uy + 1.09}]
-        stub $enet($column,$row) [expr {$ux + 2.3}] [expr {$uy + 0.3}]
+        stub $enet($column,$row) $ux [expr {$uy + 0.3}] m2 $emitterwidth
         # Bring the base out past the unit's ring, clear of the next unit's collector stub
-        rect m1 [expr {$ux + 2.7}] [expr {$uy - 1.26}] [expr {$ux + 6.0}] [expr {$uy - 1.02}]
-        rect m1 [expr {$ux + 5.55}] [expr {$uy - 1.34}] [expr {$ux + 5.95}] [expr {$uy - 0.94}]
-        rect via1 [expr {$ux + 5.6}] [expr {$uy - 1.29}] [expr {$ux + 5.9}] [expr {$uy - 0.99}]
-        stub $bnet($column,$row) [expr {$ux + 5.6}] [expr {$uy - 1.29}]
+        rect m1 [expr {$ux + 2.7}] [expr {$uy - $baselow}] [expr {$ux + 6.0}] [expr {$uy - 1.02}]
+        rect via1 [expr {$ux + 6.0 - $basewidth + 0.05}] [expr {$uy - $baselow + 0.05}] [expr {$ux + 5.95}] [expr {$uy - 1.07}]
+        stub $bnet($column,$row) [expr {$ux + 6.0 - $basewidth}] [expr {$uy - $baselow}] m2 $basewidth
+        puts $wiring "unit $row $column $ux $uy $cnet($column,$row) $bnet($column,$row) $enet($column,$row)"
     }
     place ptap [expr {$arrayx - 2.0}] [expr {$uy - 2.0}]
     rect via1 [expr {$arrayx - 1.65}] [expr {$uy - 0.15}] [expr {$arrayx - 1.35}] [expr {$uy + 0.15}]
@@ -241,12 +263,17 @@ set y [channel]
 
 # Run every stub up to its track
 foreach item $stubs {
-    lassign $item owner net x y0 layer
+    lassign $item owner net x y0 layer width
     set ty $track($owner,$net)
     switch $layer {
         m2 {
-            rect m2 $x $y0 [expr {$x + 0.3}] [expr {$ty + 0.35}]
-            rect via2 $x [expr {$ty + 0.05}] [expr {$x + 0.3}] [expr {$ty + 0.35}]
+            set top [expr {$ty + [trackwidth $owner $net] - 0.05}]
+            rect m2 $x $y0 [expr {$x + $width}] $top
+            if {$width > 0.3} {
+                rect via2 [expr {$x + 0.05}] [expr {$ty + 0.05}] [expr {$x + $width - 0.05}] $top
+            } else {
+                rect via2 $x [expr {$ty + 0.05}] [expr {$x + 0.3}] $top
+            }
         }
         m5 {
             rect m5 $x $y0 [expr {$x + 1.2}] [expr {$ty + 0.4}]
@@ -265,15 +292,65 @@ foreach item $stubs {
     }
 }
 
-# Join each net's tracks by a metal4 trunk of its own along the left side
+# Strap the quad's emitters and bases, each net's straps joined on its spine by stacked vias
 set trunkx [expr {-[llength $nets] - 2.0}]
+array set feedoffset {a -9.75 vss -3.25 c 3.25 b 9.75}
+set centre [expr {($track(array0,vss) + $track(array17,vss) + $strapwidth) / 2.0}]
+foreach net $quadnets {
+    set x0 [expr {$spinex($net) - $spinewidth / 2.0}]
+    set x1 [expr {$spinex($net) + $spinewidth / 2.0}]
+    set low {}
+    set high {}
+    foreach key [array names track array*,$net] {
+        set owner [lindex [split $key ,] 0]
+        set ty $track($key)
+        set top [expr {$ty + $strapwidth}]
+        set left [expr {$arrayx - 2.0}]
+        rect m3 $left $ty $bandright($owner) $top
+        rect m4 $left $ty $bandright($owner) $top
+        rect m5 $left $ty $bandright($owner) $top
+        rect via3 [expr {$left + 0.05}] [expr {$ty + 0.05}] [expr {$bandright($owner) - 0.05}] [expr {$top - 0.05}]
+        rect via4 [expr {$left + 0.05}] [expr {$ty + 0.05}] [expr {$bandright($owner) - 0.05}] [expr {$top - 0.05}]
+        rect via5 [expr {$x0 + 0.35}] [expr {$ty + 0.05}] [expr {$x1 - 0.35}] [expr {$top - 0.05}]
+        puts $wiring "strap [string range $owner 5 end] $net $ty $left $bandright($owner)"
+        if {$low eq "" || $ty < $low} { set low $ty }
+        if {$high eq "" || $ty > $high} { set high $ty }
+    }
+    rect m6 $x0 [expr {$low - 0.5}] $x1 [expr {$high + $strapwidth + 0.5}]
+    puts $wiring "spine $net $x0 $x1 [expr {$low - 0.5}] [expr {$high + $strapwidth + 0.5}]"
+
+    # Feed the spine at the array's centre from the net's trunk
+    set tx [expr {$trunkx + [lsearch $nets $net]}]
+    set fy [expr {$centre + $feedoffset($net) - $feedwidth / 2.0}]
+    set cy [expr {$fy + $feedwidth / 2.0}]
+    rect m7 [expr {$tx - 0.8}] $fy $x1 [expr {$fy + $feedwidth}]
+    rect via6 $x0 $fy $x1 [expr {$fy + $feedwidth}]
+    rect m6 [expr {$tx - 0.8}] [expr {$cy - 1.0}] [expr {$tx + 1.2}] [expr {$cy + 1.0}]
+    rect via6 [expr {$tx - 0.8}] [expr {$cy - 1.0}] [expr {$tx + 1.2}] [expr {$cy + 1.0}]
+    rect m5 [expr {$tx - 0.3}] [expr {$cy - 0.5}] [expr {$tx + 0.7}] [expr {$cy + 0.5}]
+    rect via5 [expr {$tx - 0.11}] [expr {$cy - 0.31}] [expr {$tx + 0.51}] [expr {$cy + 0.31}]
+    rect via4 [expr {$tx + 0.05}] [expr {$cy - 0.15}] [expr {$tx + 0.35}] [expr {$cy + 0.15}]
+    set feed($net) $cy
+    puts $wiring "feed $net $cy $tx"
+}
+foreach name {strapwidth emitterwidth basewidth baselow spinewidth feedwidth} {
+    puts $wiring "param $name [set $name]"
+}
+close $wiring
+
+# Join each net's tracks by a metal4 trunk of its own along the left side, the quad's straps by their feed
 set index 0
 foreach net $nets {
     set tx [expr {$trunkx + $index}]
     set low {}
     set high {}
+    if {[info exists feed($net)]} {
+        set low [expr {$feed($net) - 0.2}]
+        set high $low
+    }
     foreach key [array names track *,$net] {
         set owner [lindex [split $key ,] 0]
+        if {[string match array* $owner] && $net in $quadnets} { continue }
         set ty $track($key)
         rect m3 $tx $ty $bandright($owner) [expr {$ty + 0.4}]
         rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + 0.35}] [expr {$ty + 0.35}]
