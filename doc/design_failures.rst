@@ -132,6 +132,20 @@ A whole-unit swap is invisible to lvs
    extracted netlist unchanged. The planted layout fault exchanges only their collector straps, which lvs
    reports as two npn13G2 that belong to no device.
 
+Quad emitters on narrow tracks
+   Each array row returned its emitters on a 0.4 um Metal3 track about 200 um long, and a 0.4 um Metal4 trunk
+   joined the rows. A Q4 row's 40 uA at I_out = 316 uA lifted its emitters by 0.53 mV to 1.18 mV, about
+   23.5 ohm, against 0.2 ohm of emitter and base wiring per device. Magic extracts no resistance in the wires
+   to an npn13G2, so the extracted core put every quad terminal on its bare net and mult_unity passed. The mult
+   bench with 20 ohm in series with each Q1 and Q4 row printed 2.906% against 0.201% without. Every row now
+   has a strap of Metal3 to Metal5 for each emitter and base net, reached through wide stubs and via arrays,
+   and each net's straps meet on a TopMetal1 spine of their own, fed once at the array's centre. The hand
+   calculation is doc/quad_wiring.rst, and the mult_wired row simulates it.
+
+TopMetal2 feed bars too close
+   The first feed bars were placed about each spine's own middle, which left two of them 1.5 um apart against
+   the 2.0 um of rule TM2.b. They now sit at fixed offsets about the array's centre, 2.5 um apart.
+
 Whole driver
 ------------
 

@@ -213,3 +213,35 @@ row on the extracted core at the three corners, and the planted layout fault (te
 quad_collector_swap.patch, the collector straps of one Q1 unit and one Q4 unit exchanged) must fail lvs. The first
 fault (tests/faults/cancellation_open.patch) makes the same slip in the schematic and the layout script, so lvs
 matches and mult_unity fails on the extracted core.
+
+The quad's emitter and base wiring was reviewed against the 0.2 ohm per device that the plan allows. pex gives
+the wires to an npn13G2 no resistance, so the extracted core cannot show it. The review is the hand calculation
+of doc/quad_wiring.rst and the mult_wired row, which simulates the quad with those resistances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run, figure
+   * - L1
+     - Each array row returned its emitters on a 0.4 um Metal3 track about 200 um long, joined to the other
+       rows by a 0.4 um Metal4 trunk. A Q4 row's 40 uA at I_out = 316 uA lifted its emitters by 0.53 mV to
+       1.18 mV (0.93 mV on average), about 23.5 ohm for the row, against 0.2 ohm per device. The mult bench
+       (``signoff sim --schematic``, tt) with 20 ohm in series with each of the eight Q1 rows and the eight
+       Q4 rows printed err_max_pct = 2.906% against 0.201% without, so mult_unity would fail threefold. The
+       extracted core put every quad terminal on its bare net and passed.
+     - blocks mult_unity, hidden from pex
+     - Every row has a strap of Metal3 to Metal5 for each emitter and base net, reached through wide stubs
+       and via arrays, and each net's straps meet on a TopMetal1 spine of their own, fed once at the array's
+       centre from the net's trunk, so that no other block's current flows through the quad's wiring. At wcs
+       each device sees at most 0.103 ohm of emitter and 0.140 ohm of base wiring (doc/quad_wiring.rst).
+     - mult_wired (benches/mult_wired.sp, the quad of benches/lib/tlmult_wired.spice with the resistances of
+       doc/quad_wiring.rst at typical at tt and at wcs at ss_cold and ff_hot, with the 1 mW point):
+       err_max_pct = 0.219% (0.381% ss_cold, 0.121% ff_hot), err_1mw_pct = -0.153% (-0.266% ss_cold,
+       -0.095% ff_hot). mult on the extracted core (``signoff run signoff/core.toml``): 0.207% (0.348%
+       ss_cold, 0.106% ff_hot). The hand calculation puts the wiring's share of the product below 0.04%.
+       Pending row quad-wire-resistance.

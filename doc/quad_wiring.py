@@ -269,7 +269,7 @@ def spice(nets, terminals, geometry):
     values = []
 
     def value(name, typical, worst):
-        values.append(f".param {name} = {{wire_scale * (wire_wcs ? {worst:.5g} : {typical:.5g})}}")
+        values.append(f".param {name} = {{wire_wcs ? {worst:.5g} : {typical:.5g}}}")
         return f"{{{name}}}"
 
     # Row terminal: the mean of its eight units' stubs and strap runs to the crossing
@@ -424,8 +424,6 @@ def write_spice(path, values, lines, tlmult):
         "* Take the wcs values wherever the kit's resistors are off typical: at ss_cold for the process, and at",
         "* ff_hot because hot wiring rises above its 27 C sheet resistance by more than bcs takes off.",
         ".param wire_wcs = {abs(rsh_rppd - 260) > 1}",
-        "* Scale every wire, for a run without wiring (1e-6)",
-        ".param wire_scale = 1",
         *values,
         "",
         "* Repeat eight npn13G2 units of one quad row",
@@ -458,18 +456,20 @@ def write_doc(path, param, geometry, kit_rows, resistance_rows, loop_rows, worst
         "The emitters and bases of the translinear quad are wired so that each device (Q1 to Q4, 64 npn13G2",
         "units each) sees at most 0.2 ohm of emitter and of base wiring. Magic extracts no resistance in the",
         "wires to an npn13G2, so the extracted core puts every quad terminal on its bare net. The figures below",
-        "are therefore taken by hand from the geometry that layout/core.tcl draws, and the mult_wired bench",
-        "simulates them.",
+        "are therefore computed by hand from the geometry that layout/core.tcl draws, and the mult_wired bench",
+        "simulates them. If you change that geometry, run make quad_wiring, which builds the layout and writes",
+        "this page and the wired quad deck again. make signoff fails while either differs from the layout.",
         "",
         "Wiring",
         "------",
         "",
-        f"Every row of the array has a strap for each of its emitter and base nets ({straps} straps in all):",
-        f"Metal3 under Metal4, {param['strapwidth']:g} um wide, joined along their whole length by Via3. Each",
-        f"unit's emitter rises to its strap on a Metal2 stub {param['emitterwidth']:g} um wide, and each base",
-        f"through a Via1 array and a Metal2 stub {param['basewidth']:g} um wide. The straps of one net meet on a",
-        f"TopMetal1 spine of their own, {param['spinewidth']:g} um wide, through a Via4 and TopVia1 array at every",
-        "crossing. A TopMetal2 bar feeds each spine at the array's centre from the net's Metal4 trunk, and",
+        f"Every row of the array has a strap for each of its emitter and base nets ({straps} straps in all).",
+        f"A strap is {param['strapwidth']:g} um wide and stacks Metal3, Metal4 and Metal5, joined along their",
+        "whole length by Via3 and Via4. Each unit's emitter rises to its strap on a Metal2 stub",
+        f"{param['emitterwidth']:g} um wide, and each base through a Via1 array and a Metal2 stub",
+        f"{param['basewidth']:g} um wide, with a Via2 array at the strap. The straps of one net meet on a TopMetal1",
+        f"spine of their own, {param['spinewidth']:g} um wide, through a TopVia1 array at every crossing. A",
+        "TopMetal2 bar feeds each spine at the array's centre from the net's Metal4 trunk, and",
         "this feed is the only joint between the quad's wiring and the rest of its net, so that no current of",
         "another block flows through it.",
         "",
@@ -493,7 +493,9 @@ def write_doc(path, param, geometry, kit_rows, resistance_rows, loop_rows, worst
         *table(kit_rows, ["Layer", "Typical", "wcs"]),
         "",
         "Cut counts follow Magic's squares-grid rules for each via area (0.19 um cuts at 0.41 um pitch, 0.48 um",
-        "in areas of 1.42 um or more, TopVia1 0.42 um at 0.84 um).",
+        "in areas of 1.42 um or more, TopVia1 0.42 um at 0.84 um). They were checked against the cuts in",
+        "build/layout/core.gds for every unit and crossing of the layout as committed. Strap runs take Metal3,",
+        "Metal4 and Metal5 in parallel, and the TopMetal2 feed and the trunk lie outside the quad's wiring.",
         "",
         "Resistance and drop per device",
         "------------------------------",
