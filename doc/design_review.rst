@@ -243,7 +243,7 @@ of doc/quad_wiring.rst and the mult_wired row, which simulates the quad with tho
        doc/quad_wiring.rst at typical at tt and at wcs at ss_cold and ff_hot, with the 1 mW point):
        err_max_pct = 0.219% (0.381% ss_cold, 0.121% ff_hot), err_1mw_pct = -0.153% (-0.266% ss_cold,
        -0.095% ff_hot). mult on the extracted core (``signoff run signoff/core.toml``): 0.207% (0.348%
-       ss_cold, 0.106% ff_hot). The hand calculation puts the wiring's share of the product below 0.04%
-       (0.014% at I3 = 4.7 uA, typical). ngspice on a copy of the mult_wired deck at tt printed
-       err_max_pct = 0.201% with every wire at 1 mohm, so the drawn wiring adds 0.017% there, and 2.906% with
-       20 ohm in each Q1 and Q4 row instead, as the failing case above. Pending row quad-wire-resistance.
+       ss_cold, 0.106% ff_hot). The hand calculation puts the wiring's share of the product at 0.011% at most
+       (wcs, I3 = 4.7 uA). ngspice on a copy of the mult_wired deck at tt printed err_max_pct = 0.201% with
+       every wire at 1 mohm, so the deck's wiring adds 0.017% there (its rows lump the shared strap, which
+       overstates), and 2.906% with 20 ohm in each Q1 and Q4 row instead, as the failing case above. Pending row quad-wire-resistance.
