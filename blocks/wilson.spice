@@ -6,6 +6,15 @@
 xn_lim_ref vl vbn vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xp_lim_rep vl vl vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* limit foldback
+* Above about one threshold on out, xn_fold sources current into vl past the replica, so the limit
+* falls as the heater voltage rises. It is off below 0.5 V, where the limit must pass 3.16 mA.
+xn_fold fd out fs vss sg13_hv_nmos w=20u l=2u ng=2 as=5.1p ad=3.4p ps=30.2u pd=20.68u
+xr_fold fs vss vss rppd w=0.5u l=200u b=0 $ 102 kohm, about 2.8 mA/V of limit
+xp_fold_d fd fd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xp_fold_m vl fd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xc_fold out vl cap_cmim w=51.6u l=51.6u $ 4 pF
+
 * current limit, 400 replicas
 * Both mirror halves hang from s, so that the limit holds I(out) near 4.1 mA whatever the
 * quad demands at iin, and its drop in normal operation leaves the ratio alone.
@@ -54,6 +63,8 @@ cw_g g vss 30f
 cw_na na vss 10f
 cw_s s vss 30f
 cw_vl vl vss 20f
+cw_fd fd vss 10f
+cw_fs fs vss 10f
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 5f
 .ends wilson

@@ -70,8 +70,20 @@ Heater at the rail after the load step
    ff_wcs, 100 ohm, 50 uW read -18.4 deg (with 1 Tohm shunts; 340.7 deg, wrapped, without) against 78.1 deg
    without the booster, although the booster's switch node sat at 0.2 uV there; a 70 us transient of the same
    netlist at that corner, with a 10% step of vctrl at 40 us, settled to 1.2 nV of ripple, so the reading may
-   come from the probe, but that was not resolved. The booster was taken out again, and signoff/pending lists
-   the time at the rail.
+   come from the probe, but that was not resolved. The booster was taken out again.
+
+   A second attempt leaves the CCII alone and folds back the Wilson's current limit with the heater
+   voltage, so that a film which steps to 2 kohm cannot draw the old current at the rail. An NMOS whose gate
+   is heat and whose source sits on 102 kohm of rppd feeds its current, through a PMOS mirror, into the limit
+   replica. The limit then falls from 3.96 mA below 0.45 V to 1.56 mA at 1.45 V (tt) and to zero near 2 V.
+   Alone it cut the time above 2 mW to 0.39 us, 0.67 us and 0.32 us at tt, ss_cold and ff_hot, but the
+   peak stayed at 3.9 mW to 5.4 mW, because the replica gate (400 limit devices) moved too slowly for the
+   pad's rise. 4 pF from heat to the replica gate now carries the rise straight onto it. With it the heater
+   never passed 2 mW after the load step (peak 1.69, 1.86 and 1.89 mW), the power table, xloop, the
+   Wilson loop, the shorted heater and idd_extra moved by less than a tenth of their margins, and settling
+   at ff_hot rose from 7.6 us to 9.2 us (signoff sim, schematic core and blocks). The foldback also holds an
+   open film near 1.9 V instead of the supply. wilson_gain now judges its sweep only within 1.2 mW, because
+   3.3 mA at 1.45 V lies beyond the new limit and beyond every heater's operating point.
 
 Follower sources as copies of the bias unit
    Their current mismatch, divided by the follower's gm/I, lands directly in the X error (0.3 mV to

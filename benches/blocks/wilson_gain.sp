@@ -51,9 +51,12 @@ echo "vin_min_v = $&vin_min_v"
 echo "iclamp_ma = $&iclamp_ma"
 
 * gain over I(out) 150 uA to 3.3 mA and V(out) 0.07 V to 1.45 V
+* Judge only points within 1.2 mW, because the limit folds back as V(out) rises and no heater
+* reaches 3.3 mA at 1.45 V.
 dc isink 15u 330u 15u vout 0.07 1.45 0.069
 let gain = i(vmo)/i(vmi)
-let dev = 100*abs(gain/10 - 1)
+let inside = (i(vmo)*v(out)) le 1.2e-3
+let dev = 100*abs(gain/10 - 1)*inside
 let gain_dev_max_pct = vecmax(dev)
 let gain_min = vecmin(gain)
 let gain_max = vecmax(gain)
