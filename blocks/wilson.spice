@@ -13,7 +13,7 @@ xn_fold fd out fs vss sg13_hv_nmos w=20u l=2u ng=2 as=5.1p ad=3.4p ps=30.2u pd=2
 xr_fold fs vss vss rppd w=0.5u l=200u b=0 $ 102 kohm, about 2.8 mA/V of limit
 xp_fold_d fd fd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xp_fold_m vl fd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xc_fold out vl cap_cmim w=51.6u l=51.6u $ 4 pF
+xc_fold out vl cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * current limit, 400 replicas
 * Both mirror halves hang from s, so that the limit holds I(out) near 4.1 mA whatever the

@@ -78,12 +78,15 @@ Heater at the rail after the load step
    replica. The limit then falls from 3.96 mA below 0.45 V to 1.56 mA at 1.45 V (tt) and to zero near 2 V.
    Alone it cut the time above 2 mW to 0.39 us, 0.67 us and 0.32 us at tt, ss_cold and ff_hot, but the
    peak stayed at 3.9 mW to 5.4 mW, because the replica gate (400 limit devices) moved too slowly for the
-   pad's rise. 4 pF from heat to the replica gate now carries the rise straight onto it. With it the heater
-   never passed 2 mW after the load step (peak 1.69, 1.86 and 1.89 mW), the power table, xloop, the
-   Wilson loop, the shorted heater and idd_extra moved by less than a tenth of their margins, and settling
-   at ff_hot rose from 7.6 us to 9.2 us (signoff sim, schematic core and blocks). The foldback also holds an
-   open film near 1.9 V instead of the supply. wilson_gain now judges its sweep only within 1.2 mW, because
-   3.3 mA at 1.45 V lies beyond the new limit and beyond every heater's operating point.
+   pad's rise. A capacitor from heat to the replica gate carries the rise straight onto it. With 4 pF the
+   heater never passed 2 mW after the load step (peak 1.69, 1.86 and 1.89 mW), but xloop at the ff_wcs
+   crossing, 2 kohm, 50 uW read -5.7 deg with its unity gain moved from 506 kHz to 365 kHz, while 0 pF and
+   2 pF both read 75 deg there. 2 pF is kept: the time above 2 mW is 0.066, 0.031 and 0.168 us at tt,
+   ss_cold and ff_hot (peak 2.48, 2.14 and 2.82 mW), and settling at ff_hot rose from 7.6 us to 9.2 us. The
+   power table, xloop at the three corners, the Wilson loop, the shorted heater and idd_extra moved by
+   less than a tenth of their margins with 4 pF (signoff sim, schematic core and blocks). The foldback also
+   holds an open film near 1.9 V instead of the supply. wilson_gain now judges its sweep only within 1.2 mW,
+   because 3.3 mA at 1.45 V lies beyond the new limit and beyond every heater's operating point.
 
 Follower sources as copies of the bias unit
    Their current mismatch, divided by the follower's gm/I, lands directly in the X error (0.3 mV to

@@ -174,16 +174,15 @@ specification's ranges and reading its netlists and waveforms found the cases be
      - After the step from 200 ohm to 2 kohm the heater sits at the rail while the CCII slews 1 uA into 40 pF.
        The feed-forward of F1 lowers the crossover further, so the time above 2 mW grew from 3.05 us to
        4.12 us at tt and from 3.54 us to 4.81 us at ff_hot (schematic).
-     - mended (loadstep met)
+     - mended in part (loadstep met)
      - The Wilson's current limit folds back with the heater voltage. Above about 0.45 V an NMOS with
        102 kohm of rppd in its source feeds current into the limit replica, so the limit falls about
-       2.8 mA/V, from 3.96 mA to 1.56 mA at 1.45 V (tt). 4 pF from heat to the replica gate makes it act
+       2.8 mA/V, from 3.96 mA to 1.56 mA at 1.45 V (tt). 2 pF from heat to the replica gate makes it act
        within the heater pad's rise. A 2 kohm film is then held near 1.3 mW to 1.8 mW while the CCII slews.
-       The slew booster tried first upset the trim bench's operating points and the X loop at ff_wcs, 50 uW
-       (doc/design_failures.rst).
-     - loadstep (signoff sim, schematic core and blocks): time above 2 mW 0 us at tt, ss_cold and ff_hot,
-       peak 1.69, 1.86 and 1.89 mW, settling 6.61, 5.16 and 9.21 us. startup into 2 kohm: peak 1.95,
-       2.10 and 1.67 mW, above 2 mW for 0.67 us at ss_cold only.
+       A brief peak is left, and signoff/pending lists it. The slew booster tried first upset the trim
+       bench's operating points and the X loop at ff_wcs, 50 uW (doc/design_failures.rst).
+     - loadstep (signoff sim, schematic core and blocks): time above 2 mW 0.066, 0.031 and 0.168 us at tt,
+       ss_cold and ff_hot, peak 2.48, 2.14 and 2.82 mW, settling 6.61, 5.14 and 9.24 us.
    * - F8
      - The quad's pretrim spread over 200 samples: design review R2 asks for at most 3% sigma.
      - open (pretrim_mc met)
