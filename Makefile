@@ -20,8 +20,9 @@ table: setup layout model
 
 test: setup pytest signoff
 
+# Each step prints its wall and CPU time (.ci/timed)
 pytest:
-	$(PYTHON) -m pytest -v tests
+	.ci/timed pytest $(PYTHON) -m pytest -v tests
 
 # Core layout, from the kit's PCells, written by Magic to build/layout/core.gds
 layout:
@@ -41,7 +42,7 @@ build/model/saaflowheater.osdi: model/saaflowheater.va
 signoff: layout model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config; done
+	  echo "signoff run $$config"; .ci/timed "signoff run $$config" signoff run $$config; done
 
 # Block benches at typical (the shorted heater at the two extreme corners), printed into doc/records
 blocks:
