@@ -257,3 +257,27 @@ Vectors across analyses in ngspice
    Vectors made with let belong to the plot of the last analysis and are not found after a new one,
    and meas prints its intermediate results as name = value lines. The loop decks name the first
    plot explicitly ({$first}.vret) and print their figures with echo.
+
+A shorter start landed on another operating point
+   With the start transient cut from 30 us after a 10 us ramp to 10 us after a 3 us ramp, the trim bench's
+   operating point at code 16, tt, read 1.0975 mW against 1.0010 mW, and ngspice reported no error. A
+   15 us start after a 5 us ramp read within 1e-7 of the 30 us start but took as much CPU time, and a
+   30 us start with a 100 ns step in place of 50 ns failed to finish. The time goes into the supply ramp,
+   not into the settled part, so the starts were left as they were.
+
+A dc sweep through the trim codes moved trim_step
+   Each code of a dc sweep converges from the one before, and the 32 codes took 32 s against 920 s of
+   transient operating points. The powers sat 1e-5 to 7e-5 away from the transient operating points, and
+   solving the same code twice in a row moved it by 1.4e-5 each time, so the dc solution at 1 mW is flat
+   to that depth. trim_step read 0.9654% against 0.9601%, more than a tenth of its 0.04% margin, and
+   tightening reltol to 1e-6 still read 0.9632%. The trim bench now takes only the codes that set its
+   figures (both ends, code 16 and every pair within 0.03% of the largest step) from their own transient
+   operating points, and the sweep only picks them.
+
+The transient start failed inside a dc sweep
+   The power bench took its ten grid points from one dc sweep of the load (100 ohm to 2 kohm in 100 ohm steps)
+   at both control levels, so that only the first point would need a transient start. That first point,
+   1 mW into 100 ohm, stopped on a timestep too small in a Q1 unit at tt and at ss_cold under all three
+   starts of rig.OPTRANS, although the same point outside a dc sweep starts with the first. The power bench
+   takes each grid point from its own operating point again. A point that it asks for twice (code 16 at
+   1 mW and 1 kohm, both the first trim reading and the pretrim figure at tt) is now simulated once.

@@ -14,7 +14,7 @@ def main():
     conditions = rig.corner_conditions()
     print(f"power: trim at 27 C and 3.3 V, then {conditions.temp:g} C and {conditions.vdd:g} V", flush=True)
     with rig.open_session("power") as session:
-        driver = rig.Driver(session)
+        driver = rig.Driver(session, reuse=True)
         done = trim(driver.trim_measure())
         print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {error:+.3f}%" for code, error in done.history), flush=True)
 

@@ -114,8 +114,10 @@ def open_session(name):
 class Driver:
     """Sets the driver's conditions and reads its power."""
 
-    def __init__(self, session, law=TrimLaw(), starts=OPTRANS):
+    def __init__(self, session, law=TrimLaw(), starts=OPTRANS, reuse=False):
         self.session, self.law, self.starts = session, law, starts
+        # Each operating point starts from nothing, so a point asked for again is read back, not simulated
+        self.known = {} if reuse else None
 
     def set(self, conditions, code=16, ctrl=1.0, load=None, step=None):
         """Temperature, supply, trim code, control voltage and heater (a resistance, or a (low, high, time) step)."""
@@ -136,18 +138,28 @@ class Driver:
 
     def error_pct(self, conditions, code, ctrl, load):
         """Power error at one point, from an operating point."""
+        point = (conditions, code, ctrl, load)
+        if self.known is not None and point in self.known:
+            return self.known[point]
         self.set(conditions, code, ctrl, load)
+        text = self.started(["op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
+        read = spice.values(text, ["pw_vs", "pw_ih", "pw_vc"])
+        error = measure.power_error_pct(read["pw_vs"], read["pw_ih"], read["pw_vc"])
+        if self.known is not None:
+            self.known[point] = error
+        return error
+
+    def started(self, commands):
+        """Run commands that begin with an operating point, under each start in turn until one finishes."""
         for attempt, optran in enumerate(self.starts):
             try:
-                text = self.session.command([optran, "op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
-                break
+                return self.session.command([optran, *commands])
             except spice.SimulationError as error:
                 if attempt == len(self.starts) - 1 or "Transient op failed" not in str(error):
                     raise
                 print(f"operating point: {error.args[0].split(' after ')[0]}; trying {self.starts[attempt + 1]}", flush=True)
-        read = spice.values(text, ["pw_vs", "pw_ih", "pw_vc"])
-        return measure.power_error_pct(read["pw_vs"], read["pw_ih"], read["pw_vc"])
 
     def trim_measure(self):
         """The production measurement: power error at 1 mW into 1 kohm, 27 C and 3.3 V, at a code."""
         return lambda code: self.error_pct(Conditions(TRIM_TEMP, TRIM_VDD), code, TRIM_CTRL, TRIM_LOAD)
+
