@@ -16,9 +16,12 @@ parameter real r_pin = 100;
 parameter real i2_pin = 2.0, i2_pin_t1 = 0, i2_pin_t2 = 0, i2_pin_v = 0;
 parameter real ibias_pin = 0.8, ibias_pin_t1 = 0, ibias_pin_t2 = 0, ibias_pin_v = 0;
 
-// V-to-I converter: I1 = vtoi_gm (V(vctrl) - vtoi_vos)
+// V-to-I converter: I1 = vtoi_gm (V(vctrl) - vtoi_vos - vtoi_vlog ln(V(vctrl) / 1 V))
+// The OTA's offset follows its output, the pass gate, which falls by n U_T for each e-fold of I1 toward
+// the fold cascodes' limit, where the OTA's gain drops. Hot this adds tens of uV at 10 mV of control.
 parameter real vtoi_gm = 100e-6, vtoi_gm_t1 = 0, vtoi_gm_t2 = 0, vtoi_gm_v = 0;
 parameter real vtoi_vos = 0, vtoi_vos_t1 = 0, vtoi_vos_t2 = 0, vtoi_vos_v = 0;
+parameter real vtoi_vlog = 0, vtoi_vlog_t1 = 0, vtoi_vlog_t2 = 0, vtoi_vlog_v = 0;
 
 // Quad: I_out I3 / (I1 I2) = 1 + q_err + q_i1 I1 + q_i3 I3 + q_iout I_out
 parameter real q_err = 0, q_err_t1 = 0, q_err_t2 = 0, q_err_v = 0;
@@ -50,6 +53,9 @@ parameter real w_clamp = 4e-3, w_clamp_t1 = 0, w_clamp_t2 = 0, w_clamp_v = 0;
 // I3 below which the quad is taken as starved (start-up from zero heater voltage)
 parameter real i3_min = 1e-9;
 
+// Control voltage below which the V-to-I's log term is held, below the block bench's 10 mV
+parameter real vctrl_min = 1e-3;
+
 real dt, dv, code_bits;
 real i1, i2, vh, vx, gref, ix, i3, gain, clamp, iout_ideal, iout, iheat;
 
@@ -76,7 +82,8 @@ analog begin
 
   // V-to-I converter
   i1 = max(drift(vtoi_gm, vtoi_gm_t1, vtoi_gm_t2, vtoi_gm_v, dt, dv)
-           * (V(vctrl, vss) - drift(vtoi_vos, vtoi_vos_t1, vtoi_vos_t2, vtoi_vos_v, dt, dv)), 0.0);
+           * (V(vctrl, vss) - drift(vtoi_vos, vtoi_vos_t1, vtoi_vos_t2, vtoi_vos_v, dt, dv)
+              - drift(vtoi_vlog, vtoi_vlog_t1, vtoi_vlog_t2, vtoi_vlog_v, dt, dv) * ln(max(V(vctrl, vss), vctrl_min) / 1.0)), 0.0);
 
   // R_REF at the trim code
   gref = drift(gref_main, gref_main_t1, gref_main_t2, gref_main_v, dt, dv)

@@ -13,7 +13,7 @@ from . import rig, spice
 OSDI = rig.ROOT / "build" / "model" / "saaflowheater.osdi"
 
 # Parameters of model/saaflowheater.va that the blocks set, each with its drift terms _t1, _t2 and _v
-BASE = ("i2_pin", "ibias_pin", "vtoi_gm", "vtoi_vos", "q_err", "q_i1", "q_i3", "q_iout", "x_off", "x_slope",
+BASE = ("i2_pin", "ibias_pin", "vtoi_gm", "vtoi_vos", "vtoi_vlog", "q_err", "q_i1", "q_i3", "q_iout", "x_off", "x_slope",
         "z_err", "z_slope", "gref_main", "gref_leg4", "gref_leg3", "gref_leg2", "gref_leg1", "gref_leg0", "gref_vc",
         "w_gain", "w_iout", "w_vout", "w_clamp")
 DRIFTS = ("_t1", "_t2", "_v")
@@ -22,6 +22,12 @@ R_PIN = 100.0
 # Operating points of the quad and CCII bench: (power, heater), spanning I1, I3 and I_out of the grid
 QUAD_POINTS = ((1e-3, 100.0), (1e-3, 1000.0), (1e-3, 2000.0), (50e-6, 100.0), (50e-6, 2000.0), (10e-6, 100.0),
                (200e-6, 5000.0))
+
+# Start of the quad bench below 10 uA of I1
+# The i1 and i3 servos are still moving after the 30 us start at I1 = 1 uA and 105 C, where it read V(x) 0.49 mV
+# and I_out 1.6% away from a 60 us start, which a 120 us start confirms within 0.004 mV and 0.002%.
+SETTLE_BELOW = 10e-6
+SETTLED_STARTS = ("optran 1 0 0 50n 60u 20u", *rig.OPTRANS[1:])
 
 # Light bench points: control voltages, Wilson input and output, R_REF code and voltage
 CONTROLS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
@@ -129,17 +135,35 @@ def _finite(value, name):
     return float(value)
 
 
-def fit(columns, target, name):
-    """Least-squares coefficients of target over the columns (a constant first), and the largest residual."""
+def fit(columns, target, name, weights=None):
+    """Least-squares coefficients of target over the columns (a constant first), and the largest residual.
+
+    With weights, each reading's residual is scaled by its weight, and the largest residual is weighted too.
+    """
     columns = [numpy.asarray(column, dtype=float) for column in columns]
     target = numpy.asarray(target, dtype=float)
     matrix = numpy.column_stack([numpy.ones_like(target), *columns])
-    if not numpy.all(numpy.isfinite(matrix)) or not numpy.all(numpy.isfinite(target)):
+    scale = numpy.ones_like(target) if weights is None else numpy.asarray(weights, dtype=float)
+    if not all(numpy.all(numpy.isfinite(values)) for values in (matrix, target, scale)):
         raise ModelError(f"the {name} readings hold a value that is not a finite number")
+    if scale.shape != target.shape or numpy.any(scale <= 0):
+        raise ModelError(f"the {name} weights must be one positive number for each reading")
     if len(target) <= matrix.shape[1]:
         raise ModelError(f"{len(target)} {name} readings cannot fit {matrix.shape[1]} coefficients")
-    coefficients, *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
-    return coefficients, float(numpy.max(numpy.abs(matrix @ coefficients - target)))
+    coefficients, *_ = numpy.linalg.lstsq(matrix * scale[:, None], target * scale, rcond=None)
+    return coefficients, float(numpy.max(numpy.abs((matrix @ coefficients - target) * scale)))
+
+
+def vtoi_fit(volts, amps):
+    """vtoi_gm, vtoi_vos and vtoi_vlog of I1 = gm (V - vos - vlog ln V), and the largest relative residual.
+
+    Each reading is weighted by 1 / I1, because the power error follows the relative error of I1.
+    """
+    volts, amps = numpy.asarray(volts, dtype=float), numpy.asarray(amps, dtype=float)
+    if numpy.any(volts <= 0) or numpy.any(amps <= 0):
+        raise ModelError("the V-to-I readings need a positive control voltage and current")
+    (intercept, slope, per_neper), residual = fit([volts, numpy.log(volts)], amps, "V-to-I", 1.0 / amps)
+    return {"vtoi_gm": slope, "vtoi_vos": -intercept / slope, "vtoi_vlog": -per_neper / slope}, residual
 
 
 # Block simulations
@@ -162,12 +186,17 @@ def condition_commands(conditions):
     return [f"option temp={conditions.temp}", f"alter vdd dc={conditions.vdd}"]
 
 
-def quad_readings(session, conditions, starts=rig.OPTRANS):
+def quad_starts(power):
+    """Starts of the quad bench's operating point at a power: the longer one where I1 is below SETTLE_BELOW."""
+    return SETTLED_STARTS if AMPS_PER_WATT * power < SETTLE_BELOW else rig.OPTRANS
+
+
+def quad_readings(session, conditions):
     """Currents and voltages of the quad and CCII bench at QUAD_POINTS."""
     readings = []
     for power, load in QUAD_POINTS:
         commands = condition_commands(conditions) + [f"alter ii1 dc={AMPS_PER_WATT * power}", f"alter vh dc={math.sqrt(power * load)}"]
-        readings.append(operating_point(session, commands, starts=starts, names={
+        readings.append(operating_point(session, commands, starts=quad_starts(power), names={
             "m_i1": "i(vm1)", "m_i2": "i(vm2)", "m_i3": "i(vm3)", "m_ix": "i(vmx)", "m_io": "i(vmo)", "m_ih": "-i(vmh)",
             "m_vx": "v(x)", "m_vh": "v(hsense)", "m_vi2": "v(i2)", "m_vi1": "v(i1)"}))
     return readings
@@ -200,12 +229,12 @@ def derive(quad, light):
     params["i2_pin"] = float(numpy.mean([point["m_vi2"] - R_PIN * point["m_i2"] for point in quad]))
     params["ibias_pin"] = float(numpy.mean([point["m_vb"] - R_PIN * point["m_ib"] for point in light]))
 
-    # V-to-I converter: I1 = gm (V - vos)
+    # V-to-I converter: I1 = gm (V - vos - vlog ln V)
     controls = {point["control"]: point for point in light}
     volts = [controls[control]["m_vc"] for control in CONTROLS]
     amps = [controls[control]["m_i1"] for control in CONTROLS]
-    (intercept, slope), residuals["vtoi_a"] = fit([volts], amps, "V-to-I")
-    params["vtoi_gm"], params["vtoi_vos"] = slope, -intercept / slope
+    converter, residuals["vtoi_rel"] = vtoi_fit(volts, amps)
+    params.update(converter)
 
     # Quad residual, linear in its currents
     i1 = numpy.array([point["m_i1"] for point in quad])
