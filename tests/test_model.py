@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from saaflow import model, rig
-from saaflow.model import BASE, ModelError, agreement, drifted, fit, model_card
+from saaflow.model import BASE, CONTROLS, ModelError, agreement, drifted, fit, model_card, quad_starts, vtoi_fit
 
 # Ideal blocks: I1 = 100 uS V(vctrl), R_REF 10 kohm at code 16, gain 10, no error terms
 IDEAL = {name: 0.0 for name in BASE}
@@ -68,6 +68,53 @@ def test_fit_recovers_a_known_line_and_refuses_too_few_points():
         fit([x], [1.0, math.nan, 2.0, 3.0], "line")
 
 
+def test_weights_pull_the_fit_toward_the_heavier_reading():
+    print("a constant through 1 and 3, unweighted and with either reading three times heavier")
+    assert fit([], [1.0, 3.0], "level")[0][0] == pytest.approx(2.0)
+    assert fit([], [1.0, 3.0], "level", [1.0, 3.0])[0][0] == pytest.approx(2.8)
+    assert fit([], [1.0, 3.0], "level", [3.0, 1.0])[0][0] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("weights", [[1.0, 0.0, 1.0, 1.0], [1.0, -1.0, 1.0, 1.0], [1.0, math.nan, 1.0, 1.0], [1.0, 1.0]])
+def test_a_zero_negative_garbled_or_short_weight_is_refused(weights):
+    x = numpy.array([0.1, 0.5, 1.0, 1.4])
+    with pytest.raises(ModelError, match="line"):
+        fit([x], 2.0 * x, "line", weights)
+
+
+def test_vtoi_fit_recovers_a_known_log_offset():
+    print("I1 = 110 uS (V - 50 uV - 15 uV ln V) at the bench's control voltages")
+    volts = numpy.array(CONTROLS)
+    amps = 110e-6 * (volts - 50e-6 - 15e-6 * numpy.log(volts))
+    params, residual = vtoi_fit(volts, amps)
+    assert params["vtoi_gm"] == pytest.approx(110e-6, rel=1e-9)
+    assert params["vtoi_vos"] == pytest.approx(50e-6, rel=1e-6)
+    assert params["vtoi_vlog"] == pytest.approx(15e-6, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_vtoi_fit_of_a_plain_line_has_no_log_term():
+    print("I1 = 100 uS (V + 80 uV), no log term")
+    volts = numpy.array(CONTROLS)
+    params, _ = vtoi_fit(volts, 100e-6 * (volts + 80e-6))
+    assert params["vtoi_vos"] == pytest.approx(-80e-6, rel=1e-6)
+    assert abs(params["vtoi_vlog"]) < 1e-12
+
+
+@pytest.mark.parametrize("volts, amps", [([0.0, 0.1, 0.5, 1.0], [1e-9, 1e-5, 5e-5, 1e-4]),
+                                         ([0.01, 0.1, 0.5, 1.0], [1e-6, -1e-5, 5e-5, 1e-4]),
+                                         ([0.01, 0.1, 0.5, 1.0], [1e-6, math.nan, 5e-5, 1e-4])])
+def test_vtoi_fit_refuses_a_reading_it_cannot_weigh(volts, amps):
+    with pytest.raises(ModelError, match="V-to-I"):
+        vtoi_fit(volts, amps)
+
+
+def test_low_current_quad_points_take_the_longer_start():
+    print("10 uW and 50 uW (I1 of 1 uA and 5 uA) against 200 uW and 1 mW")
+    assert quad_starts(10e-6)[0] == quad_starts(50e-6)[0] == "optran 1 0 0 50n 60u 20u"
+    assert quad_starts(200e-6) == quad_starts(1e-3) == rig.OPTRANS
+
+
 def test_drift_terms_of_a_known_surface():
     print("p = 1 + 2e-3 dT - 1e-5 dT^2 + 0.05 dV")
     surface = lambda temp, vdd: 1.0 + 2e-3 * (temp - 27) - 1e-5 * (temp - 27) ** 2 + 0.05 * (vdd - 3.3)
@@ -122,3 +169,13 @@ def test_a_control_offset_weighs_by_the_control_voltage(compiled, tmp_path, monk
     shifted = {**IDEAL, "vtoi_vos": 1e-3}
     assert model_error(compiled, tmp_path, shifted, 1000.0, 1.0, monkeypatch) == pytest.approx(base - 0.1, abs=0.005)
     assert model_error(compiled, tmp_path, shifted, 1000.0, 0.05, monkeypatch) == pytest.approx(base - 2.0, abs=0.01)
+
+
+def test_a_log_offset_weighs_by_the_log_of_the_control(compiled, tmp_path, monkeypatch):
+    # 10 uV per neper of V-to-I offset adds 46 uV at 10 mV (0.46%), 30 uV at 50 mV (0.06%) and nothing at 1 V
+    print("10 uV per neper of log offset at 1 V, 50 mV and 10 mV into 1 kohm")
+    base = 100.0 * (3.3 - 2.01) / 20e6 / 100e-6
+    shifted = {**IDEAL, "vtoi_vlog": 10e-6}
+    assert model_error(compiled, tmp_path, shifted, 1000.0, 1.0, monkeypatch) == pytest.approx(base, abs=0.002)
+    assert model_error(compiled, tmp_path, shifted, 1000.0, 0.05, monkeypatch) == pytest.approx(base + 0.0599, abs=0.003)
+    assert model_error(compiled, tmp_path, shifted, 1000.0, 0.01, monkeypatch) == pytest.approx(base + 0.4605, abs=0.005)
