@@ -23,10 +23,11 @@ R_PIN = 100.0
 QUAD_POINTS = ((1e-3, 100.0), (1e-3, 1000.0), (1e-3, 2000.0), (50e-6, 100.0), (50e-6, 2000.0), (10e-6, 100.0),
                (200e-6, 5000.0))
 
-# Start of the quad bench below 10 uA of I1
+# Start of the quad bench below 2 uA of I1
 # The i1 and i3 servos are still moving after the 30 us start at I1 = 1 uA and 105 C, where it read V(x) 0.49 mV
-# and I_out 1.6% away from a 60 us start, which a 120 us start confirms within 0.004 mV and 0.002%.
-SETTLE_BELOW = 10e-6
+# and I_out 1.6% away from a 60 us start, which a 120 us start confirms within 0.004 mV and 0.002%. At 5 uA
+# the two starts agree within 0.01 mV and 0.01%.
+SETTLE_BELOW = 2e-6
 SETTLED_STARTS = ("optran 1 0 0 50n 60u 20u", *rig.OPTRANS[1:])
 
 # Light bench points: control voltages, Wilson input and output, R_REF code and voltage

@@ -110,9 +110,9 @@ def test_vtoi_fit_refuses_a_reading_it_cannot_weigh(volts, amps):
 
 
 def test_low_current_quad_points_take_the_longer_start():
-    print("10 uW and 50 uW (I1 of 1 uA and 5 uA) against 200 uW and 1 mW")
-    assert quad_starts(10e-6)[0] == quad_starts(50e-6)[0] == "optran 1 0 0 50n 60u 20u"
-    assert quad_starts(200e-6) == quad_starts(1e-3) == rig.OPTRANS
+    print("10 uW (I1 of 1 uA) against 50 uW, 200 uW and 1 mW")
+    assert quad_starts(10e-6)[0] == "optran 1 0 0 50n 60u 20u"
+    assert quad_starts(50e-6) == quad_starts(200e-6) == quad_starts(1e-3) == rig.OPTRANS
 
 
 def test_drift_terms_of_a_known_surface():
