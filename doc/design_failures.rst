@@ -198,6 +198,24 @@ A shorter start for the block benches
    readings moved by up to 20% of a small current at ff_hot and 1.2% at ss_cold. The block benches keep the
    start of the whole-driver benches.
 
+The model drifted from the transistors at low power when hot
+   At ff_hot model_grid read 0.275% at 50 uW into 100 ohm and 0.858% at 10 uW, where the transistors read
+   0.616% and 1.879%. A deck of the whole driver with ammeters between the blocks showed two causes. The quad
+   bench's 30 us start had left the servos moving at I1 = 1 uA and 105 C: it read V(x) - V(hsense) = +0.29 mV
+   where 60 us and 120 us starts read -0.194 mV and -0.198 mV and the closed loop -0.190 mV. That point bent
+   the X follower's straight line, which then put V(x) 0.17 mV high at low heater voltage (0.53% at 10 uW,
+   0.23% at 50 uW). Also, the V-to-I offset grows at low control (V(f) - V(vctrl) is 0.094 mV at 10 mV against
+   0.028 mV at 1 V, at 105 C), and a straight line fitted in amperes left I1 0.28% low at 10 mV. The 1 uA
+   point of the quad bench now starts from 60 us, and the V-to-I has a log term of the control, fitted to
+   the relative error of I1. The model bench at ff_hot then read 0.049 pp from the transistors at 50 uW
+   and 0.009 pp at 10 uW into 100 ohm. Note that a 40 us start read I_out 7% to 30% off at the same
+   points, so a start is trusted only where a longer one agrees.
+
+A title line read as an error
+   The first model bench with the 50 uW and 10 uW rows printed its table under a line that began with
+   "Error at", which signoff took as the command's error message, so every row of the bench read as not
+   measured. The line now begins with "Power error at".
+
 Bench infrastructure
 --------------------
 
