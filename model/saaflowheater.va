@@ -18,7 +18,7 @@ parameter real ibias_pin = 0.8, ibias_pin_t1 = 0, ibias_pin_t2 = 0, ibias_pin_v 
 
 // V-to-I converter: I1 = vtoi_gm (V(vctrl) - vtoi_vos - vtoi_vlog ln(V(vctrl) / 1 V))
 // The OTA's offset follows its output, the pass gate, which falls by n U_T for each e-fold of I1 toward
-// the fold cascodes' limit, where the OTA's gain drops. Hot this adds tens of uV at 10 mV of control.
+// the fold cascodes' limit, where the OTA's gain drops. At 105 C this adds about 70 uV at 10 mV of control.
 parameter real vtoi_gm = 100e-6, vtoi_gm_t1 = 0, vtoi_gm_t2 = 0, vtoi_gm_v = 0;
 parameter real vtoi_vos = 0, vtoi_vos_t1 = 0, vtoi_vos_t2 = 0, vtoi_vos_v = 0;
 parameter real vtoi_vlog = 0, vtoi_vlog_t1 = 0, vtoi_vlog_t2 = 0, vtoi_vlog_v = 0;
