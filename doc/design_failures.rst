@@ -81,7 +81,8 @@ Heater at the rail after the load step
    pad's rise. A capacitor from heat to the replica gate carries the rise straight onto it. With 4 pF the
    heater never passed 2 mW after the load step (peak 1.69, 1.86 and 1.89 mW), but xloop at the ff_wcs
    crossing, 2 kohm, 50 uW read -5.7 deg with its unity gain moved from 506 kHz to 365 kHz, while 0 pF and
-   2 pF both read 75 deg there. 2 pF is kept: the time above 2 mW is 0.066, 0.031 and 0.168 us at tt,
+   2 pF both read 75 deg there. With 2 pF every crossing held (at least 57.4 deg at 1 mW and 64.7 deg at
+   50 uW, ss_bcs, 2 kohm, signoff sim of signoff/crossings.toml), and 2 pF is kept: the time above 2 mW is 0.066, 0.031 and 0.168 us at tt,
    ss_cold and ff_hot (peak 2.48, 2.14 and 2.82 mW), and settling at ff_hot rose from 7.6 us to 9.2 us. The
    power table, xloop at the three corners, the Wilson loop, the shorted heater and idd_extra moved by
    less than a tenth of their margins with 4 pF (signoff sim, schematic core and blocks). The foldback also
