@@ -30,6 +30,7 @@ xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 .include benches/lib/corner_start.spice
 
 .control
+op
 * Keep the bench vectors in the constant plot, where every analysis can reach them
 setplot const
 let power = vector(32)

@@ -17,11 +17,9 @@ iprobe 0 xgate dc 0 ac 0
 
 .control
 * Set the power, then inject voltage and current in turn
-* Each AC analysis starts from the operating point found here. Without it, an analysis at 50 uW that
-* followed the one at 1 mW once read a loop with a pole near 3 kHz (ff, -40 C, res and cap wcs).
+* Each ac analysis finds its own operating point from the transient start, so no op precedes it.
 foreach ctrl 1 0.05
   alter vctrl dc = $ctrl
-  op
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 20 10 10g

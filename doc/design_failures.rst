@@ -329,3 +329,17 @@ The transient start failed inside a dc sweep
    starts of rig.OPTRANS, although the same point outside a dc sweep starts with the first. The power bench
    takes each grid point from its own operating point again. A point that it asks for twice (code 16 at
    1 mW and 1 kohm, both the first trim reading and the pretrim figure at tt) is now simulated once.
+
+Quad servo margin read from an unsettled start
+   After the quad's emitter and base wiring was widened, tlmult_loops on the extracted core read 48.1 deg on
+   the i1 servo at ff_hot, I1 = 120 uA, with the unity gain of all three servos halved against tt. The same
+   bench with its start doubled to 120 us after a 40 us ramp read 70.8 deg there (63.6 deg at I1 = 1 uA),
+   so the ac analysis had again linearized a start that had not settled. tlmult_loops now starts from
+   120 us.
+
+Every ac analysis ran its own transient start
+   ngspice finds the operating point again before each ac analysis, and with optran set that is a whole
+   30 us transient. The X loop bench ran seven such starts for four ac analyses, because corner_start and the
+   loop each ran an op that no analysis used. corner_start now only sets the start, the decks that read an
+   operating point run op themselves, and xloop runs four starts. Its figures at the ss_hot and ff_wcs
+   crossings, 2 kohm, were the same to the last digit (69.2626 and 73.4206 deg; 73.454 and 75.285 deg).

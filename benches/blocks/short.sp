@@ -11,6 +11,7 @@ xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
 .include benches/lib/corner_start.spice
 
 .control
+op
 * Heater current, and the largest V_CE and V_BE of the quad
 let iheat_ma = 1e3*i(vheat)
 let vce_q1 = v(xdut.xopen.xcore.xmult.q1c)

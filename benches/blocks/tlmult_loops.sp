@@ -35,10 +35,12 @@ xcore vdd 0 i1 i1s i2 i2s i3 i3s iout y x o1 o2 vbn vbp core
 .include benches/lib/corner_start.spice
 
 .control
-* Start every operating point from 60 us after a 20 us supply ramp. From the 30 us start of corner_start the
+* Start every operating point from 120 us after a 40 us supply ramp. From the 30 us start of corner_start the
 * extracted core at ss_cold, I1 = 1 uA, printed the same node voltages to six digits, yet the ac analysis read
-* 14.8 dB of loop gain at 1 Hz, against 41.9 dB from this start; make opcheck doubles this start as well.
-optran 1 0 0 50n 60u 20u
+* 14.8 dB of loop gain at 1 Hz, against 41.9 dB from a 60 us start. With the quad's wide emitter and base
+* straps, the 60 us start at ff_hot, I1 = 120 uA, read 48.1 deg on i1 where this start reads 70.8 deg.
+* make opcheck doubles this start as well.
+optran 1 0 0 50n 120u 40u
 * Keep the bench vectors in the constant plot, where every analysis can reach them
 setplot const
 compose i1list values 1u 120u

@@ -31,6 +31,7 @@ xheater heat hsense 0 rset heater_ctl
 .include benches/lib/corner_start.spice
 
 .control
+op
 * Report npn collector-emitter voltages
 let vce_q1 = v(xcore.xmult.q1c)
 let vce_q2 = v(xcore.xmult.q2c) - v(xcore.xmult.a)
