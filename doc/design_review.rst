@@ -181,8 +181,8 @@ specification's ranges and reading its netlists and waveforms found the cases be
        within the heater pad's rise. A 2 kohm film is then held near 1.3 mW to 1.8 mW while the CCII slews.
        A brief peak is left, and signoff/pending lists it. The slew booster tried first upset the trim
        bench's operating points and the X loop at ff_wcs, 50 uW (doc/design_failures.rst).
-     - loadstep (signoff sim, schematic core and blocks): time above 2 mW 0.066, 0.031 and 0.168 us at tt,
-       ss_cold and ff_hot, peak 2.48, 2.14 and 2.82 mW, settling 6.61, 5.14 and 9.24 us.
+     - loadstep (.ci/run, extracted core): time above 2 mW 0.066, 0.031 and 0.167 us at tt, ss_cold and
+       ff_hot, peak 2.48, 2.14 and 2.82 mW, settling 6.61, 5.14 and 9.24 us.
    * - F8
      - The quad's pretrim spread over 200 samples: design review R2 asks for at most 3% sigma.
      - open (pretrim_mc met)

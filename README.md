@@ -72,22 +72,42 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone (`make test`, the second command above). It took
-30 min 51 s on 8 cores with the model benches listed last. A second run, with them listed first, shared the
-machine with `make grid` for its first 9 minutes and took longer, so its time says nothing of the order. Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
+Figures from one whole run of `.ci/run` on a clean clone of the commit that follows the Wilson foldback, the
+quad wiring and the model's low-power rows (`make test`, the second command above), beside ../shared with an
+empty HOME, on 8 cores. It printed these times:
+
+| Step | Wall | CPU |
+|---|---|---|
+| pytest (128 tests) | 2 s | 3 s |
+| signoff run signoff/core.toml | 3 min 47 s | 9.9 min |
+| signoff run signoff/crossings.toml | 3 min 38 s | 21.2 min |
+| signoff run signoff/saaflowheater.toml | 51 min 18 s | 299.6 min |
+| make test, whole | 58 min 50 s | 330.8 min |
+
+CI must fit within 180 CPU-minutes, so that a 2-core machine finishes inside its 120 minutes. This run misses
+that by 151 CPU-minutes. Most of the time goes into operating points: each is a 30 us transient from a supply
+ramp, because Newton fails on the closed loop from nothing and does not continue from the last solution, and
+ngspice runs that transient again before every ac analysis. The match bench (30 samples at each of three
+corners, one transient start each, with trim and 50 uW only at tt), model_grid (the blocks at five conditions)
+and the loop benches with two ac analyses per probe carry most of it. The run before this one, in which the X loop bench still ran an op before each
+pair of ac analyses, took 348 CPU-minutes.
+
+Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
 schematic", because those blocks have no layout yet. signoff/saaflowheater.toml, signoff/core.toml and
 signoff/crossings.toml ended SIGNOFF PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and
 then held. A row that the specification states at typical only has one figure. Both planted faults of the
 saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
 layout script alike) failed mult_unity, and the V-to-I input pair drawn 450 um against 500 um failed the model's
-50 uW grid row (12.0% at tt).
+own 50 uW row (model_50uw).
 
 The Verilog-A model (model/saaflowheater.va, `make model`) takes its parameters from block simulations at the
 corner being judged: the core with the CCII output stage, R_REF and the Wilson mirror at seven operating points,
-and the V-to-I converter, the Wilson mirror and R_REF alone. The model bench compares it with the transistors on
-the 1 mW error curve at the transistors' trim code, and model_grid runs it over the power-by-load grid and from
--40 C to 105 C at 3.0 V and 3.6 V. doc/datasheet.rst describes it.
+and the V-to-I converter, the Wilson mirror and R_REF alone. Its V-to-I offset has a term in the logarithm of the
+control voltage, which carries the converter's offset at 10 mV to 50 mV when hot. The model bench compares it
+with the transistors on the 1 mW error curve, at 50 uW into 100 ohm, 500 ohm and 2 kohm, and at 10 uW into
+100 ohm, at the transistors' trim code. model_grid runs it over the power-by-load grid and from -40 C to 105 C at
+3.0 V and 3.6 V. doc/datasheet.rst describes it.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -96,27 +116,32 @@ the 1 mW error curve at the transistors' trim code, and model_grid runs it over 
 | error before trim, 1 mW into 1 kohm (power) | 12% | 0.10% | 0.06% | 0.16% |
 | trim span over 32 codes (trim) | at least 25% | 26.70% | | |
 | largest trim step (trim) | 1% | 0.960% | | |
-| multiplier error, I3 over 30:1 (mult) | 1% | 0.21% | 0.35% | 0.10% |
-| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 72.4 and 66.1 deg | 78.1 and 72.2 deg | 70.0 and 61.0 deg |
+| multiplier error, I3 over 30:1 (mult) | 1% | 0.21% | 0.35% | 0.11% |
+| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 71.3 and 65.4 deg | 77.5 and 71.4 deg | 69.8 and 60.4 deg |
 | V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.4 deg | 56.0 deg | 57.1 deg |
-| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 6.6 us | 5.1 us | 7.6 us |
-| settling from the start of the 10 us supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.3 and 12.9 us | 12.4 and 12.6 us |
-| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 0.89% | | |
-| worst error before trim, 30 samples (match) | 12% | 7.05% | 6.83% | 7.23% |
+| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 6.6 us | 5.1 us | 9.2 us |
+| settling from the start of the 10 us supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.2 and 12.9 us | 12.4 and 14.1 us |
+| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 0.94% | | |
+| worst error before trim, 30 samples (match) | 12% | 6.33% | 6.24% | 6.41% |
 | supply current beyond the heater (supply) | 1.0 mA | 0.78 mA | | |
 | 10 uW into 100 ohm, stretch (power) | 5% | 0.81% | 0.71% | 1.88% |
 | 0.2 mW into 5 kohm, stretch (power) | 3% | 0.10% | 0.07% | 0.18% |
-| quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 63.7, 70.9, 73.3 deg | 62.9, 72.3, 75.0 deg | 64.6, 70.0, 71.6 deg |
-| Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.2 deg | 89.2 deg | 88.6 deg |
-| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.001 pp | 0.004 pp | 0.035 pp |
-| model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.15% | 0.16% | 0.14% |
-| model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.41% | 0.41% | 0.41% |
+| multiplier error with the quad's drawn wiring (mult_wired) | 1% | 0.22% | 0.38% | 0.12% |
+| quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 62.8, 69.5, 73.3 deg | 59.0, 70.3, 69.6 deg | 63.6, 68.8, 74.2 deg |
+| Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.4 deg | 89.8 deg | 88.9 deg |
+| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.003 pp | 0.004 pp | 0.024 pp |
+| model against transistors at 50 uW, 100 ohm to 2 kohm (model) | 0.5 pp | 0.017 pp | 0.013 pp | 0.047 pp |
+| model against transistors at 10 uW into 100 ohm (model) | 0.5 pp | 0.031 pp | 0.032 pp | 0.007 pp |
+| model's own error at 50 uW, 100 ohm to 2 kohm (model) | 5% | 0.33% | 0.30% | 0.57% |
+| model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.13% | 0.16% | 0.14% |
+| model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.43% | 0.38% | 0.50% |
 
 Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
-around the final power, and the final power must lie within 3% of the set power. After the load step the heater
-peaks at 4.67 mW (tt), 3.89 mW (ss_cold) and 5.49 mW (ff_hot) and stays above 2 mW for 4.06 us, 3.89 us and 4.74
-us, while the CCII slews; signoff/pending lists it. The quad servo, Wilson and model grid rows are the
-project's own, not the specification's.
+around the final power, and the final power must lie within 3% of the set power. After the load step the
+folded-back Wilson limit holds the film near 1.3 mW to 1.8 mW while the CCII slews, with a first peak of
+2.48 mW (tt), 2.14 mW (ss_cold) and 2.82 mW (ff_hot) that stays above 2 mW for 0.066 us, 0.031 us and 0.167 us;
+signoff/pending lists it. After the supply ramp into 2 kohm the film peaks at 1.82 mW, 2.06 mW and 1.56 mW.
+Every row from mult_wired down is the project's own, not the specification's.
 
 Power-by-load table at tt after trim, as `make table` prints it (power bench, same run, extracted core):
 
@@ -124,19 +149,22 @@ Power-by-load table at tt after trim, as `make table` prints it (power bench, sa
 |---|---|---|
 | 100 | -0.015 | +0.343 |
 | 200 | +0.054 | +0.314 |
-| 500 | +0.097 | +0.286 |
-| 1000 | +0.098 | +0.268 |
+| 500 | +0.096 | +0.286 |
+| 1000 | +0.097 | +0.268 |
 | 2000 | +0.072 | +0.249 |
 
 The core alone (signoff/core.toml, same run): zero drc errors, an lvs match, the multiplier row on the extracted
 core at the three corners, and the planted layout fault caught by lvs.
 
 At the crossings of the specification's ranges (signoff/crossings.toml, same run, core from its schematic: see
-signoff/pending) the X loop held at least 58.1 deg at 1 mW (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2
-kohm) and 64.6 deg at 50 uW, and the CCII copied V_H onto R_REF within 0.25 mV. `make crossings` ran every block
-bench there; doc/records/crossings_*.txt hold what each printed.
+signoff/pending) the X loop held at least 57.4 deg at 1 mW (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2
+kohm) and 64.7 deg at 50 uW, and the CCII copied V_H onto R_REF within 0.25 mV. `make crossings` ran every block
+bench there before the Wilson foldback; doc/records/crossings_*.txt hold what each printed.
 
 ### Runs outside CI
+
+These records come from earlier commits and were not made again after the quad wiring, the Wilson foldback
+and the model's V-to-I term.
 
 | Target | What it ran | Result (record) |
 |---|---|---|
