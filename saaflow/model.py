@@ -173,14 +173,8 @@ def operating_point(session, commands, names, starts=rig.OPTRANS):
     """Set the conditions, find the operating point and read the named vectors."""
     session.command(commands)
     prints = [f"let {name} = {expression}" for name, expression in names.items()]
-    for attempt, start in enumerate(starts):
-        try:
-            text = session.command([start, "op", *prints, "print " + " ".join(names)])
-            return spice.values(text, list(names))
-        except spice.SimulationError as error:
-            if attempt == len(starts) - 1 or "Transient op failed" not in str(error):
-                raise
-            print(f"operating point: {error.args[0].split(' after ')[0]}; trying {starts[attempt + 1]}", flush=True)
+    text = rig.started(session, ["op", *prints, "print " + " ".join(names)], starts)
+    return spice.values(text, list(names))
 
 
 def condition_commands(conditions):

@@ -111,6 +111,17 @@ def open_session(name):
     return session
 
 
+def started(session, commands, starts=OPTRANS):
+    """Run commands that begin with an operating point, under each start in turn until one finishes."""
+    for attempt, optran in enumerate(starts):
+        try:
+            return session.command([optran, *commands])
+        except spice.SimulationError as error:
+            if attempt == len(starts) - 1 or "Transient op failed" not in str(error):
+                raise
+            print(f"operating point: {error.args[0].split(' after ')[0]}; trying {starts[attempt + 1]}", flush=True)
+
+
 class Driver:
     """Sets the driver's conditions and reads its power."""
 
@@ -142,22 +153,12 @@ class Driver:
         if self.known is not None and point in self.known:
             return self.known[point]
         self.set(conditions, code, ctrl, load)
-        text = self.started(["op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
+        text = started(self.session, ["op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"], self.starts)
         read = spice.values(text, ["pw_vs", "pw_ih", "pw_vc"])
         error = measure.power_error_pct(read["pw_vs"], read["pw_ih"], read["pw_vc"])
         if self.known is not None:
             self.known[point] = error
         return error
-
-    def started(self, commands):
-        """Run commands that begin with an operating point, under each start in turn until one finishes."""
-        for attempt, optran in enumerate(self.starts):
-            try:
-                return self.session.command([optran, *commands])
-            except spice.SimulationError as error:
-                if attempt == len(self.starts) - 1 or "Transient op failed" not in str(error):
-                    raise
-                print(f"operating point: {error.args[0].split(' after ')[0]}; trying {self.starts[attempt + 1]}", flush=True)
 
     def trim_measure(self):
         """The production measurement: power error at 1 mW into 1 kohm, 27 C and 3.3 V, at a code."""
