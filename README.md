@@ -73,7 +73,8 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 ## Results
 
 Figures from one whole run of `.ci/run` on a clean clone of commit 99ec121 (`make test`, the second command
-above), beside ../shared with an empty HOME, on 8 cores. Later commits change documents and signoff/pending, and make saaflow/model.py take its transient starts from rig.started; the model bench at tt printed the same figures after that (signoff sim). It printed these times:
+above), beside ../shared with an empty HOME, on 8 cores. The run printed these times. Later commits change documents and signoff/pending, and make saaflow/model.py take
+its transient starts from rig.started, after which the model bench at tt printed the same figures (signoff sim).
 
 | Step | Wall | CPU |
 |---|---|---|
