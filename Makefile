@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails
+BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails ctamp_gain ctsel wilson_copy
 
 .PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring
 
@@ -128,6 +128,7 @@ plots:
 	$(PYTHON) doc/plots/match_histogram.py $(RUN) doc/match_histogram.png
 	$(PYTHON) doc/plots/trim_law.py $(RUN) doc/trim_law.png
 	$(PYTHON) doc/plots/model_grid.py $(RUN) doc/model_grid.png doc/model_temperature.png
+	$(PYTHON) doc/plots/ct.py $(RUN) doc/ct_curve.png doc/ct_step.png doc/ct_start.png
 
 clean:
 	rm -rf build

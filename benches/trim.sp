@@ -23,9 +23,11 @@ bbit2 bit2 0 v=v(set2) + abs(floor((v(idx)+0.5)/4) - 2*floor((v(idx)+0.5)/8) - f
 bbit1 bit1 0 v=v(set1) + abs(floor((v(idx)+0.5)/2) - 2*floor((v(idx)+0.5)/4) - floor((v(idx)+0.5)/4) + 2*floor((v(idx)+0.5)/8))
 bbit0 bit0 0 v=v(set0) + abs(floor(v(idx)+0.5) - 2*floor((v(idx)+0.5)/2) - floor((v(idx)+0.5)/2) + 2*floor((v(idx)+0.5)/4))
 xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
+vlmode lmode 0 dc 0
+xctpins vdd lmode mode rset cct ctpins
 vheat heat film 0
 xheater film hsense 0 heater rh={rh}
-xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
+xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 mode rset cct saaflowheater
 
 .include benches/lib/corner_start.spice
 

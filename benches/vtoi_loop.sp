@@ -7,7 +7,7 @@
 .include blocks/saaflowheater.spice
 .param rh=1k
 .include benches/lib/drive.spice
-xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 i1 i1 iref2 i3 i3 xgate xgate vdrv vgate saaflowheater_open
+xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 mode rset cct i1 i1 iref2 i3 i3 xgate xgate vdrv vgate cct saaflowheater_open
 
 * Tian probe: series voltage from the OTA's output into the pass gate, current into the gate
 vprobe vdrv vgate dc 0 ac 0

@@ -343,3 +343,79 @@ Every ac analysis ran its own transient start
    loop each ran an op that no analysis used. corner_start now only sets the start, the decks that read an
    operating point run op themselves, and xloop runs four starts. Its figures at the ss_hot and ff_wcs
    crossings, 2 kohm, were the same to the last digit (69.2626 and 73.4206 deg; 73.454 and 75.285 deg).
+
+Constant-temperature mode
+-------------------------
+
+Series copy ran short of the ratio
+   A 1:100 copy built as series strings of 20u/0.5 units reached 100 um2 and 0.62% to 0.88% of sigma, but only
+   the last unit of a string sees the diode's drain voltage. The strings ran 0.1% (ff_hot) to 3.9% (ss_cold,
+   0.2 mA) short of the ratio, varying with current and corner, against 0.3%. Wider upper units, other bulk
+   ties, other cascodes and a long single device (63u/1.58u, +45% to +123%) did no better. The copy is now one
+   20 um finger of the heater device, whose units were redrawn as ten 20 um fingers, so that the ratio is
+   exact on the schematic (below 1e-5 % at tt, ss_cold and ff_hot, wilson_copy). That finger alone read 2.33%
+   of sigma over 30 samples at tt, so every unit of the mirror and the copy now has 620 ohm of rppd in its
+   source, ten of them in series for the copy. The copy's sigma at 1.93 mA fell to 0.74%, and its ratio stayed
+   within 0.0013% over the sweep at tt. The drop of 0.2 V at 3.16 mA lowers V(iin) at ss_cold from 1.01 V to
+   0.70 V and the Q4 cascode margin from 0.45 V to 0.14 V (tlmult_op).
+
+Limit cycle at 150 kHz on the 2 kohm film
+   At 2 kohm and zero flow the film power swung from 0.08 mW to 1.06 mW with a period of 6.5 us to 7.3 us,
+   whatever the loop capacitor's size. After a 5% power step in constant-power mode V(rset) - V(hsense)
+   jumped by +9.7 mV within 0.2 us: the heater node carries the 20 pF pad and V(rset) ran ahead of V(hsense),
+   and the loop's proportional gain gm R_z (about 40) turned that difference into a loop of its own. A
+   balance capacitor across R_SET of C_heat / 100 (0.2 pF) takes the jump to a fraction of a millivolt, as
+   in the bridge of a constant-temperature anemometer. It could only be added because ctamp's input pair was
+   cut from 2000 um2 to 160 um2 a side, which took the capacitance at rset from 2.05 pF to 0.25 pF. The loop
+   with the zero at the film's 100 us (68 pF, 1.47 Mohm) then settles at both films.
+
+A second analysis landed on the dead state
+   In one ngspice session or deck only the first analysis after a load ran the transient start. A second op
+   ran Newton, which converged at once to the circuit's dead state (every node at 0 V), and its ac analysis
+   read a loop gain of -52 dB at 10 Hz. ct_loop now runs alterparam, reset and optran before each ac
+   analysis, and the other constant-temperature benches reload the circuit before each point.
+
+Coarse transient starts stopped in a quad unit
+   Starts with 0.5 us or 1 us steps, from a 10 us, 100 us or 300 us ramp, stopped on a timestep too small in
+   a Q1 unit at 100 ohm. So did a plain transient from a dead supply at 2 kohm at 0.5 us, and at ff_hot even
+   with a breakpoint every 40 ns. The loop bench starts from the constant-power benches' 50 ns steps over
+   50 us, with presets that pull the film and the loop capacitor to the balance while the supply rises
+   and fade with 3 us after it, so that they add about 20 nS to the thermal node by the end of the start,
+   which ends within 0.6 K and 2% of the balance. Presets with a dead band of 0.5 K and 50 mV and a
+   square law beyond it, or with a cubic law, or with a 20 us fade over a 300 us start, stopped that start
+   or crawled on the 2 kohm film at ff_hot or at tt once the Wilson carried its source resistors, under
+   every ramp tried. A film given its full resistance from the first step (by a behavioural source, which
+   the start does not ramp) stopped it on the 100 ohm film at tt, so the start ramps R_0 with the supply.
+   The transient benches put a breakpoint every 20 ns over the 40 us after a supply ramp or a change of mode,
+   with trtol=1, and 0.5 us steps elsewhere.
+
+The mode change with the control stopped ngspice
+   Changing mode and stepping V(vctrl) from 1.0 V to 0.5 V in the same microsecond, back to constant power,
+   stopped on a timestep too small in a Q1 unit at 0.43 us after the change at 100 ohm. ct_mode now moves the
+   control only inside constant-temperature mode, where it is the ceiling, 5 us from each change of mode.
+   The simultaneous change is not simulated (signoff/pending).
+
+Selector loop gain read at no drive
+   ctsel.sp set ``alter vcct dc = 0.05 ac = 1``, which sets no ac magnitude, so each case drove nothing and the
+   margin defaulted to 180 deg. Separate ``alter ... acmag`` lines now drive each case, and pm_deg is printed
+   only when every case crosses 0 dB (70.3, 74.0 and 66.1 deg at tt, ss_cold and ff_hot).
+
+Floor set by the crushed output stack
+   The first floor follower carried 10 nA, so the floor was only where the output cascodes, crushed near
+   0 V, balanced the leftover load current (14 mV to 22 mV). A follower that mirrors 0.1 uA into a 200 kohm
+   rppd now sets it at 21 mV to 32 mV over the corners.
+
+ctamp's gain read 9 dB low from a dc sweep
+   ct_hold first took ctamp's gain from dc sweeps of the input and of the output about the offset, and read
+   84.5 dB at tt where the ctamp_gain bench read 93.3 dB. The output current moves by only 60 pA over the
+   0.1 V of the output sweep, and each point of a sweep continues from the one before, which left the output
+   conductance 2.7 times too high and the offset at a tenth of its value. ct_hold now takes each reading
+   from an operating point of its own and reads 93.1 dB.
+
+Overheat of 21.03 K at start-up at ss_cold
+   On the 2 kohm film at ss_cold the film reached 21.027 K against at most 21 K after a supply ramp. While the
+   film heated at the ceiling, ctamp ran cct up to the anti-windup clamp, one PMOS gate voltage above
+   V(vctrl) (0.60 V to 0.88 V over the corners), and the film went on heating at the ceiling while cct came
+   back down. The clamp's gate now sits an NMOS gate voltage below V(vctrl) and about 0.45 V back up, which
+   holds cct 0.32 V to 0.57 V above V(vctrl) (clamp deck), and the peak fell to 20.64 K (ct_start, ss_cold)
+   and 20.24 K at tt.

@@ -250,3 +250,57 @@ of doc/quad_wiring.rst and the mult_wired row, which simulates the quad with tho
        (wcs, I3 = 4.7 uA). ngspice on a copy of the mult_wired deck at tt printed err_max_pct = 0.201% with
        every wire at 1 mohm, so the deck's wiring adds 0.017% there (its rows lump the shared strap, which
        overstates), and 2.906% with 20 ohm in each Q1 and Q4 row instead, as the failing case above. Pending row quad-wire-resistance.
+
+Constant-temperature mode
+-------------------------
+
+The constant-temperature mode was reviewed by hand calculation against its own rows before it was designed.
+The figures below come from ``signoff sim`` of the named bench on the schematic while the mode was designed;
+the results table of the README gives those of the whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run, figure
+   * - T1
+     - The gain from power to error runs from 23.9 V/W (100 ohm, full flow) to 151 V/W (2 kohm, zero flow), 6.3
+       to 1. An integrator alone set for 60 deg at the top settles the 100 ohm film in 3.6 ms to 4.3 ms.
+     - breaks ct_settle, ct_mode, ct_start
+     - A series resistor at cct puts the zero at the film's slowest tau: 68 pF and 1.47 Mohm, for at least
+       7 krad/s at the lowest gain at ff_hot. The loop's proportional gain then needs the bridge balanced
+       with C_set = C_heat / 100 across R_SET (design_failures.rst, limit cycle at 150 kHz).
+     - ct_loop: 12.6 krad/s and 108.6 deg at the lowest gain, 59.0 krad/s and 84.9 deg at the highest (tt),
+       9.6 krad/s and 107.6 deg, 49.4 krad/s and 86.0 deg (ff_hot). ct_step: 0.59 ms (tt). ct_start: 0.27 ms (tt).
+   * - T2
+     - Right after a supply ramp the CP driver peaks at several mW for a few us, so a row of "power never above
+       1.05 mW" at CT start-up would fail however the CT loop is built.
+     - breaks ct_start as first written
+     - ct_start bounds the film's overheat (at most 21 K against 20 K set) and prints the peak power.
+     - ct_start: peak overheat 20.56 K, peak power 1.77 mW (tt, 2 kohm).
+   * - T3
+     - A copy cut from the 200/0.5 Wilson units is 10 um2 (1.3% to 2.3% sigma), and an integrator of 60 dB
+       needs 0.8 mV at its input at V(cct) = 0.8 V.
+     - risks ct_rh_err; no row caught the part-to-part error
+     - Systematic lines sum to 0.5%: ctamp offset at most 0.3 mV (0.26 mV worst, ff_hot, at V(cct) = 1 V),
+       copy exact (one finger of the heater device), DC gain at least 72 dB. The copy's sigma has the row
+       ct_rh_sigma. A 100 um2 series copy met it but broke the systematic line by up to 3.9%, so the copy is
+       one finger behind source resistors of 620 ohm per heater unit, which divide its mismatch by three.
+     - ct_hold: rh_err_pct 0.0056% (tt), 0.0249% (ff_hot); gain_db 93.1 dB (tt), 89.1 dB (ff_hot).
+       wilson_copy over 30 samples at tt: sigma 0.742% at 1.93 mA.
+   * - T4
+     - A 1.0 V clamp made from ibias and an rppd spreads by about 9% over the corners, beyond the 3% of
+       ct_limit.
+     - breaks ct_limit
+     - The ceiling is V(vctrl) on the trimmed 1 mW/V scale: ctsel takes the lower of V(cct) and V(vctrl).
+     - ct_hold with R_SET open: limit_err_pct 0.13% (ff_hot), 0.13% (ss_cold).
+   * - T5
+     - The CT transients run for milliseconds, 100,000 points or more at the CP benches' 20 ns.
+     - a check that cannot finish fails
+     - 0.5 us steps once the CP loop is quiet, with 40 ns breakpoints over 40 us after a ramp or a change of
+       mode.
+     - The CPU time of each CT bench in the whole run, README.

@@ -67,9 +67,12 @@ xref xr 0 vdd 0 0 0 0 rtrim
 vh hsense 0 dc 1
 
 * Wilson mirror as the quad's load, its output at the heater voltage
+* The copy is held at the heater voltage, as at balance, by a follower of its own, so that vmh reads
+* the heater current alone.
 vmo win iout 0
-xwilson vdd 0 win win heat vbn vbp wilson
+xwilson vdd 0 win win heat vbn vbp rset wilson
 vmh hsense heat 0
+eset rset 0 hsense 0 1
 .end
 """
 
@@ -94,14 +97,18 @@ xbias_w vdd 0 ibias_w vbn_w vbp_w bias
 iw wsink 0 dc 100u
 rw wsink 0 20meg
 vmw win wsink 0
-xwilson vdd 0 win win wout vbn_w vbp_w wilson
+xwilson vdd 0 win win wout vbn_w vbp_w wset wilson
 vout wout 0 dc 1
+* copy at the output voltage, outside vout, which reads the heater current
+eset wset 0 wout 0 1
 
 * Wilson pulled far past its range by an NMOS, output into 1 ohm, for the clamp
-xwilson_clamp vdd 0 cin cin cout vbn_w vbp_w wilson
+xwilson_clamp vdd 0 cin cin cout vbn_w vbp_w cset wilson
 xn_pull cin vdd 0 0 sg13_hv_nmos w=100u l=0.45u ng=4 as=10.4p ad=7.6p ps=62.72u pd=53.52u
 vmc cout cload 0
 rclamp cload 0 1
+* copy into 100 ohm, 100 times the load, as R_SET
+rset_clamp cset 0 100
 
 * R_REF alone, x forced, trim pins at 0 or vdd
 vxr xr 0 dc 1

@@ -36,16 +36,25 @@ vbit2 bit2 0 dc 0
 vbit1 bit1 0 dc 0
 vbit0 bit0 0 dc 0
 xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
-{name} vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 {cell}
+{name} vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0{pins} {cell}
 vheat heat film 0
-vload rset 0 dc 1k pwl(0 1k 1 1k)
-xheater film hsense 0 rset heater_ctl
+vload rload 0 dc 1k pwl(0 1k 1 1k)
+xheater film hsense 0 rload heater_ctl
+"""
+
+# The transistor driver's constant-temperature pins, held in constant-power mode; the model has none
+CT_PINS = " mode rset cct"
+CP_MODE = """vlmode lmode 0 dc 0
+xctpins vdd lmode mode rset cct ctpins
 """
 
 
-def bench(name, cell, vdd="{vdd}"):
-    """The driver's bench (supply, control, trim bits, references and heater) around one instance."""
-    return BENCH.format(root=ROOT, name=name, cell=cell, vdd=vdd)
+def bench(name, cell, vdd="{vdd}", pins=""):
+    """The driver's bench (supply, control, trim bits, references and heater) around one instance.
+
+    pins are the instance's constant-temperature pins (CT_PINS), which the bench then holds in constant-power mode.
+    """
+    return BENCH.format(root=ROOT, name=name, cell=cell, vdd=vdd, pins=pins) + (CP_MODE if pins else "")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,16 +105,17 @@ def describe(views):
     return "; ".join(parts)
 
 
-def open_session(name):
+def open_session(name, text=None):
     """An ngspice session on the driver, with the corner's models and the listed cells.
 
-    The supply is a PWL source, which Driver holds flat for operating points and a start-up bench ramps from 0 V.
+    text is the bench around the driver, by default the constant-power bench of bench(). The supply is a PWL
+    source, which Driver holds flat for operating points and a start-up bench ramps from 0 V.
     """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("this bench runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, bench=bench("xdut", "saaflowheater"))
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, bench=text or bench("xdut", "saaflowheater", pins=CT_PINS))
     session = spice.Session(deck, folder, name)
     session.command([OPTRAN])
     return session

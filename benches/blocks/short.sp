@@ -6,7 +6,7 @@
 .include blocks/saaflowheater.spice
 .param rh=1
 .include benches/lib/drive.spice
-xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 saaflowheater
+xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 mode rset cct saaflowheater
 
 .include benches/lib/corner_start.spice
 

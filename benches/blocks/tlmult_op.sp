@@ -23,9 +23,10 @@ vo2 o2 0 dc 2.0
 vmdd vdd vddcore 0
 xcore vddcore 0 i1 i1 i2 i2 i3 i3 iout y x o1 o2 vbn vbp core
 
-* Wilson mirror into the bench heater, whose resistance is the level of rset
+* Wilson mirror into the bench heater, whose resistance is the level of rset, and its copy into 100 times that
 vload rset 0 dc 100
-xwilson vdd 0 iout iout heat vbn vbp wilson
+xwilson vdd 0 iout iout heat vbn vbp rcopy wilson
+bset rcopy 0 i=v(rcopy)/(100*v(rset))
 xheater heat hsense 0 rset heater_ctl
 
 .include benches/lib/corner_start.spice

@@ -24,9 +24,10 @@ vo1 o1 0 dc 2.0
 vo2 o2 0 dc 2.0
 xcore vdd 0 i1 i1 i2 i2 i3 i3 iout y x o1 o2 vbn vbp core
 
-* Mirror into the bench heater, whose resistance is the level of rset
+* Mirror into the bench heater, whose resistance is the level of rset, and its copy into 100 times that
 vload rset 0 dc 100
-xwilson vdd 0 iout iins heat vbn vbp wilson
+xwilson vdd 0 iout iins heat vbn vbp rcopy wilson
+bset rcopy 0 i=v(rcopy)/(100*v(rset))
 xheater heat hsense 0 rset heater_ctl
 
 * Tian probe: series voltage from the input node into the output gates, current into the gates

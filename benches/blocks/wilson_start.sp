@@ -9,11 +9,14 @@ xref vdd ibias refsrc iset=10u
 xbias vdd 0 ibias vbn vbp bias
 
 * quad stand-in: 100 uA sink that follows the supply, stepped to 110 uA at 40 us
-xdut vdd 0 iin iin heat vbn vbp wilson
+xdut vdd 0 iin iin heat vbn vbp rset wilson
 bsink iin 0 i=(100u + 10u*min(1, max(0, (time-40u)/100n)))*min(1, v(vdd)/1.5)*min(1, max(0, v(iin)/0.2))
 rsink iin 0 20meg
 vmo heat heat_m 0
 xheater heat_m sense 0 heater rh=1k
+
+* copy into 100 times the film, as R_SET at balance
+rcopy rset 0 100k
 
 .control
 tran 20n 60u

@@ -18,3 +18,16 @@ rtrim2 d2 t2 1k
 rtrim1 d1 t1 1k
 rtrim0 d0 t0 1k
 .ends fixture
+
+* Constant-temperature pins: mode, the set resistor and the loop network
+* mode follows the supply at the level of lmode (0 or 1) behind 1 kohm. R_SET is 100 times a 100 ohm
+* film with 20 K of overheat, with the hundredth of the 20 pF pad that balances the bridge, and the loop
+* network puts its zero at the film's 100 us.
+.subckt ctpins vdd lmode mode rset cct
+bmode dmode 0 v=v(vdd)*v(lmode)
+rmode dmode mode 1k
+rset rset 0 10.7k
+cset rset 0 0.2p
+rzero cct cctz 1.47meg
+cloop cctz 0 68p
+.ends ctpins

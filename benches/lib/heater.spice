@@ -8,12 +8,12 @@ rfilm film vss {rh}
 rsense film hsense 0.5
 .ends heater
 
-* Same film, of the resistance that the node rset carries in volts
-* A bench source on rset steps or sets the film without a reset of the circuit, which would lose the
+* Same film, of the resistance that the node rload carries in volts
+* A bench source on rload steps or sets the film without a reset of the circuit, which would lose the
 * operating point that the next one starts from.
-.subckt heater_ctl heat hsense vss rset
+.subckt heater_ctl heat hsense vss rload
 cpad heat vss 20p
 rforce heat film 0.5
-bfilm film vss i=v(film)/v(rset)
+bfilm film vss i=v(film)/v(rload)
 rsense film hsense 0.5
 .ends heater_ctl

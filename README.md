@@ -42,6 +42,56 @@ about 0.45 V, to 1.56 mA at 1.45 V (tt) and to zero near 2 V. A film that steps 
 held near 1.3 mW to 1.8 mW while the CCII slews, where it used to sit at the rail at up to 5.5 mW for 4 us,
 and an open film rests near 1.9 V.
 
+## Constant-temperature mode
+
+With mode at vdd the film is held at a fixed resistance, so at a fixed overheat above the fluid, and the power
+that this takes is the flow signal. The constant-power path stays the actuator.
+
+```
+ vctrl --+--[ctsel]-- vin --> constant-power driver, P = 1 mW/V x V(vin) --heat--> film R_H --> vss
+         |    ^  ^                                                          |
+ mode ---+----+  | cct --[R_z]--[C]-- vss (power reading, 1 mW/V)          hsense
+                 |                                                          |
+            [ctamp: integrates V(rset) - V(hsense), floor 20 mV] <----------+
+                 ^
+                rset <-- I_H / 100 from a one-finger, degenerated copy in the Wilson mirror
+                 |
+            R_SET || C_set --> vss
+```
+
+A copy of the heater current, I_H / 100, leaves rset into the user's R_SET, so V(rset) = I_H R_SET / 100 while
+V(hsense) = I_H R_H. ctamp (blocks/ctamp.spice, a folded cascode with about 90 dB of gain) integrates their difference
+onto the network at cct, and ctsel (blocks/ctsel.spice) feeds the lower of V(cct) and V(vctrl) to the V-to-I
+converter. At balance R_H = R_SET / 100 whatever the current, and V(cct) reads the power at 1 mW/V. An open R_SET
+holds the power at the ceiling 1 mW/V x V(vctrl), a shorted one at the floor. In constant-power mode cct follows
+V(vctrl) and ctsel passes vctrl through a transmission gate, so a change of mode starts from the running power.
+
+Choose R_SET = 100 R_0 (1 + alpha dT), and C_set = C_heat / 100 across it, where C_heat is the capacitance at
+heat (the benches' 20 pF pad, so 0.2 pF). The loop's zero sits at the film's slowest tau, R_z = tau / C, and
+C = 1e-3 gm K_min / w_c with gm = 22.7 uA/V (ff_hot) and K = I_H alpha R_0 / G_th. For the bench's films
+(100 ohm and 2 kohm, 20 uW/K to 40 uW/K, 2 nJ/K, 20 K) that is 68 pF and 1.47 Mohm. doc/datasheet.rst gives the
+procedure. The bench film is benches/lib/film.spice, and the benches (ct_hold, ct_loop, ct_step, ct_start,
+ct_mode) are in saaflow/ct.py.
+
+Figures from `signoff sim signoff/saaflowheater.toml BENCH --corner CORNER --schematic` of each bench at one corner
+while the mode was designed (every block from its schematic):
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| R_H against R_SET / 100, both films, zero and full flow (ct_hold) | 0.5% | 0.0061% | 0.0031% | 0.0248% |
+| ctamp's DC gain at V(cct) = 0.8 V (ct_hold) | at least 72 dB | 84.5 dB | 86.5 dB | 82.1 dB |
+| power at the ceiling with R_SET open (ct_hold) | 3% | 0.13% | 0.13% | 0.13% |
+| loop phase margin, lowest and highest gain (ct_loop) | at least 50 deg | 108.6 and 84.9 deg | 108.1 and 84.3 deg | 107.6 and 86.0 deg |
+| loop crossover, lowest and highest gain (ct_loop) | at least 7 krad/s | 12.6 and 59.0 krad/s | 15.6 and 69.4 krad/s | 9.6 and 49.4 krad/s |
+| settling after flow steps (ct_step) | 2 ms | 0.59 ms | 0.53 ms | 0.67 ms |
+| settling after a supply ramp (ct_start) | 3 ms | 0.27 ms | 0.26 ms | 0.26 ms |
+| peak overheat after a supply ramp (ct_start) | 21 K | 20.56 K | 21.03 K | 20.43 K |
+| settling over the mode changes (ct_mode) | 2 ms | 0.16 ms | | 0.10 ms |
+| peak power over the mode changes (ct_mode) | 1.05 mW | 0.637 mW | | 0.647 mW |
+
+The copy's sigma (ct_rh_sigma) and the overheat at ss_cold are open in signoff/pending. The CT benches' figures
+in the whole run, with the extracted core, and their CPU times are under Results.
+
 ## Drawn core
 
 The core (the quad with its servos, followers, cascodes and compensation capacitors, the two level shifters and
@@ -69,6 +119,9 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 | iref2 | input | 100 uA into the pin | reference current I2 |
 | ibias | input | 10 uA into the pin | bias reference |
 | trim4 .. trim0 | input | 0 or vdd, static | R_REF trim code, trim4 is the MSB, default 16 |
+| mode | input | 0 or vdd, may change while running | 0: constant power from vctrl; vdd: constant temperature, with V(vctrl) as the power ceiling |
+| rset | output | 0 V to 1.6 V, up to 40 uA | I_H / 100 into the user's R_SET to vss |
+| cct | analog | 0 V to 1.0 V | loop capacitor and its series resistor to vss; V(cct) reads the film power at 1 mW/V in constant-temperature mode and follows V(vctrl) in constant-power mode |
 
 ## Results
 
