@@ -419,3 +419,10 @@ Overheat of 21.03 K at start-up at ss_cold
    back down. The clamp's gate now sits an NMOS gate voltage below V(vctrl) and about 0.45 V back up, which
    holds cct 0.32 V to 0.57 V above V(vctrl) (clamp deck), and the peak fell to 20.64 K (ct_start, ss_cold)
    and 20.24 K at tt.
+
+The swapped-input fault was not caught at ff_hot
+   In the whole run, ct_hold on the copy with ctamp's inputs crossed stopped on a timestep too small 5.8 us
+   into its last point (the film shorted at 1 ohm) at ff_hot, and a run that gives no value does not count as
+   a row going from pass to fail, so signoff did not count the fault as caught although tt and ss_cold read
+   errors of 7.6% to 9.7%. A hold point that stops so now runs again from its start at 20 ns steps with
+   trtol=1.

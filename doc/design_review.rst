@@ -255,8 +255,8 @@ Constant-temperature mode
 -------------------------
 
 The constant-temperature mode was reviewed by hand calculation against its own rows before it was designed.
-The figures below come from ``signoff sim`` of the named bench on the schematic while the mode was designed;
-the results table of the README gives those of the whole run.
+The figures below come from the whole run that the README's results name (extracted core, the other blocks
+from their schematics), except where a block bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -274,14 +274,16 @@ the results table of the README gives those of the whole run.
      - A series resistor at cct puts the zero at the film's slowest tau: 68 pF and 1.47 Mohm, for at least
        7 krad/s at the lowest gain at ff_hot. The loop's proportional gain then needs the bridge balanced
        with C_set = C_heat / 100 across R_SET (design_failures.rst, limit cycle at 150 kHz).
-     - ct_loop: 12.6 krad/s and 108.6 deg at the lowest gain, 59.0 krad/s and 84.9 deg at the highest (tt),
-       9.6 krad/s and 107.6 deg, 49.4 krad/s and 86.0 deg (ff_hot). ct_step: 0.59 ms (tt). ct_start: 0.27 ms (tt).
+     - ct_loop: 12.3 krad/s and 108.1 deg at the lowest gain, 59.3 krad/s and 84.1 deg at the highest (tt);
+       9.4 krad/s and 107.6 deg, 49.8 krad/s and 85.2 deg (ff_hot); 15.4 and 69.0 krad/s (ss_cold). ct_step:
+       0.59 ms, 0.53 ms, 0.67 ms. ct_start: 0.27 ms, 0.26 ms, 0.26 ms. ct_mode: 0.16 ms, 0.17 ms, 0.10 ms.
    * - T2
      - Right after a supply ramp the CP driver peaks at several mW for a few us, so a row of "power never above
        1.05 mW" at CT start-up would fail however the CT loop is built.
      - breaks ct_start as first written
      - ct_start bounds the film's overheat (at most 21 K against 20 K set) and prints the peak power.
-     - ct_start: peak overheat 20.56 K, peak power 1.77 mW (tt, 2 kohm).
+     - ct_start: peak overheat 20.25 K (tt), 20.65 K (ss_cold, after the anti-windup clamp was lowered from
+       21.03 K), 20.13 K (ff_hot); peak power 1.79 mW, 1.61 mW, 1.68 mW.
    * - T3
      - A copy cut from the 200/0.5 Wilson units is 10 um2 (1.3% to 2.3% sigma), and an integrator of 60 dB
        needs 0.8 mV at its input at V(cct) = 0.8 V.
@@ -290,14 +292,15 @@ the results table of the README gives those of the whole run.
        copy exact (one finger of the heater device), DC gain at least 72 dB. The copy's sigma has the row
        ct_rh_sigma. A 100 um2 series copy met it but broke the systematic line by up to 3.9%, so the copy is
        one finger behind source resistors of 620 ohm per heater unit, which divide its mismatch by three.
-     - ct_hold: rh_err_pct 0.0056% (tt), 0.0249% (ff_hot); gain_db 93.1 dB (tt), 89.1 dB (ff_hot).
-       wilson_copy over 30 samples at tt: sigma 0.742% at 1.93 mA.
+     - ct_hold: rh_err_pct 0.0056%, 0.0031%, 0.0248% (tt, ss_cold, ff_hot); gain_db 93.1 dB, 99.3 dB,
+       74.1 dB, where the anti-windup clamp's leakage at 105 C sets the output conductance; ct_rh_sigma 0.80%
+       over 30 samples at tt (wilson_copy on the schematic: 0.742%, and 2.33% without the source resistors).
    * - T4
      - A 1.0 V clamp made from ibias and an rppd spreads by about 9% over the corners, beyond the 3% of
        ct_limit.
      - breaks ct_limit
      - The ceiling is V(vctrl) on the trimmed 1 mW/V scale: ctsel takes the lower of V(cct) and V(vctrl).
-     - ct_hold with R_SET open: limit_err_pct 0.13% (ff_hot), 0.13% (ss_cold).
+     - ct_hold with R_SET open: limit_err_pct 0.06%, 0.14%, 0.11% (tt, ss_cold, ff_hot).
    * - T5
      - The CT transients run for milliseconds, 100,000 points or more at the CP benches' 20 ns.
      - a check that cannot finish fails

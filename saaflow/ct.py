@@ -39,13 +39,7 @@ BENCH = """.include "{root}/benches/lib/sources.spice"
 .include "{root}/benches/lib/film.spice"
 vdd vdd 0 dc {{vdd}} pwl(0 {{vdd}} 1 {{vdd}})
 vctrl ctrl 0 dc 1 pwl(0 1 1 1)
-vbit4 bit4 0 dc 1
-vbit3 bit3 0 dc 0
-vbit2 bit2 0 dc 0
-vbit1 bit1 0 dc 0
-vbit0 bit0 0 dc 0
-xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
-vlmode lmode 0 dc 1 pwl(0 1 1 1)
+{fixture}vlmode lmode 0 dc 1 pwl(0 1 1 1)
 bmode dmode 0 v=v(vdd)*v(lmode)
 rmode dmode mode 1k
 xdut vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0 mode rset cct saaflowheater
@@ -85,13 +79,7 @@ LOOP_BENCH = """.include "{root}/benches/lib/sources.spice"
 .param r0=100 flow=1 rval=10.7k vbalance=0.8
 vdd vdd 0 dc {{vdd}}
 vctrl ctrl 0 dc 1
-vbit4 bit4 0 dc 1
-vbit3 bit3 0 dc 0
-vbit2 bit2 0 dc 0
-vbit1 bit1 0 dc 0
-vbit0 bit0 0 dc 0
-xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
-bmode mode 0 v=v(vdd)
+{fixture}bmode mode 0 v=v(vdd)
 vrval rval 0 dc {{rval}}
 xset rset 0 rval setres
 cset rset 0 {c_set}
@@ -146,7 +134,7 @@ def balance(flow):
 
 
 def bench_text(text=BENCH):
-    return text.format(root=rig.ROOT, loop_r=LOOP_R, loop_c=LOOP_C, c_set=C_SET)
+    return text.format(root=rig.ROOT, loop_r=LOOP_R, loop_c=LOOP_C, c_set=C_SET, fixture=rig.FIXTURE)
 
 
 def _changes(value):
@@ -196,20 +184,35 @@ class Film:
         # Such a run also takes trtol=1, as the crossings do: a start at ff_hot and a change of mode at ss_cold
         # otherwise stopped on a timestep too small in a Q1 unit, which starts from near zero current
         commands.append(f"option trtol={1 if grid else 7}")
+        self.commands = commands
         self.session.command(commands)
 
     def hold(self, stop=HOLD_STOP):
-        """Run to stop and read the settled point, averaged over the last WINDOW."""
+        """Run to stop and read the settled point, averaged over the last WINDOW.
+
+        A point that stops on a timestep too small runs again from its start at fine steps: the film shorted
+        at 1 ohm did so at ff_hot with ctamp's inputs crossed.
+        """
         window = f"from={stop - WINDOW:g} to={stop:g}"
         names = ("ct_vs", "ct_ih", "ct_dt", "ct_vcct", "ct_vc", "ct_irset")
-        text = self.session.command([
-            f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-            f"meas tran ct_vs avg v(hsense) {window}", f"meas tran ct_ih avg i(vheat) {window}",
-            f"meas tran ct_dt avg v(dt) {window}", f"meas tran ct_vcct avg v(cct) {window}",
-            f"meas tran ct_vc avg v(vctrl) {window}", "let irset = v(rset)/v(rval)", f"meas tran ct_irset avg irset {window}",
-            "print " + " ".join(names)])
+        text = self._hold_run(stop, window, names)
         read = spice.values(text, list(names))
         return {name[3:]: read[name] for name in names}
+
+    def _hold_run(self, stop, window, names):
+        measures = [f"meas tran ct_vs avg v(hsense) {window}", f"meas tran ct_ih avg i(vheat) {window}",
+                    f"meas tran ct_dt avg v(dt) {window}", f"meas tran ct_vcct avg v(cct) {window}",
+                    f"meas tran ct_vc avg v(vctrl) {window}", "let irset = v(rset)/v(rval)",
+                    f"meas tran ct_irset avg irset {window}", "print " + " ".join(names)]
+        try:
+            return self.session.command([f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}", *measures])
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            # Run the point again from its start at the CP benches' fine steps
+            print(f"hold: {error.args[0].split(' after ')[0]}; running the point again at {FINE_STEP:g} s steps", flush=True)
+            self.session.command([*self.commands, "option trtol=1"])
+            return self.session.command([f"tran {FINE_STEP:g} {stop:g} 0 {FINE_STEP:g}", *measures])
 
     def waveform(self, stop, name):
         """Run to stop; time, power, overheat and V(cct)."""
@@ -346,79 +349,79 @@ def settle_from(time, power, overheat, start, flow):
     return measure.settling_time(time, power, start, g_th(flow) * overheat[-1])
 
 
-def step():
-    """Flow from zero to full and back, each film, in constant-temperature mode."""
-    conditions = rig.corner_conditions()
-    up, down, stop = 0.5e-3, 2.5e-3, 4.5e-3
+def transient(name, film_run):
+    """Run a transient bench on each film and print its figures: the slowest settling, the peak power and overheat.
+
+    film_run(film, r0) runs one film and returns its settling times, its peak power and its peak overheat.
+    """
     settles, peaks, overheats = [], [], []
-    with rig.open_session("ct_step", bench_text()) as session:
-        film = Film(session, conditions)
+    with rig.open_session(name, bench_text()) as session:
+        film = Film(session, rig.corner_conditions())
         for r0 in FILMS:
-            film.set(r0, ((0, 0), (up, 0), (up + 1e-6, 1), (down, 1), (down + 1e-6, 0), (1, 0)), r_set(r0), preset=balance(0.0))
-            time, power, overheat, _ = film.waveform(stop, f"ct_step_{r0:g}")
-            before = time < down
-            rise = settle_from(time[before], power[before], overheat[before], up, 1.0)
-            fall = settle_from(time, power, overheat, down, 0.0)
-            after = time >= up
-            peak, hot = numpy.max(power[after]), numpy.max(overheat[after])
-            print(f"R_0 {r0:g} ohm: zero to full flow settles in {1e3 * rise:.3f} ms, full to zero in {1e3 * fall:.3f} ms, "
-                  f"peak power {1e3 * peak:.4f} mW, peak overheat {hot:.3f} K", flush=True)
-            settles += [rise, fall]
+            times, peak, hot = film_run(film, r0)
+            settles += times
             peaks.append(peak)
             overheats.append(hot)
     print(f"settle_ms = {1e3 * max(settles):.4f}")
     print(f"peak_mw = {1e3 * max(peaks):.4f}")
     print(f"peak_overheat_k = {max(overheats):.4f}")
+
+
+def step():
+    """Flow from zero to full and back, each film, in constant-temperature mode."""
+    up, down, stop = 0.5e-3, 2.5e-3, 4.5e-3
+
+    def film_run(film, r0):
+        film.set(r0, ((0, 0), (up, 0), (up + 1e-6, 1), (down, 1), (down + 1e-6, 0), (1, 0)), r_set(r0), preset=balance(0.0))
+        time, power, overheat, _ = film.waveform(stop, f"ct_step_{r0:g}")
+        before = time < down
+        rise = settle_from(time[before], power[before], overheat[before], up, 1.0)
+        fall = settle_from(time, power, overheat, down, 0.0)
+        after = time >= up
+        peak, hot = numpy.max(power[after]), numpy.max(overheat[after])
+        print(f"R_0 {r0:g} ohm: zero to full flow settles in {1e3 * rise:.3f} ms, full to zero in {1e3 * fall:.3f} ms, "
+              f"peak power {1e3 * peak:.4f} mW, peak overheat {hot:.3f} K", flush=True)
+        return [rise, fall], peak, hot
+
+    transient("ct_step", film_run)
 
 
 def start():
     """Supply ramp into the cold film in constant-temperature mode, each film at zero flow."""
-    conditions = rig.corner_conditions()
     stop = 3.5e-3
-    settles, peaks, overheats = [], [], []
-    with rig.open_session("ct_start", bench_text()) as session:
-        film = Film(session, conditions)
-        for r0 in FILMS:
-            film.set(r0, 0.0, r_set(r0), ramp=True)
-            time, power, overheat, _ = film.waveform(stop, f"ct_start_{r0:g}")
-            settle = settle_from(time, power, overheat, 0.0, 0.0)
-            peak, hot = numpy.max(power), numpy.max(overheat)
-            print(f"R_0 {r0:g} ohm: settles {1e3 * settle:.3f} ms from the start of the ramp, peak power {1e3 * peak:.4f} mW, "
-                  f"peak overheat {hot:.3f} K, final overheat {overheat[-1]:.3f} K", flush=True)
-            settles.append(settle)
-            peaks.append(peak)
-            overheats.append(hot)
-    print(f"settle_ms = {1e3 * max(settles):.4f}")
-    print(f"peak_mw = {1e3 * max(peaks):.4f}")
-    print(f"peak_overheat_k = {max(overheats):.4f}")
+
+    def film_run(film, r0):
+        film.set(r0, 0.0, r_set(r0), ramp=True)
+        time, power, overheat, _ = film.waveform(stop, f"ct_start_{r0:g}")
+        settle = settle_from(time, power, overheat, 0.0, 0.0)
+        peak, hot = numpy.max(power), numpy.max(overheat)
+        print(f"R_0 {r0:g} ohm: settles {1e3 * settle:.3f} ms from the start of the ramp, peak power {1e3 * peak:.4f} mW, "
+              f"peak overheat {hot:.3f} K, final overheat {overheat[-1]:.3f} K", flush=True)
+        return [settle], peak, hot
+
+    transient("ct_start", film_run)
 
 
 def mode():
     """Constant power at 0.5 mW, then constant temperature with the 1 mW ceiling, then back, zero flow."""
-    conditions = rig.corner_conditions()
     on, off, stop = 0.3e-3, 2.3e-3, 4.3e-3
-    settles, peaks, overheats = [], [], []
-    with rig.open_session("ct_mode", bench_text()) as session:
-        film = Film(session, conditions)
-        for r0 in FILMS:
-            # The control moves only in constant-temperature mode, where it is the ceiling, 5 us after
-            # the change into it and 5 us before the change out of it
-            levels = ((0, 0), (on, 0), (on + 1e-6, 1), (off + 5e-6, 1), (off + 6e-6, 0), (1, 0))
-            ctrl = ((0, 0.5), (on + 5e-6, 0.5), (on + 6e-6, 1.0), (off, 1.0), (off + 1e-6, 0.5), (1, 0.5))
-            film.set(r0, 0.0, r_set(r0), mode=levels, ctrl=ctrl, preset=(0.5e-3 / g_th(0), 0.5))
-            time, power, overheat, _ = film.waveform(stop, f"ct_mode_{r0:g}")
-            before = time < off
-            into = settle_from(time[before], power[before], overheat[before], on, 0.0)
-            back = measure.settling_time(time, power, off, 0.5e-3)
-            peak, hot = numpy.max(power[time >= on]), numpy.max(overheat[time >= on])
-            print(f"R_0 {r0:g} ohm: into constant temperature settles in {1e3 * into:.3f} ms, back to 0.5 mW in {1e3 * back:.3f} ms, "
-                  f"peak power {1e3 * peak:.4f} mW, peak overheat {hot:.3f} K", flush=True)
-            settles += [into, back]
-            peaks.append(peak)
-            overheats.append(hot)
-    print(f"settle_ms = {1e3 * max(settles):.4f}")
-    print(f"peak_mw = {1e3 * max(peaks):.4f}")
-    print(f"peak_overheat_k = {max(overheats):.4f}")
+
+    def film_run(film, r0):
+        # The control moves only in constant-temperature mode, where it is the ceiling, 5 us after
+        # the change into it and 5 us before the change out of it
+        levels = ((0, 0), (on, 0), (on + 1e-6, 1), (off + 5e-6, 1), (off + 6e-6, 0), (1, 0))
+        ctrl = ((0, 0.5), (on + 5e-6, 0.5), (on + 6e-6, 1.0), (off, 1.0), (off + 1e-6, 0.5), (1, 0.5))
+        film.set(r0, 0.0, r_set(r0), mode=levels, ctrl=ctrl, preset=(0.5e-3 / g_th(0), 0.5))
+        time, power, overheat, _ = film.waveform(stop, f"ct_mode_{r0:g}")
+        before = time < off
+        into = settle_from(time[before], power[before], overheat[before], on, 0.0)
+        back = measure.settling_time(time, power, off, 0.5e-3)
+        peak, hot = numpy.max(power[time >= on]), numpy.max(overheat[time >= on])
+        print(f"R_0 {r0:g} ohm: into constant temperature settles in {1e3 * into:.3f} ms, back to 0.5 mW in {1e3 * back:.3f} ms, "
+              f"peak power {1e3 * peak:.4f} mW, peak overheat {hot:.3f} K", flush=True)
+        return [into, back], peak, hot
+
+    transient("ct_mode", film_run)
 
 
 def loop_ac(name, values, injection):

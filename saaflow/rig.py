@@ -25,18 +25,21 @@ DECK = """* saaflowheater command bench
 {bench}.end
 """
 
-BENCH = """.include "{root}/benches/lib/sources.spice"
-.include "{root}/benches/lib/fixture.spice"
-.include "{root}/benches/lib/heater.spice"
-vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-vctrl ctrl 0 dc 1
-vbit4 bit4 0 dc 1
+# Trim bits at code 16 and the fixture's references and control
+FIXTURE = """vbit4 bit4 0 dc 1
 vbit3 bit3 0 dc 0
 vbit2 bit2 0 dc 0
 vbit1 bit1 0 dc 0
 vbit0 bit0 0 dc 0
 xfixture vdd ctrl bit4 bit3 bit2 bit1 bit0 vctrl iref2 ibias t4 t3 t2 t1 t0 fixture
-{name} vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0{pins} {cell}
+"""
+
+BENCH = """.include "{root}/benches/lib/sources.spice"
+.include "{root}/benches/lib/fixture.spice"
+.include "{root}/benches/lib/heater.spice"
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vctrl ctrl 0 dc 1
+{fixture}{name} vdd 0 heat hsense vctrl iref2 ibias t4 t3 t2 t1 t0{pins} {cell}
 vheat heat film 0
 vload rload 0 dc 1k pwl(0 1k 1 1k)
 xheater film hsense 0 rload heater_ctl
@@ -54,7 +57,7 @@ def bench(name, cell, vdd="{vdd}", pins=""):
 
     pins are the instance's constant-temperature pins (CT_PINS), which the bench then holds in constant-power mode.
     """
-    return BENCH.format(root=ROOT, name=name, cell=cell, vdd=vdd, pins=pins) + (CP_MODE if pins else "")
+    return BENCH.format(root=ROOT, name=name, cell=cell, vdd=vdd, pins=pins, fixture=FIXTURE) + (CP_MODE if pins else "")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -3,6 +3,8 @@
 saaflowheater is a constant-power driver for the hot-film heater of an industrial thermal mass-flow meter, in IHP
 SG13G2 at 3.0 V to 3.6 V and -40 C to 105 C. It holds the film power at P = 1 mW/V x V(vctrl), from 50 uW to 1 mW
 into 100 ohm to 2 kohm, after one production trim of R_REF. The heater voltage at hsense is the flow reading.
+With mode at vdd it holds the film at a set resistance instead (constant temperature), and V(cct) reads the
+power that this takes.
 
 ```
 make table    # set-up, then the power-by-load table at 1 mW and 50 uW, typical corner
@@ -73,24 +75,31 @@ C = 1e-3 gm K_min / w_c with gm = 22.7 uA/V (ff_hot) and K = I_H alpha R_0 / G_t
 procedure. The bench film is benches/lib/film.spice, and the benches (ct_hold, ct_loop, ct_step, ct_start,
 ct_mode) are in saaflow/ct.py.
 
-Figures from `signoff sim signoff/saaflowheater.toml BENCH --corner CORNER --schematic` of each bench at one corner
-while the mode was designed (every block from its schematic):
+Figures from the whole run under Results (commit @@COMMIT@@, extracted core and the other blocks from their
+schematics):
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| R_H against R_SET / 100, both films, zero and full flow (ct_hold) | 0.5% | 0.0061% | 0.0031% | 0.0248% |
-| ctamp's DC gain at V(cct) = 0.8 V (ct_hold) | at least 72 dB | 84.5 dB | 86.5 dB | 82.1 dB |
-| power at the ceiling with R_SET open (ct_hold) | 3% | 0.13% | 0.13% | 0.13% |
-| loop phase margin, lowest and highest gain (ct_loop) | at least 50 deg | 108.6 and 84.9 deg | 108.1 and 84.3 deg | 107.6 and 86.0 deg |
-| loop crossover, lowest and highest gain (ct_loop) | at least 7 krad/s | 12.6 and 59.0 krad/s | 15.6 and 69.4 krad/s | 9.6 and 49.4 krad/s |
+| R_H against R_SET / 100, both films, zero and full flow (ct_hold) | 0.5% | 0.0056% | 0.0031% | 0.0248% |
+| sigma of R_H against R_SET / 100, 100 ohm, zero flow, 30 samples (ct_hold) | 1% | 0.80% | | |
+| ctamp's DC gain at V(cct) = 0.8 V (ct_hold) | at least 72 dB | 93.1 dB | 99.3 dB | 74.1 dB |
+| power at the ceiling with R_SET open (ct_hold) | 3% | 0.06% | 0.14% | 0.11% |
+| loop phase margin, lowest and highest gain (ct_loop) | at least 50 deg | 108.1 and 84.1 deg | 107.7 and 83.2 deg | 107.6 and 85.2 deg |
+| loop crossover, lowest and highest gain (ct_loop) | at least 7 krad/s | 12.3 and 59.3 krad/s | 15.4 and 69.0 krad/s | 9.4 and 49.8 krad/s |
 | settling after flow steps (ct_step) | 2 ms | 0.59 ms | 0.53 ms | 0.67 ms |
 | settling after a supply ramp (ct_start) | 3 ms | 0.27 ms | 0.26 ms | 0.26 ms |
-| peak overheat after a supply ramp (ct_start) | 21 K | 20.56 K | 21.03 K | 20.43 K |
-| settling over the mode changes (ct_mode) | 2 ms | 0.16 ms | | 0.10 ms |
-| peak power over the mode changes (ct_mode) | 1.05 mW | 0.637 mW | | 0.647 mW |
+| peak overheat after a supply ramp (ct_start) | 21 K | 20.25 K | 20.65 K | 20.13 K |
+| settling over the mode changes (ct_mode) | 2 ms | 0.16 ms | 0.17 ms | 0.10 ms |
+| peak power over the mode changes (ct_mode) | 1.05 mW | 0.638 mW | 0.624 mW | 0.648 mW |
 
-The copy's sigma (ct_rh_sigma) and the overheat at ss_cold are open in signoff/pending. The CT benches' figures
-in the whole run, with the extracted core, and their CPU times are under Results.
+ct_hold also prints the floor with R_SET shorted (57.8 uW at tt, 49.0 uW at ss_cold, 70.5 uW at ff_hot) and the
+film shorted at 1 ohm, where the Wilson limit holds I(heat) at 4.00 mA (tt, 3.88 mA at ss_cold, 4.10 mA at
+ff_hot) and rset carries 40.0 uA. The supply bench prints 0.58 mA of supply current beyond the heater in
+constant-temperature mode at 1 kohm and zero flow, at tt. The peak power after a supply ramp (up to 1.79 mW for a
+few us) and the peak overheat after a flow step from full to zero (up to 26.3 K, 100 ohm, ff_hot) carry no row.
+signoff/pending lists what is open, among it the low end of cct (below about 0.25 V). CPU times are under Results.
+
+![flow steps in constant-temperature mode](doc/ct_step.png)
 
 ## Drawn core
 
@@ -125,34 +134,35 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit 99ec121 (`make test`, the second command
-above), beside ../shared with an empty HOME, on 8 cores. The run printed these times. Later commits change documents and signoff/pending, and make saaflow/model.py take
-its transient starts from rig.started, after which the model bench at tt printed the same figures (signoff sim).
+Figures from one whole run of `.ci/run` on a clean clone of commit @@COMMIT@@ (`make test`, the second command
+above), beside ../shared with an empty HOME, on 8 cores. The run printed these times.
 
 | Step | Wall | CPU |
 |---|---|---|
-| pytest (128 tests) | 2 s | 3 s |
-| signoff run signoff/core.toml | 3 min 47 s | 9.9 min |
-| signoff run signoff/crossings.toml | 3 min 38 s | 21.2 min |
-| signoff run signoff/saaflowheater.toml | 51 min 18 s | 299.6 min |
-| make test, whole | 58 min 50 s | 330.8 min |
+| pytest (@@TESTS@@ tests) | @@PY_WALL@@ | @@PY_CPU@@ |
+| signoff run signoff/core.toml | @@CORE_WALL@@ | @@CORE_CPU@@ |
+| signoff run signoff/crossings.toml | @@CROSS_WALL@@ | @@CROSS_CPU@@ |
+| signoff run signoff/saaflowheater.toml | @@SAAF_WALL@@ | @@SAAF_CPU@@ |
+| make test, whole | @@TEST_WALL@@ | @@TEST_CPU@@ |
 
-CI must fit within 180 CPU-minutes, so that a 2-core machine finishes inside its 120 minutes. This run misses
-that by 151 CPU-minutes. Most of the time goes into operating points: each is a 30 us transient from a supply
-ramp, because Newton fails on the closed loop from nothing and does not continue from the last solution, and
-ngspice runs that transient again before every ac analysis. The match bench (30 samples at each of three
-corners, one transient start each, with trim and 50 uW only at tt), model_grid (the blocks at five conditions)
-and the loop benches with two ac analyses per probe carry most of it. The run before this one, in which the X loop bench still ran an op before each
-pair of ac analyses, took 348 CPU-minutes.
+CI must fit within 180 CPU-minutes, so that a 2-core machine finishes inside its 120 minutes. @@BUDGET@@ Most of
+the time goes into operating points, each a transient start from a supply ramp, and into the mismatch samples:
+the match bench (30 samples at each of three corners), model_grid and ct_hold (its 30 samples at tt) carry most
+of it. The constant-temperature benches took about @@CT_MIN@@ CPU-minutes in this run, by the file times of their
+run folders (ngspice runs on one thread):
+
+| Bench | CPU, three corners |
+|---|---|
+@@CT_TIMES@@
 
 Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
 schematic", because those blocks have no layout yet. signoff/saaflowheater.toml, signoff/core.toml and
 signoff/crossings.toml ended SIGNOFF PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and
-then held. A row that the specification states at typical only has one figure. Both planted faults of the
+then held. A row that the specification states at typical only has one figure. The three planted faults of the
 saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
-layout script alike) failed mult_unity, and the V-to-I input pair drawn 450 um against 500 um failed the model's
-own 50 uW row (model_50uw).
+layout script alike) failed mult_unity, the V-to-I input pair drawn 450 um against 500 um failed the model's
+own 50 uW row (model_50uw), and ctamp's inputs crossed failed ct_rh_err.
 
 The Verilog-A model (model/saaflowheater.va, `make model`) takes its parameters from block simulations at the
 corner being judged: the core with the CCII output stage, R_REF and the Wilson mirror at seven operating points,
@@ -160,59 +170,58 @@ and the V-to-I converter, the Wilson mirror and R_REF alone. Its V-to-I offset h
 control voltage, which carries the converter's offset at 10 mV to 50 mV when hot. The model bench compares it
 with the transistors on the 1 mW error curve, at 50 uW into 100 ohm, 500 ohm and 2 kohm, and at 10 uW into
 100 ohm, at the transistors' trim code. model_grid runs it over the power-by-load grid and from -40 C to 105 C at
-3.0 V and 3.6 V. doc/datasheet.rst describes it.
+3.0 V and 3.6 V. It models constant-power mode only. doc/datasheet.rst describes it.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| power error at 1 mW, 100 ohm to 2 kohm (power) | 3% | 0.10% | 0.16% | 0.17% |
-| power error at 50 uW, 100 ohm to 2 kohm (power) | 5% | 0.34% | 0.31% | 0.62% |
-| error before trim, 1 mW into 1 kohm (power) | 12% | 0.10% | 0.06% | 0.16% |
+| power error at 1 mW, 100 ohm to 2 kohm (power) | 3% | 0.09% | 0.18% | 0.14% |
+| power error at 50 uW, 100 ohm to 2 kohm (power) | 5% | 0.32% | 0.29% | 0.59% |
+| error before trim, 1 mW into 1 kohm (power) | 12% | 0.09% | 0.06% | 0.14% |
 | trim span over 32 codes (trim) | at least 25% | 26.70% | | |
 | largest trim step (trim) | 1% | 0.960% | | |
 | multiplier error, I3 over 30:1 (mult) | 1% | 0.21% | 0.35% | 0.11% |
-| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 71.3 and 65.4 deg | 77.5 and 71.4 deg | 69.8 and 60.4 deg |
-| V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.4 deg | 56.0 deg | 57.1 deg |
-| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 6.6 us | 5.1 us | 9.2 us |
-| settling from the start of the 10 us supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.2 and 12.9 us | 12.4 and 14.1 us |
-| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 0.94% | | |
-| worst error before trim, 30 samples (match) | 12% | 6.33% | 6.24% | 6.41% |
-| supply current beyond the heater (supply) | 1.0 mA | 0.78 mA | | |
-| 10 uW into 100 ohm, stretch (power) | 5% | 0.81% | 0.71% | 1.88% |
-| 0.2 mW into 5 kohm, stretch (power) | 3% | 0.10% | 0.07% | 0.18% |
+| X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 71.8 and 64.9 deg | 77.4 and 70.7 deg | 69.8 and 60.1 deg |
+| V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.1 deg | 55.8 deg | 56.9 deg |
+| settling after 200 ohm to 2 kohm (loadstep) | 20 us | 6.6 us | 5.1 us | 9.3 us |
+| settling from the start of the 10 us supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.3 and 12.9 us | 12.4 and 14.2 us |
+| sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 0.96% | | |
+| worst error before trim, 30 samples at each corner (match) | 12% | 5.28%, worst of the three corners | | |
+| supply current beyond the heater (supply) | 1.0 mA | 0.82 mA | | |
+| 10 uW into 100 ohm, stretch (power) | 5% | 0.80% | 0.70% | 1.86% |
+| 0.2 mW into 5 kohm, stretch (power) | 3% | 0.09% | 0.07% | 0.17% |
 | multiplier error with the quad's drawn wiring (mult_wired) | 1% | 0.22% | 0.38% | 0.12% |
 | quad servo phase margins i1, i2, i3 (tlmult_loops) | at least 50 deg | 62.8, 69.5, 73.3 deg | 59.0, 70.3, 69.6 deg | 63.6, 68.8, 74.2 deg |
-| Wilson input loop phase margin (wilson_loop) | at least 50 deg | 89.4 deg | 89.8 deg | 88.9 deg |
-| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.003 pp | 0.004 pp | 0.024 pp |
-| model against transistors at 50 uW, 100 ohm to 2 kohm (model) | 0.5 pp | 0.017 pp | 0.013 pp | 0.047 pp |
-| model against transistors at 10 uW into 100 ohm (model) | 0.5 pp | 0.031 pp | 0.032 pp | 0.007 pp |
-| model's own error at 50 uW, 100 ohm to 2 kohm (model) | 5% | 0.33% | 0.30% | 0.57% |
-| model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.13% | 0.16% | 0.14% |
-| model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.43% | 0.38% | 0.50% |
+| Wilson input loop phase margin (wilson_loop) | at least 50 deg | 88.1 deg | 88.5 deg | 87.6 deg |
+| model against transistors on the 1 mW curve (model) | 0.5 pp | 0.004 pp | 0.006 pp | 0.023 pp |
+| model against transistors at 50 uW, 100 ohm to 2 kohm (model) | 0.5 pp | 0.020 pp | 0.015 pp | 0.047 pp |
+| model against transistors at 10 uW into 100 ohm (model) | 0.5 pp | 0.031 pp | 0.032 pp | 0.012 pp |
+| model's own error at 50 uW, 100 ohm to 2 kohm (model) | 5% | 0.31% | 0.28% | 0.54% |
+| model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.13% | 0.18% | 0.12% |
+| model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.41% | 0.36% | 0.48% |
 
 Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
 around the final power, and the final power must lie within 3% of the set power. After the load step the
-folded-back Wilson limit holds the film near 1.3 mW to 1.8 mW while the CCII slews, with a first peak of
-2.48 mW (tt), 2.14 mW (ss_cold) and 2.82 mW (ff_hot) that stays above 2 mW for 0.066 us, 0.031 us and 0.167 us;
-signoff/pending lists it. After the supply ramp into 2 kohm the film peaks at 1.82 mW, 2.06 mW and 1.56 mW.
-Every row from mult_wired down is the project's own, not the specification's.
+folded-back Wilson limit holds the film near 1.3 mW to 1.8 mW while the CCII slews; signoff/pending lists its
+first peak. Every row from mult_wired down is the project's own, not the specification's. The supply current
+beyond the heater includes ctamp, ctsel and the copy, which run in constant-power mode too.
 
 Power-by-load table at tt after trim, as `make table` prints it (power bench, same run, extracted core):
 
 | R_H (ohm) | error at 1 mW (%) | error at 50 uW (%) |
 |---|---|---|
-| 100 | -0.015 | +0.343 |
-| 200 | +0.054 | +0.314 |
-| 500 | +0.096 | +0.286 |
-| 1000 | +0.097 | +0.268 |
-| 2000 | +0.072 | +0.249 |
+| 100 | -0.035 | +0.323 |
+| 200 | +0.035 | +0.296 |
+| 500 | +0.082 | +0.270 |
+| 1000 | +0.086 | +0.254 |
+| 2000 | +0.065 | +0.238 |
 
 The core alone (signoff/core.toml, same run): zero drc errors, an lvs match, the multiplier row on the extracted
 core at the three corners, and the planted layout fault caught by lvs.
 
 At the crossings of the specification's ranges (signoff/crossings.toml, same run, core from its schematic: see
-signoff/pending) the X loop held at least 57.4 deg at 1 mW (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2
-kohm) and 64.7 deg at 50 uW, and the CCII copied V_H onto R_REF within 0.25 mV. `make crossings` ran every block
-bench there before the Wilson foldback; doc/records/crossings_*.txt hold what each printed.
+signoff/pending) the X loop held at least 56.8 deg (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2 kohm) at 1 mW and 63.9 deg at 50 uW, and the CCII copied V_H
+onto R_REF within 0.24 mV. `make crossings` ran every block bench there before the Wilson foldback;
+doc/records/crossings_*.txt hold what each printed.
 
 ### Runs outside CI
 
