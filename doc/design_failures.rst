@@ -426,3 +426,71 @@ The swapped-input fault was not caught at ff_hot
    a row going from pass to fail, so signoff did not count the fault as caught although tt and ss_cold read
    errors of 7.6% to 9.7%. A hold point that stops so now runs again from its start at 20 ns steps with
    trtol=1.
+
+Sign-off cost
+-------------
+
+A transient held at its stop read as an error
+   The first stepped transients stopped after their first point. ngspice reports a transient held by
+   ``stop when`` through doAnalyses, as "pause requested" or with the stale message of a step that it had
+   already retried ("Too many iterations without convergence"), and the session took either as an error. A
+   second run stopped at the tenth stop, whose confirmation reads "10: condition met" without the space
+   that a one-digit count has. The session now accepts a pause only where ngspice confirms the stop, with
+   any count, and still fails on every other error, a timestep too small among them.
+
+A stepped transient from the supply ramp stopped at 7 us
+   A stepped power bench that started with a plain transient up a 10 us supply ramp, with steps of up to
+   0.5 us, stopped on a timestep too small in a quad unit 7 us into the ramp. The supply ramp needs the
+   50 ns steps of the transient operating point. Each stepped transient now starts from that operating
+   point and then takes steps of up to 0.5 us, and only the fallback for a sample whose transient operating
+   point fails runs the plain ramp, at 50 ns steps all along.
+
+A step of load and control together stopped ngspice
+   In the same trial the last step, from 0.2 mW into 5 kohm back to 1 mW into 1 kohm, moved the load and
+   the control level within 100 ns and stopped on a timestep too small in a Q1 unit at 442 us. Every change
+   is now a 1 us ramp, with which the same step ran through at tt and read +0.0858%, as the point's own
+   start does. A step that stops all the same starts that point afresh from its own transient operating
+   point, which the bench prints.
+
+The Wilson's block readings sat below its dc solution
+   The model's light bench read the Wilson's heater current 15 ppm to 830 ppm below the dc solution that
+   gmin stepping finds at tt, and the quad bench's copy 19 ppm to 155 ppm low. A 150 us start read the same,
+   so the offset repeated and went unseen. The input sink iw, a plain dc source, came out of the transient
+   start low, while as a PWL source the same start lands on the dc solution. The stepped block benches drive
+   every stepped source as a PWL and agree with the gmin solution within 0.1 ppm at all 15 light points and
+   6 of the 7 quad points. This moved the model's w_iout and w_vout, and its figures by up to 0.05 pp.
+
+meas kept seven digits
+   The first stepped block benches read V(hsense), which a source forces, 0.44 uV off its set value,
+   because meas prints seven digits. The block benches now print the last time point of each step.
+
+A stepped quad point had not settled at 105 C
+   At ff_hot the step to 50 uW into 100 ohm (I1 from 100 uA to 5 uA, V_H from 1.41 V to 71 mV) was still
+   48 ppm off on I3 and 3.3 uV off on V(x) 40 us after the change, and settled by 60 us. The quad points now
+   fall in order (100 uA, 20 uA, 5 uA, 1 uA), and a point below 10 uA of I1 takes two steps.
+
+A shorter start lost the V-to-I loop
+   vtoi_loop with a 20 us start after a 10 us ramp found no unity-gain crossing in its first ac analysis at
+   tt, and a 15 us start after a 5 us ramp saved 4% of its CPU time. ngspice computes the operating point again
+   before every ac analysis of a nonlinear circuit, so the loop decks keep their starts.
+
+The stepped fallback start was never reached
+   In the first 100-sample run of match on stepped transients, samples 33, 41 and 49 at ss_cold were not
+   read. Every optran start failed with a timestep too small and NaN, as sample 69 once did, and the paused
+   transient's failure was first reported as "did not reach the stop", which the driver did not take as a
+   failed start. With ngspice's own error reported first, the plain start up the supply ramp was tried, and
+   its transient operating point at 0 V failed in the same way. A plain Newton solution at 0 V and a start
+   with optran off failed too (first time point, and 7.8 us into the ramp). The plain start now runs with
+   uic, which skips the operating point, and read the three samples at -3.387%, -3.476% and +0.894% in a
+   scratch copy. Sample 69 at ss_cold now starts on the first optran start and reads +1.938%, with
+   separate starts +1.938%.
+
+The trim sweep read wrong with mismatch
+   The trim deck took most codes from a dc sweep in Gray order, and only both ends, code 16 and the pair of
+   the largest step from their own transient operating points. Over 9 mismatch samples at tt, step_max_pct
+   read 0.955% to 0.977%, but one sample read 1.417% against at most 1%. With every code from its own
+   operating point the same sample read 0.967%, with smooth steps from 0.98% to 0.76%. Its swept powers sat
+   up to 0.58% away from the transient ones, in both directions, so the sweep made false steps of 0.27% to
+   1.44%. The deck now holds each code for 40 us of one stepped transient in Gray order and reads its end,
+   and make trim_mc compares it with every code's own operating point (benches/trim_points.sp): over 9
+   samples no code differs by more than 1.3e-5% of the power.

@@ -307,3 +307,48 @@ from their schematics), except where a block bench is named.
      - 0.5 us steps once the CP loop is quiet, with 40 ns breakpoints over 40 us after a ramp or a change of
        mode.
      - The CPU time of each CT bench in the whole run, README.
+
+Sign-off cost
+-------------
+
+The stepped benches were reviewed against the findings on the sign-off's cost. Each stepped transient starts
+from the transient operating point that the separate starts used, moves its sources by 1 us ramps and reads
+each point 40 us after its change, and again at half the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run, figure
+   * - C1
+     - A stepped transient or a sweep reads an unsettled or wrong point with no error. The trim deck's dc
+       sweep read 1.417% on a mismatch sample against 0.967% from each code's own start, while a tenth of
+       trim_step's margin is 2e-5 to 4e-5 of power.
+     - false figures on rows near their limit
+     - The trim deck holds each code for a step of a stepped transient and reads its end. The power, match
+       and model benches step their points the same way, and every stepped figure was compared with separate
+       starts. make opcheck doubles every start and every step.
+     - ``make trim_mc`` (9 samples at tt): every code within 1.3e-5% of its own operating point, step_max_pct
+       0.955% to 0.962% (doc/records/trim_mc.txt). doc/records/match_stepped.txt: nominal and two samples at
+       each corner, every trim code equal and every figure within 0.0001 pp. The model benches' figures
+       moved by at most 0.0004 with their steps doubled. ``make opcheck`` (doc/records/opcheck.txt).
+   * - C4
+     - Merging model and model_grid into one bench makes the V-to-I fault rerun the grid's work, and a card
+       fitted once over temperature and supply no longer takes its parameters at the corner judged.
+     - raises the cost it should cut; changes model_agree's meaning
+     - model stays the short bench that the fault reruns, fitted at its own corner. Both benches take their
+       block points by stepped transients, one per temperature.
+     - model: 1687 to 446 CPU-s over the three corners, model_grid: 3737 to 650 CPU-s (signoff sim on this
+       machine, extracted core). model_agree at the three corners: README, Results. The V-to-I fault still
+       fails model_50uw (9.67%, 8.02%, 11.5% against 5%).
+   * - C5
+     - The ratio to core.toml does not carry between machines, so an absolute budget cannot hold on a slower
+       2-core machine.
+     - a CI that cannot land on a slow 2-core machine
+     - make test's CPU time is held to at most 12 times that of signoff/core.toml in the same run.
+     - .ci/run prints the ratio; the README quotes it with its run, and signoff/pending says by how much it
+       misses.

@@ -28,10 +28,11 @@ def main():
     # Trim the transistors and read their points
     print("transistors: trim at 27 C and 3.3 V, then 1 mW and 50 uW over the loads and 10 uW into 100 ohm", flush=True)
     with rig.open_session("model_driver") as session:
-        driver = rig.Driver(session)
+        driver = rig.SteppedDriver(session, reuse=True)
         done = trim(driver.trim_measure())
         print(f"trim: code {done.code}, error {done.error_pct:+.3f}%", flush=True)
         transistors = {point: driver.error_pct(conditions, done.code, *point) for point in TRANSISTOR_POINTS}
+        print(driver.report(), flush=True)
 
     # Read the model at the same code
     with Model(card, blocks.folder) as model:

@@ -33,6 +33,8 @@ FINE_SPAN, FINE_STEP = 40e-6, 20e-9
 # Settling of a hold point from its preset, and the window its reading averages over
 HOLD_STOP, WINDOW = 600e-6, 20e-6
 MAX_STEP = 0.5e-6
+# A hold point is read once it has settled, so its transient may take 2 us steps; the transient rows keep MAX_STEP
+HOLD_STEP = 2e-6
 
 BENCH = """.include "{root}/benches/lib/sources.spice"
 .include "{root}/benches/lib/fixture.spice"
@@ -205,7 +207,7 @@ class Film:
                     f"meas tran ct_vc avg v(vctrl) {window}", "let irset = v(rset)/v(rval)",
                     f"meas tran ct_irset avg irset {window}", "print " + " ".join(names)]
         try:
-            return self.session.command([f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}", *measures])
+            return self.session.command([f"tran {HOLD_STEP:g} {stop:g} 0 {HOLD_STEP:g}", *measures])
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error):
                 raise

@@ -11,9 +11,10 @@ from .model import Model, blocks_from_signoff, drifted, in_range, model_card
 from .power import LOADS
 from .trim import trim
 
-# Block conditions: the trim point, each end of the temperature range, and each end of the supply range
+# Block conditions: the trim point, each end of the supply range, and each end of the temperature range
+# The three supplies at 27 C come first, so that the block benches step through them on one transient.
 TNOM, VNOM = 27.0, 3.3
-CONDITIONS = ((TNOM, VNOM), (-40.0, VNOM), (105.0, VNOM), (TNOM, 3.0), (TNOM, 3.6))
+CONDITIONS = ((TNOM, VNOM), (TNOM, 3.0), (TNOM, 3.6), (-40.0, VNOM), (105.0, VNOM))
 
 POWERS = (10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3)
 GRID_LOADS = (100.0, 200.0, 500.0, 1000.0, 2000.0, 5000.0)

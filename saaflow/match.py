@@ -1,5 +1,6 @@
 """Mismatch sample: trim at 1 mW and 1 kohm, then the error at 50 uW into 100 ohm."""
 
+import dataclasses
 import sys
 import tomllib
 
@@ -35,24 +36,38 @@ def judged_at(figure=TRIMMED, paths=CONFIGURATIONS):
     return found
 
 
+@dataclasses.dataclass(frozen=True)
+class Figures:
+    pretrim: float
+    code: int = None
+    error: float = None
+
+
+def measure(driver, conditions, trimmed):
+    """The pretrim point and, where trimmed, the trim and the error at 50 uW into 100 ohm, from one driver."""
+    pretrim = driver.error_pct(conditions, driver.law.default, 1.0, 1000.0)
+    if not trimmed:
+        return Figures(pretrim)
+    done = trim(driver.trim_measure())
+    print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {error:+.3f}%" for code, error in done.history), flush=True)
+    return Figures(pretrim, done.code, driver.error_pct(conditions, done.code, 0.05, 100.0))
+
+
 def main():
     conditions = rig.corner_conditions()
     corner = rig.corner_name()
     trimmed = corner in judged_at()
+    if not trimmed:
+        print(f"match: no row reads {TRIMMED} at {corner}, so the sample stops after the pretrim point", flush=True)
     with rig.open_session("match") as session:
-        driver = rig.Driver(session, reuse=True)
-        pretrim = driver.error_pct(conditions, driver.law.default, 1.0, 1000.0)
-        if trimmed:
-            done = trim(driver.trim_measure())
-            print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {error:+.3f}%" for code, error in done.history), flush=True)
-            error = driver.error_pct(conditions, done.code, 0.05, 100.0)
-        else:
-            print(f"match: no row reads {TRIMMED} at {corner}, so the sample stops after the pretrim point", flush=True)
-    print(f"pretrim_err_pct = {abs(pretrim):.4f}")
-    print(f"pretrim_signed_pct = {pretrim:.4f}")
+        driver = rig.SteppedDriver(session, reuse=True)
+        found = measure(driver, conditions, trimmed)
+        print(driver.report(), flush=True)
+    print(f"pretrim_err_pct = {abs(found.pretrim):.4f}")
+    print(f"pretrim_signed_pct = {found.pretrim:.4f}")
     if trimmed:
-        print(f"trim_code = {done.code}")
-        print(f"err_50uw_100_pct = {error:.4f}")
+        print(f"trim_code = {found.code}")
+        print(f"err_50uw_100_pct = {found.error:.4f}")
 
 
 if __name__ == "__main__":

@@ -88,25 +88,49 @@ def read_figures(text, names):
     return found
 
 
-def read_samples(folder, corner, count, bench="match"):
-    """Per-sample figures from the command logs of 'signoff sim ... --samples count --out folder'."""
+def read_each(folder, corner, count, names=(PRETRIM, MATCHED), bench="match"):
+    """Figures of each sample that printed them, {sample: {name: value}}, and why each other sample was not read."""
     runs = Path(folder) / "spec" / bench
     found = {}
     for run in runs.glob(f"{corner}_sample_*"):
         if match := SAMPLE.search(run.name):
             found[int(match[1])] = run
-    if missing := sorted(set(range(1, count + 1)) - set(found)):
-        raise SampleError(f"{len(missing)} of {count} samples have no run folder under {runs} (first: sample {missing[0]})")
-    figures = []
+    figures, unread = {}, {}
     for sample in range(1, count + 1):
-        log = found[sample] / "command.log"
-        if not log.is_file():
-            raise SampleError(f"sample {sample} left no {log}")
-        try:
-            figures.append(read_figures(log.read_text(errors="replace"), (PRETRIM, MATCHED)))
-        except SampleError as error:
-            raise SampleError(f"sample {sample}: {error}") from None
-    return figures
+        log = found[sample] / "command.log" if sample in found else None
+        if log is None:
+            unread[sample] = f"no run folder under {runs}"
+        elif not log.is_file():
+            unread[sample] = f"left no {log}"
+        else:
+            text = log.read_text(errors="replace")
+            try:
+                figures[sample] = read_figures(text, names)
+            except SampleError as error:
+                last = text.strip().splitlines()[-1:]
+                unread[sample] = "; ".join([str(error), *(line.strip()[:120] for line in last), *ngspice_error(log.parent)])
+    return figures, unread
+
+
+def ngspice_error(run):
+    """The first error line of the ngspice logs in a run folder, as a list of none or one."""
+    for log in sorted(run.glob("*.log")):
+        if log.name != "command.log":
+            for line in log.read_text(errors="replace").splitlines():
+                if line.startswith("Error: "):
+                    return [f"{log.name}: {line.strip()}"]
+    return []
+
+
+def read_samples(folder, corner, count, bench="match"):
+    """Per-sample figures from the command logs of 'signoff sim ... --samples count --out folder'; every sample must be there."""
+    figures, unread = read_each(folder, corner, count, bench=bench)
+    if missing := [sample for sample, reason in unread.items() if reason.startswith("no run folder")]:
+        raise SampleError(f"{len(missing)} of {count} samples have no run folder under {Path(folder) / 'spec' / bench} (first: sample {missing[0]})")
+    if unread:
+        first = min(unread)
+        raise SampleError(f"sample {first}: {unread[first]}")
+    return [figures[sample] for sample in range(1, count + 1)]
 
 
 def summary(figures):
@@ -131,20 +155,53 @@ def summary(figures):
     }
 
 
+def pretrim_summary(figures):
+    """Range, sigma and worst of the pretrim error over the samples read, {sample: {PRETRIM: value}}."""
+    samples = sorted(figures)
+    pretrim = [figures[sample][PRETRIM] for sample in samples]
+    sigma, _ = sigma_bound(pretrim)
+    index, value = worst(pretrim)
+    return {
+        "samples_read": len(samples),
+        "pretrim_min_pct": min(pretrim),
+        "pretrim_max_pct": max(pretrim),
+        "pretrim_mean_pct": float(numpy.mean(pretrim)),
+        "pretrim_sigma_pct": sigma,
+        "pretrim_worst_pct": abs(value),
+        "pretrim_worst_sample": samples[index],
+    }
+
+
+def show(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sigma, worst and the 95% upper bound of sigma of a match run")
     parser.add_argument("folder", help="the --out folder of signoff sim")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--pretrim", action="store_true", help="the pretrim error alone, as match reads it away from the typical corner, naming each sample not read")
     args = parser.parse_args(argv)
     print(f"mismatch: reading {args.samples} samples at {args.corner} from {args.folder}", flush=True)
+    if args.pretrim:
+        figures, unread = read_each(args.folder, args.corner, args.samples, (PRETRIM,))
+        print(f"samples = {args.samples}")
+        if len(figures) >= 2:
+            show(pretrim_summary(figures))
+        for sample, reason in unread.items():
+            print(f"not read: sample {sample} at {args.corner}: {reason}")
+        if unread or len(figures) < 2:
+            print(f"mismatch: {len(unread)} of {args.samples} samples at {args.corner} were not read", file=sys.stderr)
+            return 1
+        return 0
     try:
         figures = read_samples(args.folder, args.corner, args.samples)
     except SampleError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    for name, value in summary(figures).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    show(summary(figures))
     return 0
 
 

@@ -20,8 +20,9 @@ DRIFTS = ("_t1", "_t2", "_v")
 R_PIN = 100.0
 
 # Operating points of the quad and CCII bench: (power, heater), spanning I1, I3 and I_out of the grid
-QUAD_POINTS = ((1e-3, 100.0), (1e-3, 1000.0), (1e-3, 2000.0), (50e-6, 100.0), (50e-6, 2000.0), (10e-6, 100.0),
-               (200e-6, 5000.0))
+# The stepped bench walks them in this order, with I1 falling, so that no step drops I1 by more than a factor of five.
+QUAD_POINTS = ((1e-3, 100.0), (1e-3, 1000.0), (1e-3, 2000.0), (200e-6, 5000.0), (50e-6, 2000.0), (50e-6, 100.0),
+               (10e-6, 100.0))
 
 # Start of the quad bench below 2 uA of I1
 # The i1 and i3 servos are still moving after the 30 us start at I1 = 1 uA and 105 C, where it read V(x) 0.49 mV
@@ -47,12 +48,12 @@ QUAD_DECK = """* quad and CCII block bench
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/lib/sources.spice"
-vdd vdd 0 dc {{vdd}}
+vdd vdd 0 dc {{vdd}} pwl(0 {{vdd}} 1 {{vdd}})
 xibias vdd ibias refsrc iset=10u
 xbias vdd 0 ibias vbn vbp bias
 
 * I1 from a source of 20 Mohm, I2 from the bench reference, through ammeters
-ii1 vdd s1 dc 100u
+ii1 vdd s1 dc 100u pwl(0 100u 1 100u)
 r1src vdd s1 20meg
 vm1 s1 i1 0
 xi2 vdd s2 refsrc iset=100u
@@ -64,7 +65,7 @@ xout vdd 0 o1 o2 x z gate gate vbn vbp ccii_out
 vm3 z i3 0
 vmx x xr 0
 xref xr 0 vdd 0 0 0 0 rtrim
-vh hsense 0 dc 1
+vh hsense 0 dc 1 pwl(0 1 1 1)
 
 * Wilson mirror as the quad's load, its output at the heater voltage
 * The copy is held at the heater voltage, as at balance, by a follower of its own, so that vmh reads
@@ -80,25 +81,27 @@ LIGHT_DECK = """* V-to-I, Wilson and R_REF block benches
 .include "{header}"
 .include "{netlist}"
 .include "{root}/benches/lib/sources.spice"
-vdd vdd 0 dc {{vdd}}
+vdd vdd 0 dc {{vdd}} pwl(0 {{vdd}} 1 {{vdd}})
 
 * V-to-I with its bias, control behind 1 kohm, I1 into the quad's input level
 xibias_v vdd ibias_v refsrc iset=10u
 vmb ibias_v ibias_vm 0
 xbias_v vdd 0 ibias_vm vbn_v vbp_v bias
-vctl ctl 0 dc 1
+vctl ctl 0 dc 1 pwl(0 1 1 1)
 rctl ctl vctrl 1k
 xvtoi vdd 0 vctrl i1 drv drv vbn_v vbp_v vtoi
-vi1 i1 0 dc 1.44
+vi1 i1 0 dc 1.44 pwl(0 1.44 1 1.44)
 
 * Wilson with its bias, fed by a sink of 20 Mohm through an ammeter, output forced
+* As a plain dc source, iw left the transient start at tt with the Wilson's output 15 to 830 ppm below the dc solution
+* that gmin stepping finds. As a PWL source it starts within 0.1 ppm of it.
 xibias_w vdd ibias_w refsrc iset=10u
 xbias_w vdd 0 ibias_w vbn_w vbp_w bias
-iw wsink 0 dc 100u
+iw wsink 0 dc 100u pwl(0 100u 1 100u)
 rw wsink 0 20meg
 vmw win wsink 0
 xwilson vdd 0 win win wout vbn_w vbp_w wset wilson
-vout wout 0 dc 1
+vout wout 0 dc 1 pwl(0 1 1 1)
 * copy at the output voltage, outside vout, which reads the heater current
 eset wset 0 wout 0 1
 
@@ -111,13 +114,13 @@ rclamp cload 0 1
 rset_clamp cset 0 100
 
 * R_REF alone, x forced, trim pins at 0 or vdd
-vxr xr 0 dc 1
+vxr xr 0 dc 1 pwl(0 1 1 1)
 xref xr 0 r4 r3 r2 r1 r0 rtrim
-vr4 r4 0 dc 0
-vr3 r3 0 dc 0
-vr2 r2 0 dc 0
-vr1 r1 0 dc 0
-vr0 r0 0 dc 0
+vr4 r4 0 dc 0 pwl(0 0 1 0)
+vr3 r3 0 dc 0 pwl(0 0 1 0)
+vr2 r2 0 dc 0 pwl(0 0 1 0)
+vr1 r1 0 dc 0 pwl(0 0 1 0)
+vr0 r0 0 dc 0 pwl(0 0 1 0)
 .end
 """
 
@@ -176,16 +179,100 @@ def vtoi_fit(volts, amps):
 
 # Block simulations
 
-def operating_point(session, commands, names, starts=rig.OPTRANS):
-    """Set the conditions, find the operating point and read the named vectors."""
-    session.command(commands)
-    prints = [f"let {name} = {expression}" for name, expression in names.items()]
-    text = rig.started(session, ["op", *prints, "print " + " ".join(names)], starts)
-    return spice.values(text, list(names))
+# Stepped block benches: one transient per temperature walks a bench through its points
+# Each change of a source is a ramp of rig.STEP_EDGE, and the point is read BLOCK_STEP after the change began and
+# again at half that, which gives the settling figure.
+BLOCK_STEP = 40e-6
+
+# Quad points below 10 uA of I1 take two steps
+# At 105 C (ff_hot) I3 was still 2 ppm from its settled value 40 us after V_H fell to 71 mV at I1 = 5 uA, and
+# 1000 ppm 40 us after I1 fell to 1 uA (1 ppm after 80 us).
+TWO_STEPS_BELOW = 10e-6
+
+QUAD_PROBES = {"m_i1": "i(vm1)", "m_i2": "i(vm2)", "m_i3": "i(vm3)", "m_ix": "i(vmx)", "m_io": "i(vmo)", "m_ih": "-i(vmh)",
+               "m_vx": "v(x)", "m_vh": "v(hsense)", "m_vi2": "v(i2)", "m_vi1": "v(i1)"}
+LIGHT_PROBES = {"m_vc": "v(vctrl)", "m_i1": "i(vi1)", "m_vb": "v(ibias_vm)", "m_ib": "i(vmb)", "m_iw": "i(vmw)",
+                "m_ih": "i(vout)", "m_vo": "v(wout)", "m_ir": "-i(vxr)", "m_vr": "v(xr)", "m_clamp": "i(vmc)"}
 
 
-def condition_commands(conditions):
-    return [f"option temp={conditions.temp}", f"alter vdd dc={conditions.vdd}"]
+class Stepper:
+    """Sets a block bench's sources and reads its probes, along one transient per temperature."""
+
+    def __init__(self, session, name, twice=""):
+        self.session, self.name, self.twice = session, name, twice
+        self.temp, self.levels, self.now = None, None, 0.0
+        self.points = self.starts = 0
+        # Largest change from half the step to its end: relative for a current, in volts for a voltage
+        self.moved = {"current": (0.0, None), "voltage": (0.0, None)}
+
+    def _start(self, temp, levels, until, starts):
+        """A new transient at this temperature, started at the levels and held at until."""
+        setup = [f"option temp={temp}", *[f"alter {source} dc={value}" for source, value in levels.items()],
+                 *[f"alter @{source}[pwl] = [ 0 {value} 1 {value} ]" for source, value in levels.items()]]
+        for attempt, optran in enumerate(starts):
+            try:
+                self._run([*setup, optran], until, f"tran 50n 1 0 {rig.STEP_TMAX:g}")
+                self.starts += 1
+                return
+            except spice.SimulationError as error:
+                failed = "Transient op failed" in str(error) or "Timestep too small" in str(error)
+                if attempt == len(starts) - 1 or not failed:
+                    raise
+                print(f"{self.name}: {error.args[0].split(' after ')[0]}; trying {starts[attempt + 1]}", flush=True)
+
+    def _ramps(self, levels, begin):
+        return [f"alter @{source}[pwl] = [ 0 {self.levels[source]} {begin:.9g} {self.levels[source]} {begin + rig.STEP_EDGE:.9g} {value} 1 {value} ]"
+                for source, value in levels.items() if value != self.levels[source]]
+
+    def _run(self, lines, until, go):
+        self.session.command(["delete all", *lines, f"stop when time > {until:.9g}", go], pause=True)
+
+    def _last(self, probes):
+        """Probes at the last time point. meas prints only seven digits, so the values are taken by print."""
+        lines = [f"let {name} = {probe.lstrip('-')}[length(time)-1]" for name, probe in probes.items()]
+        read = spice.values(self.session.command([*lines, "print " + " ".join(probes)]), list(probes))
+        return {name: -read[name] if probe.startswith("-") else read[name] for name, probe in probes.items()}
+
+    def read(self, temp, levels, probes, where, steps=1, starts=rig.OPTRANS):
+        """Probes {name: vector, or -vector} at the levels {source: value}, read steps x BLOCK_STEP after the change."""
+        step = steps * BLOCK_STEP
+        half = None
+        if self.temp == temp and self.levels is not None:
+            begin = self.now + 0.1 * rig.STEP_EDGE
+            try:
+                self._run(self._ramps(levels, begin), begin + 0.5 * step, "resume")
+                half = self._last(probes)
+                self._run([], begin + step, "resume")
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                print(f"{self.name}: {error.args[0].split(' after ')[0]}; starting {where} afresh", flush=True)
+                half = None
+        if half is None:
+            begin = 0.0
+            self._start(temp, levels, 0.5 * step, starts)
+            half = self._last(probes)
+            self._run([], step, "resume")
+        final = self._last(probes)
+        self.temp, self.levels, self.now = temp, dict(levels), begin + step
+
+        # Settling figure
+        for name, value in final.items():
+            kind = "current" if probes[name].lstrip("-").startswith("i(") else "voltage"
+            change = abs(value - half[name]) / (abs(value) if kind == "current" else 1.0)
+            if change >= self.moved[kind][0]:
+                self.moved[kind] = (change, f"{name} at {where}")
+        self.points += 1
+        return final
+
+    def report(self):
+        """The bench's stepped transient so far, and its settling figures; the figures start again after it."""
+        current, voltage = self.moved["current"], self.moved["voltage"]
+        line = (f"{self.name} stepped: {self.points} points on {self.starts} starts, each read {BLOCK_STEP * 1e6:g} us after its change"
+                + (f" ({self.twice}: twice that)" if self.twice else "") + "; largest change from half the step to its end "
+                f"{current[0] * 1e6:.3g} ppm of a current ({current[1]}), {voltage[0] * 1e6:.3g} uV ({voltage[1]})")
+        self.moved = {"current": (0.0, None), "voltage": (0.0, None)}
+        return line
 
 
 def quad_starts(power):
@@ -193,31 +280,29 @@ def quad_starts(power):
     return SETTLED_STARTS if AMPS_PER_WATT * power < SETTLE_BELOW else rig.OPTRANS
 
 
-def quad_readings(session, conditions):
+def quad_readings(stepper, conditions):
     """Currents and voltages of the quad and CCII bench at QUAD_POINTS."""
     readings = []
     for power, load in QUAD_POINTS:
-        commands = condition_commands(conditions) + [f"alter ii1 dc={AMPS_PER_WATT * power}", f"alter vh dc={math.sqrt(power * load)}"]
-        readings.append(operating_point(session, commands, starts=quad_starts(power), names={
-            "m_i1": "i(vm1)", "m_i2": "i(vm2)", "m_i3": "i(vm3)", "m_ix": "i(vmx)", "m_io": "i(vmo)", "m_ih": "-i(vmh)",
-            "m_vx": "v(x)", "m_vh": "v(hsense)", "m_vi2": "v(i2)", "m_vi1": "v(i1)"}))
+        levels = {"vdd": conditions.vdd, "ii1": AMPS_PER_WATT * power, "vh": math.sqrt(power * load)}
+        slow = AMPS_PER_WATT * power < TWO_STEPS_BELOW
+        where = f"{power * 1e6:g} uW into {load:g} ohm"
+        readings.append(stepper.read(conditions.temp, levels, QUAD_PROBES, where, 2 if slow else 1, quad_starts(power)))
     return readings
 
 
-def light_readings(session, conditions, i1_level):
-    """V-to-I, Wilson and R_REF readings, one point of each per operating point."""
+def light_readings(stepper, conditions, i1_level):
+    """V-to-I, Wilson and R_REF readings, one point of each at every step."""
     count = max(len(CONTROLS), len(MIRROR_POINTS), len(LEGS))
     readings = []
     for index in range(count):
         control = CONTROLS[min(index, len(CONTROLS) - 1)]
         current, voltage = MIRROR_POINTS[min(index, len(MIRROR_POINTS) - 1)]
         code, level = LEGS[min(index, len(LEGS) - 1)]
-        commands = condition_commands(conditions) + [f"alter vctl dc={control}", f"alter vi1 dc={i1_level}",
-                                                     f"alter iw dc={current}", f"alter vout dc={voltage}", f"alter vxr dc={level}"]
-        commands += [f"alter vr{bit} dc={conditions.vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
-        reading = operating_point(session, commands, {
-            "m_vc": "v(vctrl)", "m_i1": "i(vi1)", "m_vb": "v(ibias_vm)", "m_ib": "i(vmb)",
-            "m_iw": "i(vmw)", "m_ih": "i(vout)", "m_vo": "v(wout)", "m_ir": "-i(vxr)", "m_vr": "v(xr)", "m_clamp": "i(vmc)"})
+        levels = {"vdd": conditions.vdd, "vctl": control, "vi1": i1_level, "iw": current, "vout": voltage, "vxr": level}
+        levels.update({f"vr{bit}": conditions.vdd if (code >> bit) & 1 else 0 for bit in range(5)})
+        where = f"point {index + 1}"
+        reading = stepper.read(conditions.temp, levels, LIGHT_PROBES, where)
         reading.update(control=control, current=current, voltage=voltage, code=code, level=level)
         readings.append(reading)
     return readings
@@ -275,12 +360,14 @@ def derive(quad, light):
     return {name: _finite(params[name], name) for name in BASE}, residuals
 
 
-def characterize(quad_session, light_session, conditions):
+def characterize(quad_stepper, light_stepper, conditions):
     """Model parameters at one temperature and supply, from the blocks."""
     print(f"blocks at {conditions.temp:g} C, {conditions.vdd:g} V", flush=True)
-    quad = quad_readings(quad_session, conditions)
+    quad = quad_readings(quad_stepper, conditions)
     i1_level = float(numpy.mean([point["m_vi1"] for point in quad if point["m_i1"] > 50e-6]))
-    light = light_readings(light_session, conditions, i1_level)
+    light = light_readings(light_stepper, conditions, i1_level)
+    print(quad_stepper.report(), flush=True)
+    print(light_stepper.report(), flush=True)
     params, residuals = derive(quad, light)
     print("fit residuals: " + ", ".join(f"{name} {value:.3g}" for name, value in residuals.items()), flush=True)
     return params
@@ -297,6 +384,8 @@ class Blocks:
     def __enter__(self):
         self.quad = spice.Session(QUAD_DECK.format(header=self.header, netlist=self.netlist, root=rig.ROOT), self.folder, "model_quad")
         self.light = spice.Session(LIGHT_DECK.format(header=self.header, netlist=self.netlist, root=rig.ROOT), self.folder, "model_light")
+        self.quad_stepper = Stepper(self.quad, "quad bench", f"I1 below {TWO_STEPS_BELOW * 1e6:g} uA")
+        self.light_stepper = Stepper(self.light, "light bench")
         return self
 
     def __exit__(self, *exception):
@@ -304,7 +393,7 @@ class Blocks:
         self.light.close()
 
     def parameters(self, conditions):
-        return characterize(self.quad, self.light, conditions)
+        return characterize(self.quad_stepper, self.light_stepper, conditions)
 
 
 def blocks_from_signoff():

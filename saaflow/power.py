@@ -14,7 +14,7 @@ def main():
     conditions = rig.corner_conditions()
     print(f"power: trim at 27 C and 3.3 V, then {conditions.temp:g} C and {conditions.vdd:g} V", flush=True)
     with rig.open_session("power") as session:
-        driver = rig.Driver(session, reuse=True)
+        driver = rig.SteppedDriver(session, reuse=True)
         done = trim(driver.trim_measure())
         print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {error:+.3f}%" for code, error in done.history), flush=True)
 
@@ -25,6 +25,7 @@ def main():
         pretrim = driver.error_pct(conditions, driver.law.default, 1.0, 1000.0)
         low = driver.error_pct(conditions, done.code, 0.01, 100.0)
         high_load = driver.error_pct(conditions, done.code, 0.2, 5000.0)
+        print(driver.report(), flush=True)
 
     print(f"Power-by-load table at {rig.corner_name()} ({conditions.temp:g} C, {conditions.vdd:g} V), trim code {done.code}, "
           f"{rig.describe(rig.views())}")

@@ -177,3 +177,117 @@ class Driver:
         """The production measurement: power error at 1 mW into 1 kohm, 27 C and 3.3 V, at a code."""
         return lambda code: self.error_pct(Conditions(TRIM_TEMP, TRIM_VDD), code, TRIM_CTRL, TRIM_LOAD)
 
+
+
+# Stepped transients: one transient walks the started driver through a bench's points.
+# Each change of load, control, supply or trim code is a ramp of STEP_EDGE, and the point is read STEP_TIME after
+# the change began, once the loops are quiet; a transient time step of at most STEP_TMAX keeps each step cheap.
+# The point is also read at half its step, and the larger difference is printed as the bench's settling figure.
+# A transient stops only at a temperature, which needs a start of its own, or where it fails: then that point starts
+# afresh, under each of OPTRANS and then a plain transient up a supply ramp from 0 V, which starts circuits whose
+# transient operating point does not finish.
+STEP_TIME = 40e-6
+STEP_EDGE = 1e-6
+STEP_TMAX = 0.5e-6
+RAMP_START = ("tran 50n", 80e-6, 10e-6)   # the plain start: step, time read at and supply ramp
+SOURCES = ("vload", "vctrl", "vdd", "vbit4", "vbit3", "vbit2", "vbit1", "vbit0")
+
+
+class SteppedDriver:
+    """Sets the driver's conditions and reads its power, as Driver, along one transient per temperature."""
+
+    def __init__(self, session, law=TrimLaw(), starts=OPTRANS, reuse=False, step_time=None):
+        self.session, self.law, self.starts = session, law, starts
+        self.step_time = step_time or STEP_TIME
+        self.known = {} if reuse else None
+        self.temp, self.levels, self.now = None, None, 0.0
+        # The largest change of a reading between half its step and its end, in percentage points
+        self.settle_pp, self.settle_at = 0.0, None
+        self.points = self.starts_run = 0
+
+    @staticmethod
+    def _levels(conditions, code, ctrl, load):
+        bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+        return dict(zip(SOURCES, [load, ctrl, conditions.vdd, *bits]))
+
+    def _read(self, at):
+        names = ["st_vs", "st_ih", "st_vc"]
+        probes = ["v(hsense)", "i(vheat)", "v(vctrl)"]
+        text = self.session.command([f"meas tran {name} find {probe} at={at:.9g}" for name, probe in zip(names, probes)])
+        read = spice.values(text, names)
+        return measure.power_error_pct(read["st_vs"], read["st_ih"], read["st_vc"])
+
+    def _start(self, conditions, levels):
+        """A new transient at this temperature, settled at the levels; returns the time that its first step ends."""
+        flat = [f"alter @{source}[pwl] = [ 0 {value} 1 {value} ]" for source, value in levels.items()]
+        setup = [f"option temp={conditions.temp}", *[f"alter {source} dc={value}" for source, value in levels.items()], *flat]
+        tran = f"tran 50n 1 0 {STEP_TMAX:g}"
+        for optran in self.starts:
+            try:
+                self.session.command(["delete all", *setup, optran, f"stop when time > {self.step_time:.9g}", tran], pause=True)
+                self.starts_run += 1
+                return self.step_time
+            except spice.SimulationError as error:
+                if "Transient op failed" not in str(error) and "Timestep too small" not in str(error):
+                    raise
+                print(f"stepped start: {error.args[0].split(' after ')[0]}; trying the next start", flush=True)
+        # A supply ramp from 0 V at fine steps all along, under uic: without it the transient op at 0 V failed as the
+        # optran starts did (ss_cold samples 33, 41 and 49 of the extracted core)
+        step, read_at, ramp = RAMP_START
+        vdd = levels["vdd"]
+        self.session.command(["delete all", *setup, "optran 0 0 0 50n 30u 10u", "alter vdd dc=0", f"alter @vdd[pwl] = [ 0 0 {ramp:.9g} {vdd} 1 {vdd} ]",
+                              f"stop when time > {read_at:.9g}", f"{step} 1 0 {step.split()[1]} uic"], pause=True)
+        self.starts_run += 1
+        print(f"stepped start: plain transient up a {ramp * 1e6:g} us supply ramp, read at {read_at * 1e6:g} us", flush=True)
+        return read_at
+
+    def _step(self, levels):
+        """Move the running transient to the levels; returns the time that the step ends."""
+        begin = self.now + 0.1 * STEP_EDGE
+        ramps = [f"alter @{source}[pwl] = [ 0 {self.levels[source]} {begin:.9g} {self.levels[source]} {begin + STEP_EDGE:.9g} {value} 1 {value} ]"
+                 for source, value in levels.items() if value != self.levels[source]]
+        end = begin + self.step_time
+        self.session.command(["delete all", *ramps, f"stop when time > {end:.9g}", "resume"], pause=True)
+        return begin, end
+
+    def error_pct(self, conditions, code, ctrl, load):
+        """Power error at one point, read at the end of its step."""
+        point = (conditions, code, ctrl, load)
+        if self.known is not None and point in self.known:
+            return self.known[point]
+        if not 0 <= code < self.law.codes:
+            raise ValueError(f"trim code {code} is outside 0 to {self.law.codes - 1}")
+        levels = self._levels(conditions, code, ctrl, load)
+        begin = None
+        if self.temp == conditions.temp and self.levels is not None:
+            try:
+                begin, end = self._step(levels)
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                print(f"stepped point: {error.args[0].split(' after ')[0]}; starting this point afresh", flush=True)
+        if begin is None:
+            end = self._start(conditions, levels)
+            begin = 0.0
+        self.temp, self.levels, self.now = conditions.temp, levels, end
+        error = self._read(end)
+        half = self._read(begin + 0.5 * (end - begin))
+        if abs(error - half) >= self.settle_pp:
+            self.settle_pp, self.settle_at = abs(error - half), point
+        self.points += 1
+        if self.known is not None:
+            self.known[point] = error
+        return error
+
+    def trim_measure(self):
+        """The production measurement: power error at 1 mW into 1 kohm, 27 C and 3.3 V, at a code."""
+        return lambda code: self.error_pct(Conditions(TRIM_TEMP, TRIM_VDD), code, TRIM_CTRL, TRIM_LOAD)
+
+    def report(self):
+        """The line that a bench prints of its stepped transient."""
+        return (f"stepped: {self.points} points on {self.starts_run} starts, each read {self.step_time * 1e6:g} us after its change; "
+                f"largest change from half the step to its end {self.settle_pp:.4f} pp" + (self._where() if self.settle_at else ""))
+
+    def _where(self):
+        conditions, code, ctrl, load = self.settle_at
+        return f", at {1e3 * ctrl:g} uW into {load:g} ohm, code {code}, {conditions.temp:g} C and {conditions.vdd:g} V"

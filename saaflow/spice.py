@@ -9,6 +9,10 @@ from pathlib import Path
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such vector|is not a valid .* line|Unable to open|^Undefined parameter|Too (few|many) parameters|"
                    r"doAnalyses:|run simulation\(s\) aborted|Transient op failed|Operating point failed", re.I)
+# A transient held by 'stop when' reports its pause through doAnalyses, sometimes with a stale message of a
+# step that it had already retried; only a pause that ngspice confirms is taken as one
+PAUSED = re.compile(r"^\s*\d+\s*: condition met: stop", re.M)
+PAUSE_NOTE = re.compile(r"^\s*doAnalyses: (pause requested|Too many iterations without convergence)\s*$|simulation interrupted", re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -31,6 +35,18 @@ def values(text, names):
     return found
 
 
+def screened(output, lines, log, pause=False):
+    """The text of ngspice's output lines for commands, or SimulationError where they hold an error."""
+    text = "".join(output)
+    if pause:
+        output = [line for line in output if not PAUSE_NOTE.search(line)]
+    if errors := [line for line in output if ERROR.search(line)]:
+        raise SimulationError(f"ngspice: {errors[0].strip()} after {lines}; see {log}")
+    if pause and not PAUSED.search(text):
+        raise SimulationError(f"ngspice did not reach the stop of {lines}; see {log}")
+    return text
+
+
 class Session:
     """ngspice -p on a deck, taking commands and returning what each printed.
 
@@ -47,8 +63,11 @@ class Session:
         self.markers = itertools.count()
         self.command([])
 
-    def command(self, lines):
-        """Run the commands; return their output, or raise SimulationError."""
+    def command(self, lines, pause=False):
+        """Run the commands; return their output, or raise SimulationError.
+
+        With pause, the commands end in a transient that 'stop when' holds, and its pause is not an error.
+        """
         marker = f"@@done{next(self.markers)}"
         try:
             self.process.stdin.write("\n".join([*lines, f"echo {marker}", ""]))
@@ -68,10 +87,7 @@ class Session:
             output.append(line)
         else:
             raise SimulationError(f"ngspice stopped before it finished {lines}; see {self.log.name}")
-        text = "".join(output)
-        if errors := [line for line in output if ERROR.search(line)]:
-            raise SimulationError(f"ngspice: {errors[0].strip()} after {lines}; see {self.log.name}")
-        return text
+        return screened(output, lines, self.log.name, pause)
 
     def close(self):
         if self.process.poll() is None:

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from saaflow.mismatch import SampleError, chi2_quantile, main, read_figures, read_samples, sigma_bound, summary, worst
+from saaflow.mismatch import SampleError, chi2_quantile, main, pretrim_summary, read_each, read_figures, read_samples, sigma_bound, summary, worst
 
 
 def write_run(folder, figures, corner="tt"):
@@ -12,6 +12,10 @@ def write_run(folder, figures, corner="tt"):
         run = folder / "spec" / "match" / f"{corner}_sample_{sample}"
         run.mkdir(parents=True)
         (run / "command.log").write_text(text)
+
+
+def pretrim_log(pretrim):
+    return f"match: no row reads match.err_50uw_100_pct at ss_cold\npretrim_err_pct = {abs(pretrim)}\npretrim_signed_pct = {pretrim}\n"
 
 
 def log(pretrim, matched):
@@ -79,3 +83,40 @@ def test_a_failed_sample_fails_the_command(tmp_path, capsys):
     assert main([str(tmp_path), "--samples", "2"]) == 1
     assert "sample 2" in capsys.readouterr().err
     assert main([str(tmp_path / "nothing"), "--samples", "2"]) == 1
+
+
+def test_pretrim_summary_counts_sample_numbers_not_places():
+    result = pretrim_summary({1: {"pretrim_signed_pct": -2.0}, 3: {"pretrim_signed_pct": 4.0}, 5: {"pretrim_signed_pct": 1.0}})
+    assert result["samples_read"] == 3
+    assert (result["pretrim_min_pct"], result["pretrim_max_pct"]) == (-2.0, 4.0)
+    assert result["pretrim_sigma_pct"] == pytest.approx(3.0)
+    assert (result["pretrim_worst_pct"], result["pretrim_worst_sample"]) == (4.0, 3)
+
+
+def test_pretrim_run_reads_every_sample(tmp_path, capsys):
+    write_run(tmp_path, [pretrim_log(-1.0), pretrim_log(3.0), pretrim_log(0.5)], corner="ss_cold")
+    assert main([str(tmp_path), "--samples", "3", "--corner", "ss_cold", "--pretrim"]) == 0
+    out = capsys.readouterr().out
+    assert "samples_read = 3" in out and "pretrim_worst_sample = 2" in out and "not read" not in out
+
+
+def test_pretrim_run_names_each_sample_not_read(tmp_path, capsys):
+    failed = "Traceback (most recent call last):\nsaaflow.spice.SimulationError: ngspice: doAnalyses: TRAN:  Timestep too small\n"
+    write_run(tmp_path, [pretrim_log(-1.0), failed, pretrim_log(2.0), pretrim_log(0.5)], corner="ss_cold")
+    (tmp_path / "spec" / "match" / "ss_cold_sample_2" / "match.log").write_text("Note: Transient op started\nError: Transient op failed, timestep too small\n")
+    (tmp_path / "spec" / "match" / "ss_cold_sample_4" / "command.log").unlink()
+    assert main([str(tmp_path), "--samples", "5", "--corner", "ss_cold", "--pretrim"]) == 1
+    captured = capsys.readouterr()
+    assert "samples_read = 2" in captured.out
+    assert "not read: sample 2 at ss_cold: no value of pretrim_signed_pct; saaflow.spice.SimulationError: ngspice: doAnalyses" in captured.out
+    assert "; match.log: Error: Transient op failed, timestep too small" in captured.out
+    assert "not read: sample 4 at ss_cold: left no" in captured.out
+    assert "not read: sample 5 at ss_cold: no run folder" in captured.out
+    assert "3 of 5 samples" in captured.err
+
+
+def test_pretrim_run_with_one_sample_read_fails(tmp_path):
+    write_run(tmp_path, [pretrim_log(-1.0)], corner="ff_hot")
+    figures, unread = read_each(tmp_path, "ff_hot", 2, ("pretrim_signed_pct",))
+    assert list(figures) == [1] and list(unread) == [2]
+    assert main([str(tmp_path), "--samples", "2", "--corner", "ff_hot", "--pretrim"]) == 1

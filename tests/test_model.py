@@ -1,13 +1,14 @@
 """Model bench arithmetic and the compiled model against hand-worked points."""
 
 import math
+import re
 import subprocess
 
 import numpy
 import pytest
 
-from saaflow import model, rig
-from saaflow.model import BASE, CONTROLS, ModelError, agreement, drifted, fit, model_card, quad_starts, vtoi_fit
+from saaflow import model, rig, spice
+from saaflow.model import BASE, BLOCK_STEP, CONTROLS, ModelError, Stepper, agreement, drifted, fit, model_card, quad_starts, vtoi_fit
 
 # Ideal blocks: I1 = 100 uS V(vctrl), R_REF 10 kohm at code 16, gain 10, no error terms
 IDEAL = {name: 0.0 for name in BASE}
@@ -113,6 +114,87 @@ def test_low_current_quad_points_take_the_longer_start():
     print("10 uW (I1 of 1 uA) against 50 uW, 200 uW and 1 mW")
     assert quad_starts(10e-6)[0] == "optran 1 0 0 50n 60u 20u"
     assert quad_starts(50e-6) == quad_starts(200e-6) == quad_starts(1e-3) == rig.OPTRANS
+
+
+class StepSession:
+    """Answers a block bench's commands as ngspice would: each probe reads the level of a source, plus time x slope."""
+
+    PROBES = {"m_a": "i(va)", "m_b": "-i(va)", "m_v": "v(b)"}
+
+    def __init__(self, slope=0.0, fail_steps=0):
+        self.slope, self.fail_steps = slope, fail_steps
+        self.levels, self.batches = {}, []
+
+    def command(self, lines, pause=False):
+        self.batches.append((lines, pause))
+        for line in lines:
+            if match := re.match(r"alter @(\w+)\[pwl\] = \[ (.*) \]", line):
+                self.levels[match[1]] = float(match[2].split()[-1])
+        if "resume" in lines and any(line.startswith("alter") for line in lines) and self.fail_steps:
+            self.fail_steps -= 1
+            raise spice.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small after [...]")
+        output, last = [], {}
+        for line in lines:
+            if match := re.match(r"let (\w+) = (\S+)\[length\(time\)-1\]$", line):
+                last[match[1]] = self.reading(match[2], self.stops()[-1])
+            if line.startswith("print "):
+                output += [f"{name} = {last[name]!r}" for name in line.split()[1:]]
+        return "\n".join(output) + "\n"
+
+    def reading(self, probe, time):
+        return self.levels["va" if probe == "i(va)" else "vb"] + self.slope * time
+
+    def stops(self):
+        return [float(line.split(">")[1]) for lines, _ in self.batches for line in lines if line.startswith("stop when")]
+
+
+def test_a_new_temperature_starts_a_transient_and_a_point_after_it_steps():
+    print("two points at 27 C, then one at 105 C")
+    session = StepSession()
+    stepper = Stepper(session, "bench")
+    first = stepper.read(27.0, {"va": 1e-4, "vb": 0.5}, StepSession.PROBES, "first")
+    assert first == {"m_a": pytest.approx(1e-4), "m_b": pytest.approx(-1e-4), "m_v": pytest.approx(0.5)}
+    start, _ = session.batches[0]
+    assert "option temp=27.0" in start and "alter @va[pwl] = [ 0 0.0001 1 0.0001 ]" in start and start[-1].startswith("tran ")
+    assert start[start.index("option temp=27.0") + 5] == rig.OPTRANS[0]
+
+    second = stepper.read(27.0, {"va": 2e-4, "vb": 0.5}, StepSession.PROBES, "second")
+    assert second["m_a"] == pytest.approx(2e-4)
+    step, pause = session.batches[-4]
+    assert pause and step[-1] == "resume"
+    begin = BLOCK_STEP + 0.1 * rig.STEP_EDGE
+    assert [line for line in step if line.startswith("alter")] == [
+        f"alter @va[pwl] = [ 0 0.0001 {begin:.9g} 0.0001 {begin + rig.STEP_EDGE:.9g} 0.0002 1 0.0002 ]"]
+    assert session.stops() == pytest.approx([0.5 * BLOCK_STEP, BLOCK_STEP, begin + 0.5 * BLOCK_STEP, begin + BLOCK_STEP])
+
+    stepper.read(105.0, {"va": 2e-4, "vb": 0.5}, StepSession.PROBES, "hot")
+    assert "option temp=105.0" in session.batches[-4][0] and "resume" not in session.batches[-4][0]
+    assert stepper.points == 3 and stepper.starts == 2
+
+
+def test_a_slow_point_takes_two_steps_and_a_failed_step_starts_afresh():
+    print("a point read after two steps, then a step that stops on a timestep too small")
+    session = StepSession(fail_steps=1)
+    stepper = Stepper(session, "bench")
+    stepper.read(27.0, {"va": 1e-4, "vb": 0.5}, StepSession.PROBES, "first", steps=2)
+    assert session.stops() == pytest.approx([BLOCK_STEP, 2 * BLOCK_STEP])
+    again = stepper.read(27.0, {"va": 3e-4, "vb": 0.5}, StepSession.PROBES, "failed", starts=("optran 0 0 0 10n 100u 60u",))
+    assert again["m_a"] == pytest.approx(3e-4)
+    assert "optran 0 0 0 10n 100u 60u" in session.batches[-4][0]
+    assert stepper.starts == 2
+
+
+def test_the_settling_figure_names_the_largest_change():
+    print("readings that rise by 1 per second, so by half a step's time from half the step to its end")
+    probes = {"m_a": "i(va)", "m_v": "v(b)"}
+    stepper = Stepper(StepSession(slope=1.0), "bench")
+    stepper.read(27.0, {"va": 1e-4, "vb": 0.5}, probes, "first")
+    stepper.read(27.0, {"va": 1e-3, "vb": 0.5}, probes, "second")
+    line = stepper.report()
+    assert "2 points on 1 starts" in line
+    assert f"{0.5 * BLOCK_STEP / (1e-4 + BLOCK_STEP) * 1e6:.3g} ppm of a current (m_a at first)" in line
+    assert f"{0.5 * BLOCK_STEP * 1e6:.3g} uV (m_v at " in line
+    assert stepper.moved == {"current": (0.0, None), "voltage": (0.0, None)}
 
 
 def test_drift_terms_of_a_known_surface():

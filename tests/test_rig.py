@@ -102,3 +102,112 @@ def test_without_reuse_every_point_is_simulated(tmp_path):
     driver.error_pct(HERE, 16, 1.0, 1000.0)
     driver.error_pct(HERE, 16, 1.0, 1000.0)
     assert session.ops == 2
+
+
+class SteppedSession:
+    """Answers a stepped transient: tracks the levels each PWL sets after its ramp, and reads them back at a time.
+
+    fail_steps and fail_starts make that many resumes or optran starts stop on a timestep too small.
+    """
+
+    def __init__(self, fail_steps=0, fail_starts=0):
+        self.fail_steps, self.fail_starts = fail_steps, fail_starts
+        self.commands, self.trans, self.ramp_starts = [], 0, 0
+        self.pwl = {}
+
+    def level(self, source, time):
+        points = self.pwl[source]
+        value = points[0][1]
+        for at, level in points:
+            if at <= time:
+                value = level
+        return value
+
+    def command(self, lines, pause=False):
+        self.commands += lines
+        for line in lines:
+            if line.startswith("alter @"):
+                source = line[len("alter @"):line.index("[")]
+                numbers = [float(word) for word in line.split("= [")[1].rstrip(" ]").split()]
+                self.pwl[source] = list(zip(numbers[0::2], numbers[1::2]))
+            if line.startswith("tran "):
+                self.trans += 1
+                if "alter @vdd[pwl] = [ 0 0 1e-05 3.3 1 3.3 ]" in lines:
+                    self.ramp_starts += 1
+                elif self.fail_starts:
+                    self.fail_starts -= 1
+                    raise rig.spice.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small after")
+            if line == "resume" and self.fail_steps:
+                self.fail_steps -= 1
+                raise rig.spice.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small after")
+        if lines and lines[0].startswith("meas tran st_vs"):
+            time = float(lines[0].split("at=")[1])
+            ctrl, load = self.level("vctrl", time), self.level("vload", time)
+            vs = (load * 1e-3 * ctrl * (1 + FakeSession.error_pct(ctrl, load) / 100)) ** 0.5
+            return f"st_vs = {vs!r}\nst_ih = {vs / load!r}\nst_vc = {ctrl!r}\n"
+        return ""
+
+
+def test_stepped_points_share_one_transient():
+    session = SteppedSession()
+    driver = rig.SteppedDriver(session)
+    for load in LOADS:
+        assert driver.error_pct(HERE, 16, 1.0, load) == pytest.approx(FakeSession.error_pct(1.0, load))
+    assert driver.error_pct(HERE, 16, 0.05, 100.0) == pytest.approx(FakeSession.error_pct(0.05, 100.0))
+    assert session.trans == 1 and session.commands.count("resume") == len(LOADS)
+    assert "6 points on 1 starts" in driver.report()
+
+
+def test_stepped_driver_reads_each_point_at_the_end_of_its_step():
+    session = SteppedSession()
+    driver = rig.SteppedDriver(session)
+    driver.error_pct(HERE, 16, 1.0, 100.0)
+    driver.error_pct(HERE, 16, 1.0, 2000.0)
+    reads = [float(line.split("at=")[1]) for line in session.commands if line.startswith("meas tran st_vs")]
+    assert reads[0] == pytest.approx(rig.STEP_TIME)
+    assert reads[2] == pytest.approx(rig.STEP_TIME + 0.1 * rig.STEP_EDGE + rig.STEP_TIME)
+
+
+def test_a_new_temperature_starts_a_new_transient():
+    session = SteppedSession()
+    driver = rig.SteppedDriver(session)
+    driver.error_pct(HERE, 16, 1.0, 1000.0)
+    driver.error_pct(rig.Conditions(-40.0, 3.0), 16, 1.0, 1000.0)
+    assert session.trans == 2
+
+
+def test_a_failed_step_starts_that_point_afresh():
+    session = SteppedSession(fail_steps=1)
+    driver = rig.SteppedDriver(session)
+    driver.error_pct(HERE, 16, 1.0, 1000.0)
+    assert driver.error_pct(HERE, 16, 1.0, 100.0) == pytest.approx(FakeSession.error_pct(1.0, 100.0))
+    assert session.trans == 2
+
+
+def test_failed_optran_starts_fall_back_to_a_supply_ramp():
+    session = SteppedSession(fail_starts=len(rig.OPTRANS))
+    driver = rig.SteppedDriver(session)
+    assert driver.error_pct(HERE, 16, 1.0, 1000.0) == pytest.approx(FakeSession.error_pct(1.0, 1000.0))
+    assert session.ramp_starts == 1
+
+
+def test_a_failure_other_than_a_timestep_is_raised():
+    class Broken(SteppedSession):
+        def command(self, lines, pause=False):
+            if "resume" in lines:
+                raise rig.spice.SimulationError("ngspice: no such vector st_vs")
+            return super().command(lines, pause)
+
+    driver = rig.SteppedDriver(Broken())
+    driver.error_pct(HERE, 16, 1.0, 1000.0)
+    with pytest.raises(rig.spice.SimulationError, match="no such vector"):
+        driver.error_pct(HERE, 16, 1.0, 100.0)
+
+
+def test_stepped_trim_bits_follow_the_code():
+    session = SteppedSession()
+    driver = rig.SteppedDriver(session)
+    driver.error_pct(HERE, 21, 1.0, 1000.0)
+    assert [session.level(f"vbit{bit}", 1.0) for bit in (4, 3, 2, 1, 0)] == [1, 0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        driver.error_pct(HERE, 32, 1.0, 1000.0)
