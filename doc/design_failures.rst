@@ -494,3 +494,10 @@ The trim sweep read wrong with mismatch
    1.44%. The deck now holds each code for 40 us of one stepped transient in Gray order and reads its end,
    and make trim_mc compares it with every code's own operating point (benches/trim_points.sp): over 9
    samples no code differs by more than 1.3e-5% of the power.
+
+Two ngspice forms that do nothing
+   The first stepped trim deck read code 16 back as exactly its start and its settling figure as one rounding
+   step. meas keeps seven digits of what it prints, so the deck now measures each code's power against the
+   start's and rebuilds it from that, to about 1e-7 of P(16). The same trial found that
+   ``alter @v$n[pwl] = ...`` changes nothing and prints no error, while ``alter vbit$bit pwl = wave`` works,
+   and that ``$&wave[4]`` is refused, so the read times go into scalars first.

@@ -86,15 +86,19 @@ def main(argv=None):
     reference_run = args.reference or args.run
 
     bounds = opcheck.limits()
+    names = point_names(args.corner, args.samples)
+    compared = {}
+    for name in names:
+        print(f"trimcheck: reading {name}", file=sys.stderr, flush=True)
+        compared[name] = compare(args.run / "spec" / BENCH / name, reference_run / "spec" / REFERENCE / name, bounds)
+
+    # Tabulate every point once all are read, so that the progress lines stay out of the table
     print("| Point | step_max_pct | span_pct | settle_pct | Own op step_max_pct | Own op span_pct | Largest power difference | At code | Agree |")
     print("|---|---|---|---|---|---|---|---|---|")
     worst = None
     agreeing = 0
     readings = {}
-    names = point_names(args.corner, args.samples)
-    for name in names:
-        print(f"trimcheck: reading {name}", file=sys.stderr, flush=True)
-        bench, reference, code, difference, agree = compare(args.run / "spec" / BENCH / name, reference_run / "spec" / REFERENCE / name, bounds)
+    for name, (bench, reference, code, difference, agree) in compared.items():
         print(f"| {name} | {bench['step_max_pct']:.5f} | {bench['span_pct']:.4f} | {bench['settle_pct']:.2g} | "
               f"{reference['step_max_pct']:.5f} | {reference['span_pct']:.4f} | {100 * difference:.2g}% | {code} | {'yes' if agree else 'no'} |")
         agreeing += agree
