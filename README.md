@@ -75,8 +75,8 @@ C = 1e-3 gm K_min / w_c with gm = 22.7 uA/V (ff_hot) and K = I_H alpha R_0 / G_t
 procedure. The bench film is benches/lib/film.spice, and the benches (ct_hold, ct_loop, ct_step, ct_start,
 ct_mode) are in saaflow/ct.py.
 
-Figures from the whole run under Results (commit @@COMMIT@@, extracted core and the other blocks from their
-schematics):
+Figures from the whole run of commit 19e6045 (extracted core and the other blocks from their schematics),
+before the benches were stepped; Results names the run that compares them with the stepped benches:
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -134,31 +134,58 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit @@COMMIT@@ (`make test`, the second command
+Figures from one whole run of `.ci/run` on a clean clone of commit 0509d42 (`make test`, the second command
 above), beside ../shared with an empty HOME, on 8 cores. The run printed these times.
 
 | Step | Wall | CPU |
 |---|---|---|
-| pytest (@@TESTS@@ tests) | @@PY_WALL@@ | @@PY_CPU@@ |
-| signoff run signoff/core.toml | @@CORE_WALL@@ | @@CORE_CPU@@ |
-| signoff run signoff/crossings.toml | @@CROSS_WALL@@ | @@CROSS_CPU@@ |
-| signoff run signoff/saaflowheater.toml | @@SAAF_WALL@@ | @@SAAF_CPU@@ |
-| make test, whole | @@TEST_WALL@@ | @@TEST_CPU@@ |
+| pytest (179 tests) | 2 s | 3 s |
+| signoff run signoff/core.toml | 4 min 26 s | 11 min 02 s |
+| signoff run signoff/crossings.toml | 8 min 13 s | 39 min 00 s |
+| signoff run signoff/saaflowheater.toml | 65 min 35 s | 380 min 32 s |
+| make test, whole | 78 min 22 s | 430 min 44 s |
 
-CI must fit within 180 CPU-minutes, so that a 2-core machine finishes inside its 120 minutes. @@BUDGET@@ Most of
-the time goes into operating points, each a transient start from a supply ramp, and into the mismatch samples:
-the match bench (30 samples at each of three corners), model_grid and ct_hold (its 30 samples at tt) carry most
-of it. The constant-temperature benches took about @@CT_MIN@@ CPU-minutes in this run, by the file times of their
-run folders (ngspice runs on one thread):
+make test's CPU time must stay at most 12 times that of signoff/core.toml in the same run, because the ratio
+carries from one machine to the next where minutes do not. The run printed "make test took 39.0 times the CPU of signoff/core.toml (25844 s against 662 s; at most 12)". That misses the limit by a factor of 3.25: make test would have to take 132 CPU-minutes against the 431 it took. signoff/pending (ci-cpu-time) says why.
 
-| Bench | CPU, three corners |
+Most of the time goes into transient starts and the mismatch samples. Each bench that reads operating points
+starts the driver once per temperature from the transient operating point (a 30 us transient up a 10 us supply
+ramp) and then walks it through its points in one stepped transient: the load, the control level, the supply
+and the trim bits move by 1 us ramps, and each point is read 40 us after its change, and again at half the step
+as a settling figure (rig.SteppedDriver). The trim deck holds each of the 32 codes for 40 us in Gray order, and
+the model's block benches step their points the same way. A stepped point that stops on a timestep too small
+starts afresh, and a sample whose every transient start fails starts from 0 V up a plain supply ramp. The
+ngspice CPU time of each bench in this run, sampled from /proc every 2 s, over every corner and sample:
+
+| Bench | CPU |
 |---|---|
-@@CT_TIMES@@
+| match | 78 min 13 s |
+| ct_hold | 51 min 47 s |
+| tlmult_loops | 30 min 53 s |
+| ct_hold, inside the faults | 25 min 29 s |
+| ct_step | 20 min 07 s |
+| ct_mode | 19 min 03 s |
+| ct_start | 17 min 49 s |
+| xloop | 16 min 03 s |
+| model_grid | 15 min 09 s |
+| startup | 12 min 10 s |
+| mult | 9 min 46 s |
+| model | 9 min 19 s |
+| ct_loop | 8 min 48 s |
+| model, inside the faults | 8 min 10 s |
+| vtoi_loop | 8 min 09 s |
+| wilson_loop | 7 min 38 s |
+| loadstep | 7 min 13 s |
+| mult, inside the faults | 7 min 11 s |
+| mult_wired | 7 min 02 s |
+| power | 7 min 02 s |
+| supply | 3 min 20 s |
+| trim | 2 min 40 s |
 
 Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
 schematic", because those blocks have no layout yet. signoff/saaflowheater.toml, signoff/core.toml and
-signoff/crossings.toml ended SIGNOFF PASS. The trim code is chosen at 27 C and 3.3 V for each process corner and
+signoff/crossings.toml ended SIGNOFF PASS in the run of 19e6045; in the run named above signoff/saaflowheater.toml ended SIGNOFF FAIL, because the ctamp fault's ff_hot rerun printed ngspice's timestep message, which signoff reads as no value (now kept out of the output, not yet run again). The trim code is chosen at 27 C and 3.3 V for each process corner and
 then held. A row that the specification states at typical only has one figure. The three planted faults of the
 saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
 layout script alike) failed mult_unity, the V-to-I input pair drawn 450 um against 500 um failed the model's
@@ -171,6 +198,10 @@ control voltage, which carries the converter's offset at 10 mV to 50 mV when hot
 with the transistors on the 1 mW error curve, at 50 uW into 100 ohm, 500 ohm and 2 kohm, and at 10 uW into
 100 ohm, at the transistors' trim code. model_grid runs it over the power-by-load grid and from -40 C to 105 C at
 3.0 V and 3.6 V. It models constant-power mode only. doc/datasheet.rst describes it.
+
+The table below holds the figures of the whole run of commit 19e6045, made before the benches were stepped.
+`make beforeafter` compares each of them, and each constant-temperature figure above, with the run named at the
+top of this section (doc/records/beforeafter.txt): 97 of 97 figures moved by at most a tenth of their margin.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -225,8 +256,9 @@ doc/records/crossings_*.txt hold what each printed.
 
 ### Runs outside CI
 
-These records come from earlier commits and were not made again after the quad wiring, the Wilson foldback
-and the model's V-to-I term.
+The records of loops, crossings, mc200, grid and opcheck come from earlier commits and were not made again
+after the benches were stepped; make opcheck now doubles every start and every step of the stepped benches
+too, and has not been run so.
 
 | Target | What it ran | Result (record) |
 |---|---|---|
@@ -234,7 +266,11 @@ and the model's V-to-I term.
 | `make crossings` | every block bench and xloop at five crossings, schematic | every bench gave its figures; X loop at least 58.1 deg (doc/records/crossings_*.txt) |
 | `make mc200` | 200 mismatch samples at tt, seeds 1 to 200, schematic | pretrim sigma 3.09%, worst 11.99%; 50 uW, 100 ohm after trim: sigma 0.913%, 95% upper bound 0.996% (doc/records/mc200.txt) |
 | `make grid` | model_grid at three corners: the model's power-by-load grid and its temperature sweeps, with doc/model_grid.png and doc/model_temperature.png | see the results table (doc/records/model_grid.txt and model_grid_*.csv) |
-| `make opcheck` | trim, mult, xloop, vtoi_loop, supply, tlmult_loops and wilson_loop at three corners, again with the start transient doubled, extracted core | 33 of 33 figures moved by less than a tenth of their margin (doc/records/opcheck.txt) |
+| `make opcheck` | before the benches were stepped: trim, mult, xloop, vtoi_loop, supply, tlmult_loops and wilson_loop at three corners, again with the start transient doubled, extracted core | 33 of 33 figures moved by less than a tenth of their margin (doc/records/opcheck.txt) |
+| `make trim_mc` | the stepped trim deck and every code from its own operating point, 9 samples at tt, extracted core | step_max_pct 0.955% to 0.962%, span 26.56% to 26.76%; every code within 1.3e-5% of its own operating point (doc/records/trim_mc.txt) |
+| `make mc100` | match at ss_cold and ff_hot over 100 samples, extracted core, before the plain start took uic | pretrim sigma 2.72% (97 of 100 samples read) and 2.76%, worst 6.17% and 6.35% (doc/records/mc100.txt; signoff/pending) |
+| compare_match (tests/cases/compare_match.toml) | stepped match against separate starts, nominal and samples 1 and 2 at three corners, extracted core | 9 of 9 runs agree: same trim codes, figures within 0.0001 pp (doc/records/match_stepped.txt) |
+| `make beforeafter` | every row's figure of the whole run of 19e6045 against the run under Results | doc/records/beforeafter.txt |
 
 ## Trim
 
