@@ -134,7 +134,7 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit 0509d42 (`make test`, the second command
+Figures from one whole run of `.ci/run` on a clean clone of commit 01bec00 (`make test`, the second command
 above), beside ../shared with an empty HOME, on 8 cores. The run printed these times.
 
 | Step | Wall | CPU |
