@@ -162,6 +162,14 @@ TopMetal2 feed bars too close
    The first feed bars were placed about each spine's own middle, which left two of them 1.5 um apart against
    the 2.0 um of rule TM2.b. They now sit at fixed offsets about the array's centre, 2.5 um apart.
 
+Two layout builds at once
+   The clean-clone run of 4829dff ended SIGNOFF FAIL because the cancellation fault's copy stopped in
+   ``layout/pcells.py``, while the ctamp fault's copy made its layout at the same time. The kit's PCell
+   library writes each preprocessed module to the temporary folder under a fixed name
+   (``/tmp/bondpad_code_pre.py``) and deletes it after the import, so one build deleted the other's file.
+   Four runs of ``pcells.py`` at once failed twice in four. The script now gives the library a temporary
+   folder of its own; six runs at once then all passed.
+
 Whole driver
 ------------
 

@@ -1,6 +1,12 @@
 """Kit PCells of the core, one GDS each under build/layout."""
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+# names and deletes them again, so two builds at once (two faults) race there: give it one of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
 
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
@@ -58,6 +64,7 @@ def main():
     for name, (pcell, params) in CELLS.items():
         print(f"pcell {name}", flush=True)
         make(name, pcell, params, folder)
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
 
 
 if __name__ == "__main__":
