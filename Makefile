@@ -111,7 +111,7 @@ OPCHECK_BENCHES := trim mult xloop vtoi_loop supply tlmult_loops wilson_loop pow
 OPCHECK_CORNERS := tt,ss_cold,ff_hot
 OPCHECK_JOBS := 3
 DOUBLED := build/opcheck/doubled
-opcheck: layout
+opcheck: layout model
 	rm -rf build/opcheck
 	mkdir -p $(DOUBLED)
 	git ls-files -co --exclude-standard | tar cf - -T - | tar xf - -C $(DOUBLED)
