@@ -491,7 +491,8 @@ The stepped fallback start was never reached
    with optran off failed too (first time point, and 7.8 us into the ramp). The plain start now runs with
    uic, which skips the operating point, and read the three samples at -3.387%, -3.476% and +0.894% in a
    scratch copy. Sample 69 at ss_cold now starts on the first optran start and reads +1.938%, with
-   separate starts +1.938%.
+   separate starts +1.938%. make mc100 at 2401df4 then read 100 of 100 samples at each corner, the three
+   again at -3.387%, -3.476% and +0.894%.
 
 The trim sweep read wrong with mismatch
    The trim deck took most codes from a dc sweep in Gray order, and only both ends, code 16 and the pair of

@@ -268,7 +268,7 @@ too, and has not been run so.
 | `make grid` | model_grid at three corners: the model's power-by-load grid and its temperature sweeps, with doc/model_grid.png and doc/model_temperature.png | see the results table (doc/records/model_grid.txt and model_grid_*.csv) |
 | `make opcheck` | before the benches were stepped: trim, mult, xloop, vtoi_loop, supply, tlmult_loops and wilson_loop at three corners, again with the start transient doubled, extracted core | 33 of 33 figures moved by less than a tenth of their margin (doc/records/opcheck.txt) |
 | `make trim_mc` | the stepped trim deck and every code from its own operating point, 9 samples at tt, extracted core | step_max_pct 0.955% to 0.962%, span 26.56% to 26.76%; every code within 1.3e-5% of its own operating point (doc/records/trim_mc.txt) |
-| `make mc100` | match at ss_cold and ff_hot over 100 samples, extracted core, before the plain start took uic | pretrim sigma 2.72% (97 of 100 samples read) and 2.76%, worst 6.17% and 6.35% (doc/records/mc100.txt; signoff/pending) |
+| `make mc100` | match at ss_cold and ff_hot over 100 samples each, at commit 2401df4, extracted core | 100 of 100 samples read at each corner, sample 69 at ss_cold at +1.94%; pretrim sigma 2.74% and 2.76%, worst 6.17% and 6.35% (sample 85) (doc/records/mc100.txt) |
 | compare_match (tests/cases/compare_match.toml) | stepped match against separate starts, nominal and samples 1 and 2 at three corners, extracted core | 9 of 9 runs agree: same trim codes, figures within 0.0001 pp (doc/records/match_stepped.txt) |
 | `make beforeafter` | every row's figure of the whole run of 19e6045 against the run under Results | doc/records/beforeafter.txt |
 
