@@ -482,6 +482,13 @@ A shorter start lost the V-to-I loop
    tt, and a 15 us start after a 5 us ramp saved 4% of its CPU time. ngspice computes the operating point again
    before every ac analysis of a nonlinear circuit, so the loop decks keep their starts.
 
+Loop margins that move with the start
+   make opcheck at 1471770 doubled every start and step. Every figure of the stepped benches (power, match,
+   model, trim, ct_hold) and of ct_loop, xloop and vtoi_loop moved by less than a tenth of its margin, but
+   six quad and Wilson loop margins did not: tlmult_pm_i3 at tt read 73.3 deg from the 120 us start and
+   68.4 deg from the 240 us one, and wilson_pm at ss_cold 88.5 and 84.5 deg. In the record of an earlier
+   commit the same doubling moved them by at most 1 deg. Every margin still meets 50 deg with either start. signoff/pending (loop-start-settling) keeps the case open.
+
 The stepped fallback start was never reached
    In the first 100-sample run of match on stepped transients, samples 33, 41 and 49 at ss_cold were not
    read. Every optran start failed with a timestep too small and NaN, as sample 69 once did, and the paused

@@ -335,7 +335,9 @@ each point 40 us after its change, and again at half the step.
      - ``make trim_mc`` (9 samples at tt): every code within 1.3e-5% of its own operating point, step_max_pct
        0.955% to 0.962% (doc/records/trim_mc.txt). doc/records/match_stepped.txt: nominal and two samples at
        each corner, every trim code equal and every figure within 0.0001 pp. The model benches' figures
-       moved by at most 0.0004 with their steps doubled. ``make opcheck`` (doc/records/opcheck.txt).
+       moved by at most 0.0004 with their steps doubled. ``make opcheck`` at 1471770
+       (doc/records/opcheck.txt): every stepped figure settled, and six loop margins of tlmult_loops and
+       wilson_loop did not (signoff/pending, loop-start-settling).
    * - C4
      - Merging model and model_grid into one bench makes the V-to-I fault rerun the grid's work, and a card
        fitted once over temperature and supply no longer takes its parameters at the corner judged.

@@ -7,6 +7,7 @@ A figure counts as settled when doubling both moves it by less than a tenth of i
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,7 +21,7 @@ class OpCheckError(ValueError):
     """A figure that is missing, garbled or has no limit."""
 
 
-def read_values(path):
+def read_values(path, allow_empty=False):
     """{(row, where without the corner's run folder): value} from signoff's values.csv."""
     try:
         with open(path, newline="") as file:
@@ -36,8 +37,59 @@ def read_values(path):
         if not math.isfinite(value):
             raise OpCheckError(f"{path}: {row['row']} at {row['where']} is {value}")
         values[row["row"], row["where"]] = value
-    if not values:
+    if not values and not allow_empty:
         raise OpCheckError(f"{path} holds no figure")
+    return values
+
+
+def sample_rows(paths=(LIMITS, PROJECT)):
+    """{row: (bench, figure)} of the rows judged over mismatch samples.
+
+    A run without samples records no value for them, so their nominal figures are read from the bench's own output.
+    """
+    found = {}
+    for path in paths:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+        for spec in table.get("spec", []):
+            if spec.get("samples"):
+                bench, _, figure = spec["figure"].partition(".")
+                found[spec["name"]] = (bench, figure)
+    return found
+
+
+def read_nominal(folder, bench, rows):
+    """{(row, corner): value} of the sample rows that read bench, from each corner's command.log under folder."""
+    values = {}
+    corners = sorted(path for path in (folder / bench).glob("*") if path.is_dir())
+    for row, (owner, figure) in rows.items():
+        if owner != bench:
+            continue
+        for corner in corners:
+            log = corner / "command.log"
+            try:
+                text = log.read_text()
+            except OSError as error:
+                raise OpCheckError(f"cannot read {log}: {error}") from None
+            found = re.findall(rf"^{re.escape(figure)} = (\S+)$", text, re.MULTILINE)
+            if not found:
+                continue
+            try:
+                value = float(found[-1])
+            except ValueError:
+                raise OpCheckError(f"{log}: {figure} = {found[-1]} is not a number") from None
+            if not math.isfinite(value):
+                raise OpCheckError(f"{log}: {figure} is {value}")
+            values[row, corner.name] = value
+    return values
+
+
+def figures(spec, bench, rows):
+    """Every figure of one bench's run: its rows' values and the nominal figures of its sample rows."""
+    values = read_values(spec / "values.csv", allow_empty=True)
+    values.update(read_nominal(spec, bench, rows))
+    if not values:
+        raise OpCheckError(f"{spec} holds no figure of {bench}")
     return values
 
 
@@ -90,13 +142,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     bounds = limits()
+    sampled = sample_rows()
     print("| Row | Where | Figure | Start doubled | Shift | Tenth of margin | Settled |")
     print("|---|---|---|---|---|---|---|")
     settled = total = 0
     for bench in args.benches:
         print(f"opcheck: reading {bench}", file=sys.stderr, flush=True)
-        base = read_values(args.base / bench / "spec" / "values.csv")
-        doubled = read_values(args.doubled / bench / "spec" / "values.csv")
+        base = figures(args.base / bench / "spec", bench, sampled)
+        doubled = figures(args.doubled / bench / "spec", bench, sampled)
         for row, where, first, second, shift, allowed, ok in compare(base, doubled, bounds):
             print(f"| {row} | {where} | {first:.5g} | {second:.5g} | {shift:.3g} | {allowed:.3g} | {'yes' if ok else 'no'} |")
             settled += ok

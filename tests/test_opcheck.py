@@ -82,3 +82,40 @@ def test_a_row_limited_twice_fails(tmp_path):
     path.write_text('[[spec]]\nname = "xloop_pm"\nmin = 40\n')
     with pytest.raises(opcheck.OpCheckError):
         opcheck.limits((opcheck.LIMITS, path))
+
+
+def corner_log(folder, corner, text):
+    path = folder / "match" / corner
+    path.mkdir(parents=True)
+    (path / "command.log").write_text(text)
+
+
+ROWS = {"match_50uw": ("match", "err_50uw_100_pct"), "pretrim_mc": ("match", "pretrim_err_pct")}
+
+
+def test_sample_rows_read_from_the_bench_output(tmp_path):
+    write(tmp_path / "values.csv", [])
+    corner_log(tmp_path, "tt", "trim: code 16\npretrim_err_pct = 0.0858\nerr_50uw_100_pct = 0.3227\n")
+    corner_log(tmp_path, "ff_hot", "pretrim_err_pct = 0.1380\n")
+    assert opcheck.figures(tmp_path, "match", ROWS) == {
+        ("match_50uw", "tt"): 0.3227, ("pretrim_mc", "tt"): 0.0858, ("pretrim_mc", "ff_hot"): 0.138}
+
+
+def test_bench_without_any_figure_fails(tmp_path):
+    write(tmp_path / "values.csv", [])
+    corner_log(tmp_path, "tt", "match: no figure\n")
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.figures(tmp_path, "match", ROWS)
+
+
+def test_garbled_sample_figure_fails(tmp_path):
+    write(tmp_path / "values.csv", [])
+    corner_log(tmp_path, "tt", "pretrim_err_pct = nan\n")
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.figures(tmp_path, "match", ROWS)
+
+
+def test_sample_rows_of_the_configuration():
+    rows = opcheck.sample_rows()
+    assert rows["match_50uw"] == ("match", "err_50uw_100_pct")
+    assert rows["ct_rh_sigma"][0] == "ct_hold"
