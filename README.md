@@ -134,19 +134,21 @@ an lvs match and the multiplier row on its own. doc/core_layout.png (made by lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit 01bec00 (`make test`, the second command
-above), beside ../shared with an empty HOME, on 8 cores. The run printed these times.
+Figures from one whole run of `.ci/run` on a clean clone of commit 1931514 (`make test`, the second command
+above), beside ../shared with an empty HOME, on 8 cores. All three configurations ended SIGNOFF PASS. The run
+printed these times. For its first hour it shared the machine with the opcheck record (three ngspice runs) and,
+for its first ten minutes, with a layout run, so every CPU time below is higher than on a quiet machine.
 
 | Step | Wall | CPU |
 |---|---|---|
-| pytest (179 tests) | 2 s | 3 s |
-| signoff run signoff/core.toml | 4 min 26 s | 11 min 02 s |
-| signoff run signoff/crossings.toml | 8 min 13 s | 39 min 00 s |
-| signoff run signoff/saaflowheater.toml | 65 min 35 s | 380 min 32 s |
-| make test, whole | 78 min 22 s | 430 min 44 s |
+| pytest (179 tests) | 4 s | 4 s |
+| signoff run signoff/core.toml | 6 min 14 s | 16 min 14 s |
+| signoff run signoff/crossings.toml | 7 min 13 s | 38 min 43 s |
+| signoff run signoff/saaflowheater.toml | 81 min 37 s | 437 min 16 s |
+| make test, whole | 95 min 17 s | 492 min 27 s |
 
 make test's CPU time must stay at most 12 times that of signoff/core.toml in the same run, because the ratio
-carries from one machine to the next where minutes do not. The run printed "make test took 39.0 times the CPU of signoff/core.toml (25844 s against 662 s; at most 12)". That misses the limit by a factor of 3.25: make test would have to take 132 CPU-minutes against the 431 it took. signoff/pending (ci-cpu-time) says why.
+carries from one machine to the next where minutes do not. The run printed "make test took 30.4 times the CPU of signoff/core.toml (29547 s against 974 s; at most 12)". core.toml ran beside the opcheck record and a layout run, and took 662 CPU-s in the quiet run of 01bec00, so the ratio on a quiet machine is nearer 39 to 45. Either way it misses the limit by a factor of 2.5 or more. signoff/pending (ci-cpu-time) says why.
 
 Most of the time goes into transient starts and the mismatch samples. Each bench that reads operating points
 starts the driver once per temperature from the transient operating point (a 30 us transient up a 10 us supply
@@ -159,33 +161,33 @@ ngspice CPU time of each bench in this run, sampled from /proc every 2 s, over e
 
 | Bench | CPU |
 |---|---|
-| match | 78 min 13 s |
-| ct_hold | 51 min 47 s |
-| tlmult_loops | 30 min 53 s |
-| ct_hold, inside the faults | 25 min 29 s |
-| ct_step | 20 min 07 s |
-| ct_mode | 19 min 03 s |
-| ct_start | 17 min 49 s |
-| xloop | 16 min 03 s |
-| model_grid | 15 min 09 s |
-| startup | 12 min 10 s |
-| mult | 9 min 46 s |
-| model | 9 min 19 s |
-| ct_loop | 8 min 48 s |
-| model, inside the faults | 8 min 10 s |
-| vtoi_loop | 8 min 09 s |
-| wilson_loop | 7 min 38 s |
-| loadstep | 7 min 13 s |
-| mult, inside the faults | 7 min 11 s |
-| mult_wired | 7 min 02 s |
-| power | 7 min 02 s |
-| supply | 3 min 20 s |
-| trim | 2 min 40 s |
+| match | 84 min 26 s |
+| ct_hold | 64 min 50 s |
+| tlmult_loops | 36 min 45 s |
+| ct_hold, inside the faults | 31 min 21 s |
+| ct_step | 23 min 32 s |
+| ct_start | 20 min 52 s |
+| ct_mode | 20 min 35 s |
+| xloop | 18 min 06 s |
+| model_grid | 16 min 34 s |
+| startup | 15 min 16 s |
+| mult | 11 min 40 s |
+| ct_loop | 11 min 03 s |
+| model | 10 min 31 s |
+| vtoi_loop | 10 min 04 s |
+| wilson_loop | 8 min 49 s |
+| loadstep | 8 min 33 s |
+| mult_wired | 7 min 57 s |
+| model, inside the faults | 7 min 37 s |
+| power | 7 min 19 s |
+| mult, inside the faults | 6 min 56 s |
+| supply | 3 min 55 s |
+| trim | 2 min 48 s |
 
 Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
 schematic", because those blocks have no layout yet. signoff/saaflowheater.toml, signoff/core.toml and
-signoff/crossings.toml ended SIGNOFF PASS in the run of 19e6045; in the run named above signoff/saaflowheater.toml ended SIGNOFF FAIL, because the ctamp fault's ff_hot rerun printed ngspice's timestep message, which signoff reads as no value (now kept out of the output, not yet run again). The trim code is chosen at 27 C and 3.3 V for each process corner and
+signoff/crossings.toml ended SIGNOFF PASS in the run named above. The trim code is chosen at 27 C and 3.3 V for each process corner and
 then held. A row that the specification states at typical only has one figure. The three planted faults of the
 saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
 layout script alike) failed mult_unity, the V-to-I input pair drawn 450 um against 500 um failed the model's
