@@ -487,7 +487,10 @@ Loop margins that move with the start
    model, trim, ct_hold) and of ct_loop, xloop and vtoi_loop moved by less than a tenth of its margin, but
    six quad and Wilson loop margins did not: tlmult_pm_i3 at tt read 73.3 deg from the 120 us start and
    68.4 deg from the 240 us one, and wilson_pm at ss_cold 88.5 and 84.5 deg. In the record of an earlier
-   commit the same doubling moved them by at most 1 deg. Every margin still meets 50 deg with either start. signoff/pending (loop-start-settling) keeps the case open.
+   commit the same doubling moved them by at most 1 deg. Every margin still meets 50 deg with either start.
+   tlmult_loops with the start quadrupled read within a tenth of the margin of the committed start at tt and
+   ss_cold (for example i3 at tt, 73.8 deg), so the margins scatter with the start length instead of
+   converging on it. signoff/pending (loop-start-settling) keeps the case open.
 
 The stepped fallback start was never reached
    In the first 100-sample run of match on stepped transients, samples 33, 41 and 49 at ss_cold were not
