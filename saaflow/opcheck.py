@@ -7,10 +7,12 @@ A figure counts as settled when doubling both moves it by less than a tenth of i
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+from .match import judged_at
+from .mismatch import SampleError, read_figures
 
 SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 LIMITS = SIGNOFF / "saaflowheater.limits.toml"
@@ -43,7 +45,7 @@ def read_values(path, allow_empty=False):
 
 
 def sample_rows(paths=(LIMITS, PROJECT)):
-    """{row: (bench, figure)} of the rows judged over mismatch samples.
+    """{row: (bench, figure, corners)} of the rows judged over mismatch samples, with the corners that judge them.
 
     A run without samples records no value for them, so their nominal figures are read from the bench's own output.
     """
@@ -54,33 +56,25 @@ def sample_rows(paths=(LIMITS, PROJECT)):
         for spec in table.get("spec", []):
             if spec.get("samples"):
                 bench, _, figure = spec["figure"].partition(".")
-                found[spec["name"]] = (bench, figure)
+                found[spec["name"]] = (bench, figure, judged_at(spec["figure"], paths))
     return found
 
 
 def read_nominal(folder, bench, rows):
-    """{(row, corner): value} of the sample rows that read bench, from each corner's command.log under folder."""
+    """{(row, corner): value} of the sample rows that read bench, at each judged corner that the run under folder holds."""
     values = {}
-    corners = sorted(path for path in (folder / bench).glob("*") if path.is_dir())
-    for row, (owner, figure) in rows.items():
+    ran = {path.name for path in (folder / bench).glob("*") if path.is_dir()}
+    for row, (owner, figure, corners) in rows.items():
         if owner != bench:
             continue
-        for corner in corners:
-            log = corner / "command.log"
+        for corner in sorted(ran & set(corners)):
+            log = folder / bench / corner / "command.log"
             try:
-                text = log.read_text()
+                values[row, corner] = read_figures(log.read_text(), (figure,))[figure]
             except OSError as error:
                 raise OpCheckError(f"cannot read {log}: {error}") from None
-            found = re.findall(rf"^{re.escape(figure)} = (\S+)$", text, re.MULTILINE)
-            if not found:
-                continue
-            try:
-                value = float(found[-1])
-            except ValueError:
-                raise OpCheckError(f"{log}: {figure} = {found[-1]} is not a number") from None
-            if not math.isfinite(value):
-                raise OpCheckError(f"{log}: {figure} is {value}")
-            values[row, corner.name] = value
+            except SampleError as error:
+                raise OpCheckError(f"{log}: {error}") from None
     return values
 
 

@@ -90,7 +90,7 @@ def corner_log(folder, corner, text):
     (path / "command.log").write_text(text)
 
 
-ROWS = {"match_50uw": ("match", "err_50uw_100_pct"), "pretrim_mc": ("match", "pretrim_err_pct")}
+ROWS = {"match_50uw": ("match", "err_50uw_100_pct", {"tt"}), "pretrim_mc": ("match", "pretrim_err_pct", {"tt", "ss_cold", "ff_hot"})}
 
 
 def test_sample_rows_read_from_the_bench_output(tmp_path):
@@ -108,6 +108,13 @@ def test_bench_without_any_figure_fails(tmp_path):
         opcheck.figures(tmp_path, "match", ROWS)
 
 
+def test_judged_corner_without_its_figure_fails(tmp_path):
+    write(tmp_path / "values.csv", [])
+    corner_log(tmp_path, "tt", "pretrim_err_pct = 0.0858\n")
+    with pytest.raises(opcheck.OpCheckError):
+        opcheck.figures(tmp_path, "match", ROWS)
+
+
 def test_garbled_sample_figure_fails(tmp_path):
     write(tmp_path / "values.csv", [])
     corner_log(tmp_path, "tt", "pretrim_err_pct = nan\n")
@@ -117,5 +124,6 @@ def test_garbled_sample_figure_fails(tmp_path):
 
 def test_sample_rows_of_the_configuration():
     rows = opcheck.sample_rows()
-    assert rows["match_50uw"] == ("match", "err_50uw_100_pct")
+    assert rows["match_50uw"] == ("match", "err_50uw_100_pct", {"tt"})
     assert rows["ct_rh_sigma"][0] == "ct_hold"
+    assert rows["pretrim_mc"][2] == {"tt", "ss_cold", "ff_hot"}

@@ -267,7 +267,7 @@ benches were stepped. Each of opcheck and mc100 names the commit that it ran.
 | `make crossings` | every block bench and xloop at five crossings, schematic | every bench gave its figures; X loop at least 58.1 deg (doc/records/crossings_*.txt) |
 | `make mc200` | 200 mismatch samples at tt, seeds 1 to 200, schematic | pretrim sigma 3.09%, worst 11.99%; 50 uW, 100 ohm after trim: sigma 0.913%, 95% upper bound 0.996% (doc/records/mc200.txt) |
 | `make grid` | model_grid at three corners: the model's power-by-load grid and its temperature sweeps, with doc/model_grid.png and doc/model_temperature.png | see the results table (doc/records/model_grid.txt and model_grid_*.csv) |
-| `make opcheck` | at commit 1471770: trim, mult, xloop, vtoi_loop, supply, tlmult_loops, wilson_loop, power, match, model, ct_hold and ct_loop at three corners, nominal, again with every start and step doubled, extracted core | 76 of 82 figures moved by less than a tenth of their margin; six quad and Wilson loop margins moved by up to 4.9 deg and still meet 50 deg (doc/records/opcheck.txt; signoff/pending, loop-start-settling) |
+| `make opcheck` | at commit 1471770: trim, mult, xloop, vtoi_loop, supply, tlmult_loops, wilson_loop, power, match, model, ct_hold and ct_loop at three corners, nominal, again with every start and step doubled, extracted core | 74 of 80 figures moved by less than a tenth of their margin; six quad and Wilson loop margins moved by up to 4.9 deg and still meet 50 deg (doc/records/opcheck.txt; signoff/pending, loop-start-settling) |
 | `make trim_mc` | the stepped trim deck and every code from its own operating point, 9 samples at tt, extracted core | step_max_pct 0.955% to 0.962%, span 26.56% to 26.76%; every code within 1.3e-5% of its own operating point (doc/records/trim_mc.txt) |
 | `make mc100` | match at ss_cold and ff_hot over 100 samples each, at commit 2401df4, extracted core | 100 of 100 samples read at each corner, sample 69 at ss_cold at +1.94%; pretrim sigma 2.74% and 2.76%, worst 6.17% and 6.35% (sample 85) (doc/records/mc100.txt) |
 | compare_match (tests/cases/compare_match.toml) | stepped match against separate starts, nominal and samples 1 and 2 at three corners, extracted core | 9 of 9 runs agree: same trim codes, figures within 0.0001 pp (doc/records/match_stepped.txt) |
