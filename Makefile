@@ -24,12 +24,14 @@ test: setup pytest signoff
 pytest:
 	.ci/timed pytest $(PYTHON) -m pytest -v tests
 
-# Core layout, from the kit's PCells, written by Magic to build/layout/core.gds
+# Drawn blocks, from the kit's PCells, written by Magic to build/layout/BLOCK.gds, one Magic run per block script
 layout:
 	rm -rf build/layout
 	$(PYTHON_EXE) layout/pcells.py build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log
-	test -s build/layout/core.gds
+	for block in core wilson; do \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$block.tcl < /dev/null > build/layout/$$block.log || exit 1; \
+		test -s build/layout/$$block.gds || exit 1; \
+	done
 
 # Quad wiring page and wired quad deck, from the geometry that make layout writes
 quad_wiring: layout

@@ -91,17 +91,4 @@ xp_f rset iins gc gc sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 * driver with 3.16 mA into 100 ohm, although the mirror alone driven from an ideal sink was stable.
 xcin iin vss cap_cmim w=60u l=60u
 
-* wire estimate
-cw_iin iin vss 20f
-cw_out out vss 30f
-cw_g g vss 30f
-cw_gc gc vss 10f
-cw_rset rset vss 10f
-cw_na na vss 10f
-cw_s s vss 30f
-cw_vl vl vss 20f
-cw_fd fd vss 10f
-cw_fs fs vss 10f
-cw_vbn vbn vss 10f
-cw_vbp vbp vss 5f
 .ends wilson

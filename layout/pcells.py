@@ -1,4 +1,4 @@
-"""Kit PCells of the core, one GDS each under build/layout."""
+"""Kit PCells of the drawn blocks, one GDS each under build/layout."""
 import os
 import shutil
 import sys
@@ -18,10 +18,14 @@ CELLS = {
     "npn2": ("npn13G2", {"Nx": 2}),
     "ptap": ("ptap1", {"w": "1u", "l": "4u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "4u"}),
+    "ntap_w138": ("ntap1", {"w": "138u", "l": "1u"}),
     "cmim40": ("cmim", {"w": "40u", "l": "40u"}),
     "cmim45": ("cmim", {"w": "45u", "l": "45u"}),
     "cmim60": ("cmim", {"w": "60u", "l": "60u"}),
     "cmim26": ("cmim", {"w": "26u", "l": "26u"}),
+    "cmim36p5": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+    "rppd_w4_l9p5": ("rppd", {"w": "4u", "l": "9.5u", "b": 0}),
+    "rppd_w0p5_l200": ("rppd", {"w": "0.5u", "l": "200u", "b": 0}),
 }
 
 
@@ -29,13 +33,15 @@ def mos_name(kind, width, length, fingers):
     return f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
 
 
-# (kind, w in um, l in um, ng), one per distinct size that layout/core.tcl places
+# (kind, w in um, l in um, ng), one per distinct size that layout/core.tcl or layout/wilson.tcl places
 MOS = [
     ("nmos", 10, 1, 1), ("nmos", 2.5, 2, 1), ("nmos", 20, 2, 1), ("nmos", 60, 0.5, 6),
     ("nmos", 40, 0.5, 4), ("nmos", 400, 0.5, 40), ("nmos", 1, 2.5, 1), ("nmos", 1, 6, 1), ("nmos", 1.5, 6, 1),
     ("nmos", 4, 4, 1), ("nmos", 25, 12, 1), ("nmos", 0.5, 2, 1),
     ("pmos", 20, 0.5, 2), ("pmos", 10, 2, 1), ("pmos", 5, 2, 1), ("pmos", 2.5, 2, 1),
     ("pmos", 15, 8, 1), ("pmos", 20, 6, 1),
+    ("nmos", 5, 2, 1), ("nmos", 20, 2, 2), ("pmos", 8, 1, 1), ("pmos", 8, 2, 1),
+    ("pmos", 200, 0.5, 10), ("pmos", 20, 0.5, 1), ("pmos", 800, 1, 100),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"

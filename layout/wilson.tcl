@@ -1,0 +1,490 @@
+# Wilson mirror layout
+
+set build build/layout
+set ports {vdd vss iin iins out vbn vbp rset}
+set nets [concat $ports {s g vl fd fs}]
+
+# Read the kit's cells
+gds readonly true
+gds rescale false
+foreach file [lsort [glob $build/*.gds]] {
+    if {[file tail $file] ni {core.gds wilson.gds}} { gds read $file }
+}
+load wilson
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent $x $y
+}
+
+# Note a stub, the vertical wire from a terminal up to its net's track above the band
+proc stub {net x y {layer m2} {width 0.3}} {
+    global band stubs
+    lappend stubs [list $band $net $x $y $layer $width]
+}
+
+# Width of a net's track and trunk, wide where the heater current flows
+# The heater current is 4.1 mA at most (the limit). Rule JMAXM2 to JMAXM5 of the kit's process
+# specification (section 2.15, 11 years at 105 C) allows 2 mA per um, so 3 um of Metal3 or Metal4.
+proc trackwidth {owner net} {
+    if {$net in {out vdd} || ($net eq "s" && [string match limit* $owner])} { return 3.0 }
+    return 0.4
+}
+
+proc trunkwidth {net} {
+    if {$net in {out vdd s}} { return 3.0 }
+    return 0.4
+}
+
+# Start a band of devices, whose channel of tracks lies above it
+proc band {name y} {
+    global band bandy bandtop cursor left
+    set band $name
+    set bandy($name) $y
+    set bandtop $y
+    set cursor $left
+}
+
+# Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
+# A heavy device gets a source bar and drain strap wide enough for 1.1 mA and a wide drain stub.
+proc mos {kind w l ng d g s b {heavy 0}} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 4.3}]
+    set y $bandy($band)
+    set finger [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    set active [expr {$ng * $pitch + 0.3}]
+    set bar [expr {$heavy ? 1.3 : 0.3}]
+    set strap [expr {$heavy ? 0.5 : 0.15}]
+    place [format "%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng] $x $y
+
+    # Strap the sources
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect m1 $strip [expr {$y - 0.8}] [expr {$strip + 0.16}] [expr {$y + 0.05}]
+    }
+    rect m1 [expr {$x - 1.35}] [expr {$y - 0.8 - $bar}] [expr {$strip + 0.16}] [expr {$y - 0.8}]
+    if {$heavy} {
+        rect via1 [expr {$x - 1.35}] [expr {$y - 0.8 - $bar}] [expr {$x - 0.15}] [expr {$y - 0.8}]
+        stub $s [expr {$x - 1.35}] [expr {$y - 0.8 - $bar}] m2 1.2
+    } else {
+        rect via1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$x - 1.05}] [expr {$y - 0.8}]
+        stub $s [expr {$x - 1.35}] [expr {$y - 1.1}]
+    }
+
+    # Strap the drains
+    set middle [expr {$y + $finger / 2.0}]
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect via1 [expr {$strip - 0.07}] [expr {$middle - $strap}] [expr {$strip + 0.23}] [expr {$middle + $strap}]
+    }
+    rect m2 [expr {$x + $pitch}] [expr {$middle - $strap}] [expr {$x + $active + 1.35}] [expr {$middle + $strap}]
+    if {$heavy} {
+        stub $d [expr {$x + $active + 0.15}] [expr {$middle - $strap}] m2 1.2
+    } else {
+        stub $d [expr {$x + $active + 1.05}] [expr {$middle - $strap}]
+    }
+
+    # Contact the gates on a poly bar above the fingers
+    gatebar $x $y $finger $l $ng $pitch $active
+    set centre [expr {$x + $active / 2.0}]
+    set top [expr {$y + $finger}]
+    rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
+    stub $g [expr {$centre - 0.15}] [expr {$top + 0.7}]
+
+    # Tie the body, a pmos in a well of its own
+    if {$kind eq "nmos"} { place ptap [expr {$x - 4.0}] $y } else { place ntap [expr {$x - 4.0}] $y }
+    rect via1 [expr {$x - 3.65}] [expr {$y + 1.85}] [expr {$x - 3.35}] [expr {$y + 2.15}]
+    stub $b [expr {$x - 3.65}] [expr {$y + 1.85}]
+    set height [expr {max($finger, 4.0)}]
+
+    # Tie a heavy device's well along its top too, because rule LU.a allows 20 um to the nearest tie
+    if {$heavy} {
+        set top [expr {$y + $finger}]
+        place ntap_w138 $x [expr {$top + 1.6}]
+        rect m1 [expr {$x - 3.8}] [expr {$top + 1.77}] [expr {$x + 1.0}] [expr {$top + 2.43}]
+        rect via1 [expr {$x - 3.65}] [expr {$top + 1.95}] [expr {$x - 3.35}] [expr {$top + 2.25}]
+        set height [expr {$height + 3.0}]
+    }
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$x - 4.3}] [expr {$y - 0.62}] [expr {$x + $active + 0.62}] [expr {$y + $height + 0.62}]
+    }
+
+    set bandtop [expr {max($bandtop, $y + $height + 1.1)}]
+    set cursor [expr {$x + $active + 4.15}]
+    return $x
+}
+
+# Join the gates of a device on a poly bar with metal1 above its fingers
+proc gatebar {x y finger l ng pitch active} {
+    set top [expr {$y + $finger}]
+    for {set k 0} {$k < $ng} {incr k} {
+        set gate [expr {$x + 0.34 + $k * $pitch}]
+        set centre [expr {$gate + $l / 2.0}]
+        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
+        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
+        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
+    }
+    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
+    set centre [expr {$x + $active / 2.0}]
+    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
+    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
+    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
+}
+
+# Draw one MIM capacitor, bottom plate up on metal5 at its left, top plate up on TopMetal1 at its right
+proc cmim {size top bottom} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 1.0}]
+    set y $bandy($band)
+    place cmim[string map {. p} $size] $x $y
+    rect m5 [expr {$x - 0.6}] [expr {$y + $size - 2.0}] [expr {$x + 0.6}] [expr {$y + $size + 0.6}]
+    stub $bottom [expr {$x - 0.6}] [expr {$y + $size}] m5
+    rect m6 [expr {$x + $size - 2.4}] [expr {$y + $size - 2.4}] [expr {$x + $size - 0.4}] [expr {$y + $size}]
+    stub $top [expr {$x + $size - 2.4}] [expr {$y + $size}] m6
+    set bandtop [expr {max($bandtop, $y + $size + 0.6)}]
+    set cursor [expr {$x + $size + 6.0}]
+}
+
+# Draw the long foldback resistor upright, with a substrate tap at its left, both heads up to tracks
+proc rlong {plus minus} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 4.0}]
+    set y $bandy($band)
+    place ptap [expr {$x - 3.0}] $y
+    rect via1 [expr {$x - 2.65}] [expr {$y + 1.85}] [expr {$x - 2.35}] [expr {$y + 2.15}]
+    stub vss [expr {$x - 2.65}] [expr {$y + 1.85}]
+    place rppd_w0p5_l200 $x $y
+    rect via1 [expr {$x + 0.1}] [expr {$y + 200.13}] [expr {$x + 0.4}] [expr {$y + 200.43}]
+    stub $plus [expr {$x + 0.1}] [expr {$y + 200.13}]
+    rect via1 [expr {$x + 0.1}] [expr {$y - 0.43}] [expr {$x + 0.4}] [expr {$y - 0.13}]
+    rect m2 [expr {$x + 0.1}] [expr {$y - 0.43}] [expr {$x + 1.5}] [expr {$y - 0.13}]
+    stub $minus [expr {$x + 1.2}] [expr {$y - 0.43}]
+    set bandtop [expr {max($bandtop, $y + 201.0)}]
+    set cursor [expr {$x + 3.0}]
+}
+
+# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
+proc channel {} {
+    global band bandtop stubs nets track bandright
+    set used {}
+    set right 0
+    foreach item $stubs {
+        lassign $item owner net x y layer width
+        if {$owner eq $band} {
+            if {$net ni $used} { lappend used $net }
+            set right [expr {max($right, $x + $width + 0.7)}]
+        }
+    }
+    set y [expr {$bandtop + 1.5}]
+    foreach net $nets {
+        if {$net in $used} {
+            set track($band,$net) $y
+            set y [expr {$y + [trackwidth $band $net] + 0.6}]
+        }
+    }
+    set bandright($band) $right
+    return [expr {$y + 0.5}]
+}
+
+# Paint a via stack from metal1 up to TopMetal1 under a resistor head, cuts of each level side by side
+proc landing {x y} {
+    rect m1 $x [expr {$y - 4.5}] [expr {$x + 3.96}] $y
+    rect via1 [expr {$x + 0.3}] [expr {$y - 1.2}] [expr {$x + 3.66}] [expr {$y - 0.6}]
+    rect m2 $x [expr {$y - 2.4}] [expr {$x + 3.96}] [expr {$y - 0.4}]
+    rect via2 [expr {$x + 0.3}] [expr {$y - 2.2}] [expr {$x + 3.66}] [expr {$y - 1.6}]
+    rect m3 $x [expr {$y - 4.5}] [expr {$x + 3.96}] [expr {$y - 1.4}]
+    rect m4 $x [expr {$y - 4.5}] [expr {$x + 3.96}] [expr {$y - 2.4}]
+    rect m5 $x [expr {$y - 4.5}] [expr {$x + 3.96}] [expr {$y - 2.4}]
+    rect via3 [expr {$x + 0.3}] [expr {$y - 3.2}] [expr {$x + 3.66}] [expr {$y - 2.6}]
+    rect via4 [expr {$x + 0.3}] [expr {$y - 3.2}] [expr {$x + 3.66}] [expr {$y - 2.6}]
+    rect via5 [expr {$x + 0.3}] [expr {$y - 4.4}] [expr {$x + 3.66}] [expr {$y - 3.4}]
+}
+
+set stubs {}
+set left 10.0
+set y 0.0
+
+# Place the current limit, 400 fingers as four devices of 100
+foreach row {0 1} {
+    band limit$row [expr {$y + 3.0}]
+    mos pmos 800 1 100 s vl vdd vdd 1
+    mos pmos 800 1 100 s vl vdd vdd 1
+    set y [channel]
+}
+
+# Place the mirror, a column for each unit with its source resistor below it and its upper device above
+# The columns run b0 to b4, the left copy resistors, a, e, the right copy resistors, b5 to b9, so that
+# the input unit and the copy sit at the centroid of the output units.
+set resistory [expr {$y + 12.0}]
+set lowery [expr {$resistory + 11.53}]
+band lower $lowery
+set columns {}
+foreach unit {b0 b1 b2 b3 b4 left a e right b5 b6 b7 b8 b9} {
+    if {$unit in {left right}} {
+        set gap($unit) [expr {$cursor + 1.0}]
+        set cursor [expr {$cursor + 30.0}]
+        continue
+    }
+    set x [expr {$cursor + 4.3}]
+    set ng [expr {$unit eq "e" ? 1 : 10}]
+    set active [expr {$ng * 0.88 + 0.3}]
+    set w [expr {$unit eq "e" ? 20 : 200}]
+    place pmos_w${w}_l0p5_ng$ng $x $lowery
+    lappend columns [list $unit $x $ng $active]
+
+    # Join the source strips on a bar that sits on the resistor's top head
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * 0.88}]
+        rect m1 $strip [expr {$lowery - 0.8}] [expr {$strip + 0.16}] [expr {$lowery + 0.05}]
+    }
+    rect m1 [expr {$x - 1.0}] [expr {$lowery - 1.65}] [expr {$strip + 0.16}] [expr {$lowery - 0.8}]
+    if {$unit ne "e"} { place rppd_w4_l9p5 [expr {$x - 1.0}] $resistory }
+
+    # Strap the drains, out past the active area to the strap that rises to the upper device
+    set middle [expr {$lowery + 10.0}]
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * 0.88}]
+        rect via1 [expr {$strip - 0.07}] [expr {$middle - 0.5}] [expr {$strip + 0.23}] [expr {$middle + 0.5}]
+    }
+    rect m2 [expr {$x + 0.88}] [expr {$middle - 0.5}] [expr {$x + $active + 1.5}] [expr {$middle + 0.5}]
+
+    # Gates on g, the output units' own drains, the input unit's and the copy's by a stub
+    gatebar $x $lowery 20 0.5 $ng 0.88 $active
+    set top [expr {$lowery + 20.0}]
+    if {[string match b* $unit]} {
+        rect m1 [expr {$x + $active / 2.0}] [expr {$top + 0.65}] [expr {$x + $active + 1.5}] [expr {$top + 1.05}]
+        rect via1 [expr {$x + $active + 0.35}] [expr {$top + 0.7}] [expr {$x + $active + 1.45}] [expr {$top + 1.0}]
+        stub g [expr {$x + $active + 0.3}] $middle m2 1.2
+    } else {
+        set centre [expr {$x + $active / 2.0}]
+        rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
+        stub g [expr {$centre - 0.15}] [expr {$top + 0.7}]
+    }
+
+    # Tie the body to s in a well of its own
+    place ntap [expr {$x - 4.0}] $lowery
+    rect via1 [expr {$x - 3.65}] [expr {$lowery + 1.85}] [expr {$x - 3.35}] [expr {$lowery + 2.15}]
+    stub s [expr {$x - 3.65}] [expr {$lowery + 1.85}]
+    rect nwell [expr {$x - 4.3}] [expr {$lowery - 0.62}] [expr {$x + $active + 0.62}] [expr {$lowery + 20.62}]
+    set bandtop [expr {max($bandtop, $lowery + 21.1)}]
+    set cursor [expr {$x + $active + 4.15}]
+}
+set y [channel]
+
+# Place the upper devices over their columns: xp_c on the output units, xp_d on a and xp_f on e
+set uppery [expr {$y + 3.6}]
+band upper $uppery
+foreach item $columns {
+    lassign $item unit x ng active
+    set w [expr {$unit eq "e" ? 20 : 200}]
+    place pmos_w${w}_l0p5_ng$ng $x $uppery
+    switch -glob $unit {
+        b* { set drain out; set gate iins }
+        a { set drain iin; set gate iin }
+        e { set drain rset; set gate iins }
+    }
+
+    # Strap the sources, with the body tap, to the strap from the lower device's drain
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * 0.88}]
+        rect m1 $strip [expr {$uppery - 0.8}] [expr {$strip + 0.16}] [expr {$uppery + 0.05}]
+    }
+    rect m1 [expr {$x - 3.92}] [expr {$uppery - 1.6}] [expr {$x + $active + 1.5}] [expr {$uppery - 0.8}]
+    rect m1 [expr {$x - 3.92}] [expr {$uppery - 1.6}] [expr {$x - 3.08}] [expr {$uppery + 0.5}]
+    rect via1 [expr {$x + $active + 0.35}] [expr {$uppery - 1.55}] [expr {$x + $active + 1.45}] [expr {$uppery - 0.85}]
+    rect m2 [expr {$x + $active + 0.3}] [expr {$lowery + 9.5}] [expr {$x + $active + 1.5}] [expr {$uppery - 0.8}]
+    place ntap [expr {$x - 4.0}] $uppery
+    rect nwell [expr {$x - 4.3}] [expr {$uppery - 0.62}] [expr {$x + $active + 0.62}] [expr {$uppery + 20.62}]
+
+    # Strap the drains
+    set middle [expr {$uppery + 10.0}]
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * 0.88}]
+        rect via1 [expr {$strip - 0.07}] [expr {$middle - 0.5}] [expr {$strip + 0.23}] [expr {$middle + 0.5}]
+    }
+    rect m2 [expr {$x + 0.88}] [expr {$middle - 0.5}] [expr {$x + $active + 1.5}] [expr {$middle + 0.5}]
+    stub $drain [expr {$x + $active + 0.3}] [expr {$middle - 0.5}] m2 1.2
+
+    # Contact the gates
+    gatebar $x $uppery 20 0.5 $ng 0.88 $active
+    set centre [expr {$x + $active / 2.0}]
+    rect via1 [expr {$centre - 0.15}] [expr {$uppery + 20.7}] [expr {$centre + 0.15}] [expr {$uppery + 21.0}]
+    stub $gate [expr {$centre - 0.15}] [expr {$uppery + 20.7}]
+    set column($unit) $x
+}
+set bandtop [expr {$uppery + 21.1}]
+set y [channel]
+
+# Place the limit replica and the foldback
+band replica [expr {$y + 2.0}]
+mos nmos 5 2 1 vl vbn vss vss
+mos pmos 8 1 1 vl vl vdd vdd
+mos nmos 20 2 2 fd out fs vss
+mos pmos 8 2 1 fd fd vdd vdd
+mos pmos 8 2 1 vl fd vdd vdd
+set y [channel]
+
+# Place the foldback capacitor, the input capacitor and the foldback resistor
+band caps [expr {$y + 2.0}]
+cmim 36.5 out vl
+cmim 60 iin vss
+rlong fs vss
+set y [channel]
+
+# Copy resistors, ten in series from s to the copy's source
+# Each side holds five, joined head to head on metal1. The chain starts next to the input unit's
+# resistor, runs out to the left, crosses to the right side on metal3 and ends at its far end.
+foreach side {left right} {
+    for {set i 0} {$i < 5} {incr i} {
+        set rx [expr {$gap($side) + 1.0 + $i * 6.0}]
+        place rppd_w4_l9p5 $rx $resistory
+        lappend copy($side) $rx
+    }
+}
+set chain [concat [lreverse $copy(left)] $copy(right)]
+set toptop [expr {$resistory + 9.93}]
+set bottom [expr {$resistory - 0.13}]
+for {set i 0} {$i < 9} {incr i} {
+    if {$i == 4} { continue }
+    set a [lindex $chain $i]
+    set b [lindex $chain [expr {$i + 1}]]
+    set x0 [expr {min($a, $b) + 0.02}]
+    set x1 [expr {max($a, $b) + 3.98}]
+    if {$i % 2 == 0} {
+        rect m1 $x0 [expr {$toptop - 0.7}] $x1 $toptop
+    } else {
+        rect m1 $x0 [expr {$bottom - 0.7}] $x1 $bottom
+    }
+}
+
+# Cross from the left side's outer top head to the right side's inner one on metal3
+foreach rx [list [lindex $chain 4] [lindex $chain 5]] {
+    rect m1 [expr {$rx + 0.02}] [expr {$toptop - 1.1}] [expr {$rx + 3.98}] $toptop
+    rect via1 [expr {$rx + 0.3}] [expr {$toptop - 1.0}] [expr {$rx + 3.66}] [expr {$toptop - 0.4}]
+    rect m2 [expr {$rx + 0.02}] [expr {$toptop - 2.6}] [expr {$rx + 3.98}] [expr {$toptop - 0.2}]
+    rect via2 [expr {$rx + 0.3}] [expr {$toptop - 2.4}] [expr {$rx + 3.66}] [expr {$toptop - 1.8}]
+}
+rect m3 [expr {[lindex $chain 4] + 0.02}] [expr {$toptop - 2.6}] [expr {[lindex $chain 5] + 3.98}] [expr {$toptop - 1.6}]
+
+# Bring the far end, se, back to the copy's source bar on metal2
+set rx [lindex $chain 9]
+set ex $column(e)
+rect m1 [expr {$rx + 0.02}] [expr {$bottom - 1.1}] [expr {$rx + 3.98}] $bottom
+rect via1 [expr {$rx + 0.3}] [expr {$bottom - 1.0}] [expr {$rx + 3.66}] [expr {$bottom - 0.4}]
+rect m2 [expr {$rx + 0.02}] [expr {$bottom - 1.1}] [expr {$rx + 3.98}] [expr {$resistory + 3.0}]
+rect m2 [expr {$ex - 1.0}] [expr {$resistory + 1.0}] [expr {$rx + 3.98}] [expr {$resistory + 3.0}]
+rect m2 [expr {$ex - 1.0}] [expr {$resistory + 1.0}] [expr {$ex + 0.2}] [expr {$lowery - 0.8}]
+rect via1 [expr {$ex - 0.95}] [expr {$lowery - 1.6}] [expr {$ex + 0.15}] [expr {$lowery - 0.85}]
+
+# Kelvin taps of s: every output unit's resistor, the input unit's and the copy chain's first each
+# land on a TopMetal1 bus of their own stack, and the limit's current enters the bus at the input
+# unit's landing on TopMetal2. See doc/wilson_wiring.py for the resistances.
+set landings {}
+foreach item $columns {
+    lassign $item unit x
+    if {$unit ne "e"} { lappend landings [expr {$x - 0.98}] }
+}
+lappend landings [expr {[lindex $chain 0] + 0.02}]
+foreach lx $landings { landing $lx $bottom }
+set busleft [expr {[lindex $landings 0] - 0.5}]
+set busright [expr {[lindex $landings end-1] + 4.46}]
+set buslow [expr {$bottom - 11.0}]
+set bushigh [expr {$bottom - 2.8}]
+rect m6 $busleft $buslow $busright $bushigh
+set feedx [expr {$column(a) - 2.0}]
+set feedwidth 8.0
+rect m7 $feedx $track(limit0,s) [expr {$feedx + $feedwidth}] $bushigh
+rect via6 $feedx [expr {$buslow + 0.5}] [expr {$feedx + $feedwidth}] [expr {$bushigh - 0.5}]
+
+# Drop the feed to each of the limit's s tracks
+foreach row {0 1} {
+    set ty $track(limit$row,s)
+    set tw [trackwidth limit$row s]
+    rect m4 $feedx $ty [expr {$feedx + $feedwidth}] [expr {$ty + $tw}]
+    rect m5 $feedx $ty [expr {$feedx + $feedwidth}] [expr {$ty + $tw}]
+    rect m6 $feedx $ty [expr {$feedx + $feedwidth}] [expr {$ty + $tw}]
+    rect via3 [expr {$feedx + 0.05}] [expr {$ty + 0.05}] [expr {$feedx + $feedwidth - 0.05}] [expr {$ty + $tw - 0.05}]
+    rect via4 [expr {$feedx + 0.05}] [expr {$ty + 0.05}] [expr {$feedx + $feedwidth - 0.05}] [expr {$ty + $tw - 0.05}]
+    rect via5 [expr {$feedx + 0.3}] [expr {$ty + 0.3}] [expr {$feedx + $feedwidth - 0.3}] [expr {$ty + $tw - 0.3}]
+    rect via6 [expr {$feedx + 0.5}] [expr {$ty + 0.2}] [expr {$feedx + $feedwidth - 0.5}] [expr {$ty + $tw - 0.2}]
+}
+
+# Run every stub up to its track
+foreach item $stubs {
+    lassign $item owner net x y0 layer width
+    set ty $track($owner,$net)
+    switch $layer {
+        m2 {
+            set top [expr {$ty + [trackwidth $owner $net] - 0.05}]
+            rect m2 $x $y0 [expr {$x + $width}] $top
+            if {$width > 0.3} {
+                rect via2 [expr {$x + 0.05}] [expr {$ty + 0.05}] [expr {$x + $width - 0.05}] $top
+            } else {
+                rect via2 $x [expr {$ty + 0.05}] [expr {$x + 0.3}] $top
+            }
+        }
+        m5 {
+            rect m5 $x $y0 [expr {$x + 1.2}] [expr {$ty + 0.4}]
+            rect m4 [expr {$x + 0.4}] $ty [expr {$x + 0.8}] [expr {$ty + 0.4}]
+            rect via4 [expr {$x + 0.45}] [expr {$ty + 0.05}] [expr {$x + 0.75}] [expr {$ty + 0.35}]
+            rect via3 [expr {$x + 0.45}] [expr {$ty + 0.05}] [expr {$x + 0.75}] [expr {$ty + 0.35}]
+        }
+        m6 {
+            rect m6 $x $y0 [expr {$x + 2.0}] [expr {$ty + 1.0}]
+            rect m5 [expr {$x + 0.5}] [expr {$ty - 0.3}] [expr {$x + 1.5}] [expr {$ty + 0.7}]
+            rect via5 [expr {$x + 0.69}] [expr {$ty - 0.11}] [expr {$x + 1.31}] [expr {$ty + 0.51}]
+            rect m4 [expr {$x + 0.8}] $ty [expr {$x + 1.2}] [expr {$ty + 0.4}]
+            rect via4 [expr {$x + 0.85}] [expr {$ty + 0.05}] [expr {$x + 1.15}] [expr {$ty + 0.35}]
+            rect via3 [expr {$x + 0.85}] [expr {$ty + 0.05}] [expr {$x + 1.15}] [expr {$ty + 0.35}]
+        }
+    }
+}
+
+# Join each net's tracks by a metal4 trunk of its own along the left side
+set tx 0.0
+foreach net [lreverse $nets] {
+    set tx [expr {$tx - [trunkwidth $net] - 0.6}]
+    set trunkx($net) $tx
+}
+foreach net $nets {
+    set tx $trunkx($net)
+    set width [trunkwidth $net]
+    set low {}
+    set high {}
+    foreach key [array names track *,$net] {
+        set owner [lindex [split $key ,] 0]
+        set ty $track($key)
+        set tw [trackwidth $owner $net]
+        rect m3 $tx $ty $bandright($owner) [expr {$ty + $tw}]
+        set vw [expr {min($width, $tw)}]
+        rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + $vw - 0.05}] [expr {$ty + $tw - 0.05}]
+        if {$low eq "" || $ty < $low} { set low $ty }
+        if {$high eq "" || $ty > $high} { set high $ty }
+    }
+    if {$low eq ""} {
+        set low 0.0
+        set high 0.0
+    }
+    rect m4 $tx [expr {$low - 2.0}] [expr {$tx + $width}] [expr {$high + max($width, 0.4)}]
+    set trunk($net) [list $tx [expr {$low - 2.0}]]
+}
+
+# Label the ports on their trunks, in the schematic's order
+set order 1
+foreach net $ports {
+    lassign $trunk($net) tx ty
+    box values $tx $ty [expr {$tx + 0.4}] [expr {$ty + 1.0}]
+    label $net c metal4
+    port make $order
+    incr order
+}
+
+select top cell
+puts "wilson size [box size]"
+gds write $build/wilson.gds
+quit -noprompt
