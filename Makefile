@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails ctamp_gain ctsel wilson_copy
 
-.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring beforeafter mc100 trim_mc
+.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring beforeafter mc100 trim_mc
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -36,6 +36,10 @@ layout:
 # Quad wiring page and wired quad deck, from the geometry that make layout writes
 quad_wiring: layout
 	$(PYTHON) doc/quad_wiring.py
+
+# Wilson mirror's tap and copy wiring, from the geometry that make layout writes
+wilson_wiring: layout
+	$(PYTHON) doc/wilson_wiring.py
 
 # Verilog-A model, compiled by OpenVAF
 model: build/model/saaflowheater.osdi

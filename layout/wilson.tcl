@@ -28,8 +28,10 @@ proc stub {net x y {layer m2} {width 0.3}} {
 }
 
 # Width of a net's track and trunk, wide where the heater current flows
-# The heater current is 4.1 mA at most (the limit). Rule JMAXM2 to JMAXM5 of the kit's process
-# specification (section 2.15, 11 years at 105 C) allows 2 mA per um, so 3 um of Metal3 or Metal4.
+# The kit's process specification (libs.doc/doc/SG13G2_os_process_spec.pdf, section 2.15, 11 years at
+# 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1 and 0.4 mA per
+# Via1 to Via4 cut. The limit's 4.1 mA runs on 3 um Metal3 tracks and Metal4 trunks (6 mA), a unit's
+# share of it (0.41 mA) on 0.8 um Metal1 source bars and 1.2 um Metal2 straps.
 proc trackwidth {owner net} {
     if {$net in {out vdd} || ($net eq "s" && [string match limit* $owner])} { return 3.0 }
     return 0.4
@@ -191,18 +193,10 @@ proc channel {} {
     return [expr {$y + 0.5}]
 }
 
-# Paint a via stack from metal1 up to TopMetal1 under a resistor head, cuts of each level side by side
+# Bring a resistor's bottom head down onto the s bus by a pad of metal1 and a via1 array
 proc landing {x y} {
-    rect m1 $x [expr {$y - 4.5}] [expr {$x + 3.96}] $y
-    rect via1 [expr {$x + 0.3}] [expr {$y - 1.2}] [expr {$x + 3.66}] [expr {$y - 0.6}]
-    rect m2 $x [expr {$y - 2.4}] [expr {$x + 3.96}] [expr {$y - 0.4}]
-    rect via2 [expr {$x + 0.3}] [expr {$y - 2.2}] [expr {$x + 3.66}] [expr {$y - 1.6}]
-    rect m3 $x [expr {$y - 4.5}] [expr {$x + 3.96}] [expr {$y - 1.4}]
-    rect m4 $x [expr {$y - 4.5}] [expr {$x + 3.96}] [expr {$y - 2.4}]
-    rect m5 $x [expr {$y - 4.5}] [expr {$x + 3.96}] [expr {$y - 2.4}]
-    rect via3 [expr {$x + 0.3}] [expr {$y - 3.2}] [expr {$x + 3.66}] [expr {$y - 2.6}]
-    rect via4 [expr {$x + 0.3}] [expr {$y - 3.2}] [expr {$x + 3.66}] [expr {$y - 2.6}]
-    rect via5 [expr {$x + 0.3}] [expr {$y - 4.4}] [expr {$x + 3.66}] [expr {$y - 3.4}]
+    rect m1 $x [expr {$y - 7.0}] [expr {$x + 3.96}] $y
+    rect via1 [expr {$x + 0.3}] [expr {$y - 6.8}] [expr {$x + 3.66}] [expr {$y - 3.4}]
 }
 
 set stubs {}
@@ -220,7 +214,7 @@ foreach row {0 1} {
 # Place the mirror, a column for each unit with its source resistor below it and its upper device above
 # The columns run b0 to b4, the left copy resistors, a, e, the right copy resistors, b5 to b9, so that
 # the input unit and the copy sit at the centroid of the output units.
-set resistory [expr {$y + 12.0}]
+set resistory [expr {$y + 16.0}]
 set lowery [expr {$resistory + 11.53}]
 band lower $lowery
 set columns {}
@@ -337,8 +331,9 @@ rlong fs vss
 set y [channel]
 
 # Copy resistors, ten in series from s to the copy's source
-# Each side holds five, joined head to head on metal1. The chain starts next to the input unit's
-# resistor, runs out to the left, crosses to the right side on metal3 and ends at its far end.
+# Each side holds five, joined head to head on metal1. The chain starts at the left side's inner
+# resistor, next to the input unit's, crosses from the left side's outer top head to the right side's
+# outer one on metal3 and metal4, and ends at the right side's inner resistor, next to the copy.
 foreach side {left right} {
     for {set i 0} {$i < 5} {incr i} {
         set rx [expr {$gap($side) + 1.0 + $i * 6.0}]
@@ -346,7 +341,7 @@ foreach side {left right} {
         lappend copy($side) $rx
     }
 }
-set chain [concat [lreverse $copy(left)] $copy(right)]
+set chain [concat [lreverse $copy(left)] [lreverse $copy(right)]]
 set toptop [expr {$resistory + 9.93}]
 set bottom [expr {$resistory - 0.13}]
 for {set i 0} {$i < 9} {incr i} {
@@ -356,50 +351,82 @@ for {set i 0} {$i < 9} {incr i} {
     set x0 [expr {min($a, $b) + 0.02}]
     set x1 [expr {max($a, $b) + 3.98}]
     if {$i % 2 == 0} {
-        rect m1 $x0 [expr {$toptop - 0.7}] $x1 $toptop
+        rect m1 $x0 [expr {$toptop - 1.5}] $x1 $toptop
     } else {
-        rect m1 $x0 [expr {$bottom - 0.7}] $x1 $bottom
+        rect m1 $x0 [expr {$bottom - 2.0}] $x1 $bottom
     }
 }
 
-# Cross from the left side's outer top head to the right side's inner one on metal3
+# Cross over the input unit and the copy on metal3 and metal4, with via arrays above both heads
 foreach rx [list [lindex $chain 4] [lindex $chain 5]] {
-    rect m1 [expr {$rx + 0.02}] [expr {$toptop - 1.1}] [expr {$rx + 3.98}] $toptop
-    rect via1 [expr {$rx + 0.3}] [expr {$toptop - 1.0}] [expr {$rx + 3.66}] [expr {$toptop - 0.4}]
-    rect m2 [expr {$rx + 0.02}] [expr {$toptop - 2.6}] [expr {$rx + 3.98}] [expr {$toptop - 0.2}]
-    rect via2 [expr {$rx + 0.3}] [expr {$toptop - 2.4}] [expr {$rx + 3.66}] [expr {$toptop - 1.8}]
+    foreach layer {m1 m2 m3 m4} {
+        rect $layer [expr {$rx + 0.02}] [expr {$toptop - 1.0}] [expr {$rx + 3.98}] [expr {$toptop + 5.0}]
+    }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$rx + 0.3}] [expr {$toptop + 0.6}] [expr {$rx + 3.66}] [expr {$toptop + 4.4}]
+    }
 }
-rect m3 [expr {[lindex $chain 4] + 0.02}] [expr {$toptop - 2.6}] [expr {[lindex $chain 5] + 3.98}] [expr {$toptop - 1.6}]
+set crossleft [expr {[lindex $chain 4] + 0.02}]
+set crossright [expr {[lindex $chain 5] + 3.98}]
+rect m3 $crossleft [expr {$toptop + 0.5}] $crossright [expr {$toptop + 4.5}]
+rect m4 $crossleft [expr {$toptop + 0.5}] $crossright [expr {$toptop + 4.5}]
 
-# Bring the far end, se, back to the copy's source bar on metal2
+# Bring the far end, se, to a pad under the copy's source bar on metal2
 set rx [lindex $chain 9]
 set ex $column(e)
-rect m1 [expr {$rx + 0.02}] [expr {$bottom - 1.1}] [expr {$rx + 3.98}] $bottom
-rect via1 [expr {$rx + 0.3}] [expr {$bottom - 1.0}] [expr {$rx + 3.66}] [expr {$bottom - 0.4}]
-rect m2 [expr {$rx + 0.02}] [expr {$bottom - 1.1}] [expr {$rx + 3.98}] [expr {$resistory + 3.0}]
-rect m2 [expr {$ex - 1.0}] [expr {$resistory + 1.0}] [expr {$rx + 3.98}] [expr {$resistory + 3.0}]
-rect m2 [expr {$ex - 1.0}] [expr {$resistory + 1.0}] [expr {$ex + 0.2}] [expr {$lowery - 0.8}]
-rect via1 [expr {$ex - 0.95}] [expr {$lowery - 1.6}] [expr {$ex + 0.15}] [expr {$lowery - 0.85}]
+rect m1 [expr {$rx + 0.02}] [expr {$bottom - 2.6}] [expr {$rx + 3.98}] $bottom
+rect via1 [expr {$rx + 0.3}] [expr {$bottom - 2.4}] [expr {$rx + 3.66}] [expr {$bottom - 0.5}]
+rect m2 [expr {$ex - 3.5}] [expr {$bottom - 2.6}] [expr {$rx + 3.98}] [expr {$bottom - 0.3}]
+rect m2 [expr {$ex - 3.5}] [expr {$bottom - 2.6}] [expr {$ex + 0.9}] [expr {$lowery - 0.9}]
+rect m1 [expr {$ex - 3.5}] [expr {$resistory + 1.0}] [expr {$ex + 0.9}] [expr {$lowery - 0.8}]
+rect via1 [expr {$ex - 3.2}] [expr {$resistory + 1.3}] [expr {$ex + 0.6}] [expr {$lowery - 1.1}]
 
 # Kelvin taps of s: every output unit's resistor, the input unit's and the copy chain's first each
-# land on a TopMetal1 bus of their own stack, and the limit's current enters the bus at the input
-# unit's landing on TopMetal2. See doc/wilson_wiring.py for the resistances.
+# reach the s bus through a via1 array of their own, and the limit's current enters the bus on
+# TopMetal2 over the input unit's and the copy's taps. The bus is Metal2 to TopMetal1, joined by via
+# arrays over its area.
 set landings {}
 foreach item $columns {
     lassign $item unit x
-    if {$unit ne "e"} { lappend landings [expr {$x - 0.98}] }
+    if {$unit ne "e"} { lappend landings [list $unit [expr {$x - 0.98}]] }
 }
-lappend landings [expr {[lindex $chain 0] + 0.02}]
-foreach lx $landings { landing $lx $bottom }
-set busleft [expr {[lindex $landings 0] - 0.5}]
-set busright [expr {[lindex $landings end-1] + 4.46}]
-set buslow [expr {$bottom - 11.0}]
-set bushigh [expr {$bottom - 2.8}]
-rect m6 $busleft $buslow $busright $bushigh
-set feedx [expr {$column(a) - 2.0}]
-set feedwidth 8.0
+lappend landings [list e0 [expr {[lindex $chain 0] + 0.02}]]
+set xs {}
+foreach item $landings {
+    lassign $item unit lx
+    landing $lx $bottom
+    lappend xs $lx
+}
+set xs [lsort -real $xs]
+set busleft [expr {[lindex $xs 0] - 0.5}]
+set busright [expr {[lindex $xs end] + 4.46}]
+set buslow [expr {$bottom - 14.0}]
+set bushigh [expr {$bottom - 3.2}]
+foreach layer {m2 m3 m4 m5 m6} { rect $layer $busleft $buslow $busright $bushigh }
+foreach layer {via2 via3 via4} {
+    rect $layer [expr {$busleft + 0.1}] [expr {$buslow + 0.1}] [expr {$busright - 0.1}] [expr {$bushigh - 0.1}]
+}
+rect via5 [expr {$busleft + 0.5}] [expr {$buslow + 0.5}] [expr {$busright - 0.5}] [expr {$bushigh - 0.5}]
+set feedx [expr {[lindex $chain 0] + 0.02}]
+set feedwidth [expr {$column(a) + 2.98 - $feedx}]
 rect m7 $feedx $track(limit0,s) [expr {$feedx + $feedwidth}] $bushigh
 rect via6 $feedx [expr {$buslow + 0.5}] [expr {$feedx + $feedwidth}] [expr {$bushigh - 0.5}]
+
+# Write the tap geometry for doc/wilson_wiring.py
+set wiring [open $build/wilson_wiring.txt w]
+foreach item $landings {
+    lassign $item unit lx
+    puts $wiring "landing $unit $lx"
+}
+foreach rx $chain { puts $wiring "chain $rx" }
+foreach item $columns {
+    lassign $item unit x ng active
+    puts $wiring "column $unit $x $ng $active"
+}
+foreach name {resistory lowery uppery toptop bottom busleft busright buslow bushigh feedx feedwidth crossleft crossright} {
+    puts $wiring "param $name [set $name]"
+}
+close $wiring
 
 # Drop the feed to each of the limit's s tracks
 foreach row {0 1} {
