@@ -33,7 +33,7 @@ def sheets(kit):
 
 
 def read_geometry(path):
-    geometry = {"landing": {}, "chain": [], "column": {}, "param": {}}
+    geometry = {"landing": {}, "chain": [], "column": {}, "param": {}, "limit": [], "track": {}, "trunk": {}}
     for line in open(path):
         words = line.split()
         if not words:
@@ -46,6 +46,12 @@ def read_geometry(path):
             geometry["column"][words[1]] = float(words[2])
         elif words[0] == "param":
             geometry["param"][words[1]] = float(words[2])
+        elif words[0] == "limit":
+            geometry["limit"].append((words[1],) + tuple(float(w) for w in words[2:6]))
+        elif words[0] == "track":
+            geometry["track"][(words[1], words[2])] = tuple(float(w) for w in words[3:6])
+        elif words[0] == "trunk":
+            geometry["trunk"][words[1]] = tuple(float(w) for w in words[2:5])
     return geometry
 
 
@@ -116,6 +122,83 @@ def chain_ohms(geometry, sheet):
     return parts
 
 
+def heater_path(geometry, sheet):
+    """Drops along the heater path at 1 mW into 100 ohm: supply to the feed, feed to the taps, units to out."""
+    p = geometry["param"]
+    supply = I_OUT + I_UNIT + I_COPY
+    device = supply / len(geometry["limit"])
+    stages = {}
+
+    # Limit: sources stacked up to a TopMetal1 plate per band, fed from the vdd trunk at its left end
+    # (the Metal2 stubs to the vdd tracks run in parallel and are left out); drain strap collected at
+    # its right end, stubs up to the s tracks
+    vdd = []
+    s_side = []
+    trunk_x, trunk_width, trunk_low = geometry["trunk"]["vdd"]
+    by_band = {}
+    for band, x, y, active, finger in geometry["limit"]:
+        by_band.setdefault(band, []).append((x, y, active, finger))
+    for band, devices in by_band.items():
+        devices.sort()
+        y = devices[0][1]
+        plate = y + 6.0 - (y - 2.6)
+        voltage = abs(y + 1.7 - trunk_low) / trunk_width * sheet["m4"] * device * len(devices)
+        voltage += (sheet["via4"] / cuts(trunk_width - 0.2, plate - 0.2)
+                    + sheet["topvia1"] / topvia1_cuts(trunk_width - 1.0, plate - 1.0)) * device * len(devices)
+        position = trunk_x
+        carried = device * len(devices)
+        for x, y, active, finger in devices:
+            centre = x + active / 2
+            voltage += carried * (centre - position) / plate * sheet["tm1"]
+            stack = sum(sheet[via] / cuts(active + 1.5, 1.3) for via in ("via1", "via2", "via3", "via4"))
+            stack += sheet["topvia1"] / topvia1_cuts(active + 0.69, 1.1)
+            vdd.append(voltage + stack * device)
+            position = centre
+            carried -= device
+    for band, x, y, active, finger in geometry["limit"]:
+        s_track, s_width, _ = geometry["track"][(band, "s")]
+        strap = active / 1.0 * sheet["m2"] / 3 + sheet["via1"] / (cuts(0.3, 1.0) * (active // 2.76))
+        rise = (s_track - (y + finger / 2 - 0.5)) / 1.2 * sheet["m2"] + sheet["via2"] / cuts(1.1, s_width - 0.1)
+        run = abs(x + active + 0.75 - (p["feedx"] + p["feedwidth"] / 2)) / s_width * sheet["m3"]
+        s_side.append((strap + rise + run) * device)
+    stages["supply port to the limit's sources (mean)"] = np.mean(vdd)
+    stages["limit's drains to its s tracks (mean)"] = np.mean(s_side)
+    crossing = sum(sheet[via] / cuts(p["feedwidth"] - 0.1, 2.9) for via in ("via3", "via4"))
+    crossing += sheet["topvia1"] / topvia1_cuts(p["feedwidth"] - 0.6, 2.4)
+    crossing += sheet["topvia2"] / max(1, int((p["feedwidth"] - 1.0 + 1.06) / 1.96))
+    feed = (p["buslow"] - geometry["track"][("limit0", "s")][0]) / p["feedwidth"] * sheet["tm2"]
+    onto = sheet["topvia2"] / (int((p["feedwidth"] - 1.0 + 1.06) / 1.96) * int((p["bushigh"] - p["buslow"] - 2.0 + 1.06) / 1.96))
+    stages["s tracks up the TopMetal2 feed onto the bus"] = (crossing / 2 + feed + onto) * supply
+
+    # Output unit: tap, source bar, drain strap, g strap to the output device, its drain to the out track
+    drops, _ = bus_voltages(geometry, sheet)
+    own, stack = landing_ohms(geometry, sheet)
+    stages["bus to an output unit's tap (mean)"] = np.mean([drops[f"b{k}"] for k in range(10)])
+    stages["tap's via1 array and bus stack"] = (own + stack) * I_UNIT
+    head = 0.5 / HEAD * sheet["m1"] + 9.1 / 0.85 * sheet["m1"] / 3
+    stages["resistor head to the source fingers"] = head * I_UNIT
+    drain = 9.7 / 1.0 * sheet["m2"] / 3 + sheet["via1"] / (5 * cuts(0.3, 1.0))
+    strap = (p["uppery"] - 1.2 - (p["lowery"] + 10.0)) / 1.2 * sheet["m2"] + sheet["via1"] / cuts(1.1, 0.7)
+    stages["net g, drain strap and strap to the output device"] = (drain + strap + head) * I_UNIT
+    out_track, out_width, _ = geometry["track"][("upper", "out")]
+    stub = (out_track - (p["uppery"] + 9.5)) / 1.2 * sheet["m2"] + sheet["via2"] / cuts(1.1, out_width - 0.1)
+    stages["output device's drain to the out track"] = (drain + stub) * I_UNIT
+    trunk_x, trunk_width, trunk_low = geometry["trunk"]["out"]
+    xs = sorted(geometry["column"][f"b{k}"] + 9.1 + 0.9 for k in range(10))
+    voltage = 0.0
+    drop = []
+    position = trunk_x
+    carried = I_OUT
+    for x in xs:
+        voltage += carried * (x - position) / out_width * sheet["m3"]
+        drop.append(voltage)
+        position = x
+        carried -= I_UNIT
+    stages["out track to the out trunk (mean)"] = np.mean(drop)
+    stages["out trunk to the out port"] = I_OUT * (out_track - trunk_low) / trunk_width * sheet["m4"]
+    return stages, supply
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--geometry", default="build/layout/wilson_wiring.txt")
@@ -128,6 +211,11 @@ def main():
     table = sheets(kit_values(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), TECH)))
     for corner, sheet in table.items():
         print(f"== {corner}")
+        stages, supply = heater_path(geometry, sheet)
+        print(f"heater path at {I_OUT * 1e3:.2f} mA out ({supply * 1e3:.3f} mA from the supply)")
+        for name, volts in stages.items():
+            print(f"  {name}: {volts * 1e3:.3f} mV")
+        print(f"  total {sum(stages.values()) * 1e3:.3f} mV")
         drops, bus_ohms = bus_voltages(geometry, sheet)
         own, stack = landing_ohms(geometry, sheet)
         print(f"s bus end to end {bus_ohms * 1000:.2f} mohm")

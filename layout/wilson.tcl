@@ -38,7 +38,8 @@ proc trackwidth {owner net} {
 }
 
 proc trunkwidth {net} {
-    if {$net in {out vdd s}} { return 3.0 }
+    if {$net eq "vdd"} { return 6.0 }
+    if {$net in {out s}} { return 3.0 }
     return 0.4
 }
 
@@ -54,12 +55,13 @@ proc band {name y} {
 # Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
 # A heavy device gets a source bar and drain strap wide enough for 1.1 mA and a wide drain stub.
 proc mos {kind w l ng d g s b {heavy 0}} {
-    global band bandy bandtop cursor
+    global band bandy bandtop cursor heavies
     set x [expr {$cursor + 4.3}]
     set y $bandy($band)
     set finger [expr {double($w) / $ng}]
     set pitch [expr {$l + 0.38}]
     set active [expr {$ng * $pitch + 0.3}]
+    if {$heavy} { lappend heavies [list $band $x $y $active $finger] }
     set bar [expr {$heavy ? 1.3 : 0.3}]
     set strap [expr {$heavy ? 0.5 : 0.15}]
     place [format "%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng] $x $y
@@ -71,8 +73,15 @@ proc mos {kind w l ng d g s b {heavy 0}} {
     }
     rect m1 [expr {$x - 1.35}] [expr {$y - 0.8 - $bar}] [expr {$strip + 0.16}] [expr {$y - 0.8}]
     if {$heavy} {
-        rect via1 [expr {$x - 1.35}] [expr {$y - 0.8 - $bar}] [expr {$x - 0.15}] [expr {$y - 0.8}]
-        stub $s [expr {$x - 1.35}] [expr {$y - 0.8 - $bar}] m2 1.2
+        # Stack the source bar up to a TopMetal1 plate along its whole length, because the limit's
+        # gate drive is set by a replica on vdd, and 10 ohm of source wiring took 9% off the limit.
+        set x1 [expr {$strip + 0.16}]
+        set y0 [expr {$y - 0.8 - $bar}]
+        foreach layer {m2 m3 m4 m5} { rect $layer [expr {$x - 1.35}] $y0 $x1 [expr {$y - 0.8}] }
+        foreach layer {via1 via2 via3 via4} { rect $layer [expr {$x - 1.35}] $y0 $x1 [expr {$y - 0.8}] }
+        rect via5 [expr {$x - 0.85}] [expr {$y0 + 0.1}] [expr {$x1 - 0.5}] [expr {$y - 0.9}]
+        rect m6 [expr {$x - 1.35}] [expr {$y0 - 0.5}] $x1 [expr {$y + 6.0}]
+        stub $s [expr {$x - 1.35}] $y0 m2 1.2
     } else {
         rect via1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$x - 1.05}] [expr {$y - 0.8}]
         stub $s [expr {$x - 1.35}] [expr {$y - 1.1}]
@@ -200,6 +209,7 @@ proc landing {x y} {
 }
 
 set stubs {}
+set heavies {}
 set left 10.0
 set y 0.0
 
@@ -412,22 +422,6 @@ set feedwidth [expr {$column(a) + 2.98 - $feedx}]
 rect m7 $feedx $track(limit0,s) [expr {$feedx + $feedwidth}] $bushigh
 rect via6 $feedx [expr {$buslow + 0.5}] [expr {$feedx + $feedwidth}] [expr {$bushigh - 0.5}]
 
-# Write the tap geometry for doc/wilson_wiring.py
-set wiring [open $build/wilson_wiring.txt w]
-foreach item $landings {
-    lassign $item unit lx
-    puts $wiring "landing $unit $lx"
-}
-foreach rx $chain { puts $wiring "chain $rx" }
-foreach item $columns {
-    lassign $item unit x ng active
-    puts $wiring "column $unit $x $ng $active"
-}
-foreach name {resistory lowery uppery toptop bottom busleft busright buslow bushigh feedx feedwidth crossleft crossright} {
-    puts $wiring "param $name [set $name]"
-}
-close $wiring
-
 # Drop the feed to each of the limit's s tracks
 foreach row {0 1} {
     set ty $track(limit$row,s)
@@ -500,6 +494,42 @@ foreach net $nets {
     rect m4 $tx [expr {$low - 2.0}] [expr {$tx + $width}] [expr {$high + max($width, 0.4)}]
     set trunk($net) [list $tx [expr {$low - 2.0}]]
 }
+
+# Join each limit band's TopMetal1 plates and take them to the vdd trunk
+set tx $trunkx(vdd)
+foreach item $heavies {
+    lassign $item owner x y active
+    set low [expr {$y - 2.6}]
+    rect m6 $tx $low [expr {$x + 1.0}] [expr {$y + 6.0}]
+    rect m4 $tx $low [expr {$tx + 6.0}] [expr {max($y + 6.0, [lindex $trunk(vdd) 1] + 1.0)}]
+    rect m5 $tx $low [expr {$tx + 6.0}] [expr {$y + 6.0}]
+    rect via4 [expr {$tx + 0.1}] [expr {$low + 0.1}] [expr {$tx + 5.9}] [expr {$y + 5.9}]
+    rect via5 [expr {$tx + 0.5}] [expr {$low + 0.5}] [expr {$tx + 5.5}] [expr {$y + 5.5}]
+}
+
+# Write the heater path's geometry for doc/wilson_wiring.py
+set wiring [open $build/wilson_wiring.txt w]
+foreach item $landings {
+    lassign $item unit lx
+    puts $wiring "landing $unit $lx"
+}
+foreach rx $chain { puts $wiring "chain $rx" }
+foreach item $columns {
+    lassign $item unit x ng active
+    puts $wiring "column $unit $x $ng $active"
+}
+foreach name {resistory lowery uppery toptop bottom busleft busright buslow bushigh feedx feedwidth crossleft crossright} {
+    puts $wiring "param $name [set $name]"
+}
+foreach item $heavies { puts $wiring "limit $item" }
+foreach key [array names track] {
+    lassign [split $key ,] owner net
+    puts $wiring "track $owner $net $track($key) [trackwidth $owner $net] $bandright($owner)"
+}
+foreach net $nets {
+    puts $wiring "trunk $net $trunkx($net) [trunkwidth $net] [lindex $trunk($net) 1]"
+}
+close $wiring
 
 # Label the ports on their trunks, in the schematic's order
 set order 1
