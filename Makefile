@@ -9,7 +9,7 @@ COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "of no commit")
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails ctamp_gain ctsel wilson_copy
 
-.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring beforeafter mc100 trim_mc
+.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring beforeafter mc100 trim_mc
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -25,16 +25,22 @@ test: setup pytest signoff
 pytest:
 	.ci/timed pytest $(PYTHON) -m pytest -v tests
 
-# Core layout, from the kit's PCells, written by Magic to build/layout/core.gds
+# Drawn blocks, from the kit's PCells, written by Magic to build/layout/BLOCK.gds, one Magic run per block script
 layout:
 	rm -rf build/layout
 	$(PYTHON_EXE) layout/pcells.py build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log
-	test -s build/layout/core.gds
+	for block in core wilson; do \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$block.tcl < /dev/null > build/layout/$$block.log || exit 1; \
+		test -s build/layout/$$block.gds || exit 1; \
+	done
 
 # Quad wiring page and wired quad deck, from the geometry that make layout writes
 quad_wiring: layout
 	$(PYTHON) doc/quad_wiring.py
+
+# Wilson mirror's tap and copy wiring, from the geometry that make layout writes
+wilson_wiring: layout
+	$(PYTHON) doc/wilson_wiring.py
 
 # Verilog-A model, compiled by OpenVAF
 model: build/model/saaflowheater.osdi
