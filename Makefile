@@ -24,12 +24,17 @@ test: setup pytest signoff
 pytest:
 	.ci/timed pytest $(PYTHON) -m pytest -v tests
 
-# Core layout, from the kit's PCells, written by Magic to build/layout/core.gds
+# Drawn blocks, from the kit's PCells, each written by Magic to build/layout/BLOCK.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout
 	$(PYTHON_EXE) layout/pcells.py build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > build/layout/magic.log
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log
 	test -s build/layout/core.gds
+	$(MAGIC) layout/rtrim.tcl < /dev/null > build/layout/magic_rtrim.log
+	test -s build/layout/rtrim.gds
+	$(MAGIC) layout/vtoi.tcl < /dev/null > build/layout/magic_vtoi.log
+	test -s build/layout/vtoi.gds
 
 # Quad wiring page and wired quad deck, from the geometry that make layout writes
 quad_wiring: layout

@@ -1,4 +1,4 @@
-"""Kit PCells of the core, one GDS each under build/layout."""
+"""Kit PCells of the drawn blocks, one GDS each under build/layout."""
 import os
 import shutil
 import sys
@@ -22,6 +22,8 @@ CELLS = {
     "cmim45": ("cmim", {"w": "45u", "l": "45u"}),
     "cmim60": ("cmim", {"w": "60u", "l": "60u"}),
     "cmim26": ("cmim", {"w": "26u", "l": "26u"}),
+    "cmim65": ("cmim", {"w": "65u", "l": "65u"}),
+    "runit": ("rppd", {"w": "1u", "l": "19.2u", "b": 0}),
 }
 
 
@@ -29,13 +31,16 @@ def mos_name(kind, width, length, fingers):
     return f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
 
 
-# (kind, w in um, l in um, ng), one per distinct size that layout/core.tcl places
+# (kind, w in um, l in um, ng), one per distinct size that the block scripts place
 MOS = [
     ("nmos", 10, 1, 1), ("nmos", 2.5, 2, 1), ("nmos", 20, 2, 1), ("nmos", 60, 0.5, 6),
     ("nmos", 40, 0.5, 4), ("nmos", 400, 0.5, 40), ("nmos", 1, 2.5, 1), ("nmos", 1, 6, 1), ("nmos", 1.5, 6, 1),
     ("nmos", 4, 4, 1), ("nmos", 25, 12, 1), ("nmos", 0.5, 2, 1),
     ("pmos", 20, 0.5, 2), ("pmos", 10, 2, 1), ("pmos", 5, 2, 1), ("pmos", 2.5, 2, 1),
     ("pmos", 15, 8, 1), ("pmos", 20, 6, 1),
+    ("nmos", 32, 0.45, 8), ("nmos", 16, 0.45, 4), ("nmos", 8, 0.45, 2), ("nmos", 4, 0.45, 1), ("nmos", 2, 0.45, 1),
+    ("pmos", 125, 4, 5), ("nmos", 160, 20, 8), ("nmos", 80, 20, 4), ("nmos", 20, 1, 1), ("pmos", 80, 8, 4),
+    ("pmos", 20, 1, 1), ("nmos", 50, 1, 2), ("nmos", 100, 1, 4), ("pmos", 500, 2, 10), ("pmos", 200, 1, 4),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"

@@ -1,0 +1,282 @@
+# R_REF layout
+
+set build build/layout
+set ports {x vss trim4 trim3 trim2 trim1 trim0}
+set nets [concat $ports {sw4 sw3 sw2 sw1 sw0}]
+
+# Read the kit's cells
+gds readonly true
+gds rescale false
+foreach file [lsort [glob $build/*.gds]] {
+    if {[file tail $file] ni {core.gds rtrim.gds vtoi.gds}} { gds read $file }
+}
+load rtrim
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent $x $y
+}
+
+# Note a stub, the vertical wire from a terminal up to its net's track above the band
+proc stub {net x y {layer m2} {width 0.3}} {
+    global band stubs
+    lappend stubs [list $band $net $x $y $layer $width]
+}
+
+# Width of a net's track and trunk, wide for the nets that carry R_REF's current
+proc trackwidth {net} {
+    if {$net in {x vss}} { return 1.2 }
+    return 0.4
+}
+
+proc trunkwidth {net} {
+    if {$net in {x vss}} { return 3.0 }
+    return 0.4
+}
+
+# Start a band of devices, whose channel of tracks lies above it
+proc band {name y} {
+    global band bandy bandtop cursor arrayx
+    set band $name
+    set bandy($name) $y
+    set bandtop $y
+    set cursor $arrayx
+}
+
+# Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
+proc mos {kind w l ng d g s b} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 4.3}]
+    set y $bandy($band)
+    set finger [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    set active [expr {$ng * $pitch + 0.3}]
+    place [format "%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng] $x $y
+
+    # Strap the sources
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect m1 $strip [expr {$y - 0.8}] [expr {$strip + 0.16}] [expr {$y + 0.05}]
+    }
+    rect m1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$strip + 0.16}] [expr {$y - 0.8}]
+    rect via1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$x - 1.05}] [expr {$y - 0.8}]
+    stub $s [expr {$x - 1.35}] [expr {$y - 1.1}]
+
+    # Strap the drains
+    set middle [expr {$y + $finger / 2.0}]
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect via1 [expr {$strip - 0.07}] [expr {$middle - 0.15}] [expr {$strip + 0.23}] [expr {$middle + 0.15}]
+    }
+    rect m2 [expr {$x + $pitch}] [expr {$middle - 0.15}] [expr {$x + $active + 1.35}] [expr {$middle + 0.15}]
+    stub $d [expr {$x + $active + 1.05}] [expr {$middle - 0.15}]
+
+    # Contact the gates on a poly bar above the fingers
+    set top [expr {$y + $finger}]
+    for {set k 0} {$k < $ng} {incr k} {
+        set gate [expr {$x + 0.34 + $k * $pitch}]
+        set centre [expr {$gate + $l / 2.0}]
+        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
+        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
+        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
+    }
+    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
+    set centre [expr {$x + $active / 2.0}]
+    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
+    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
+    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
+    rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
+    stub $g [expr {$centre - 0.15}] [expr {$top + 0.7}]
+
+    # Tie the body
+    place ptap [expr {$x - 4.0}] $y
+    rect via1 [expr {$x - 3.65}] [expr {$y + 1.85}] [expr {$x - 3.35}] [expr {$y + 2.15}]
+    stub $b [expr {$x - 3.65}] [expr {$y + 1.85}]
+
+    set bandtop [expr {max($bandtop, $y + max($finger, 4.0) + 1.1)}]
+    set cursor [expr {$x + $active + 4.15}]
+}
+
+# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
+proc channel {} {
+    global band bandtop stubs nets track bandright
+    set used {}
+    set right 0
+    foreach item $stubs {
+        lassign $item owner net x y layer width
+        if {$owner eq $band} {
+            if {$net ni $used} { lappend used $net }
+            set right [expr {max($right, $x + $width + 0.7)}]
+        }
+    }
+    set y [expr {$bandtop + 1.5}]
+    foreach net $nets {
+        if {$net in $used} {
+            set track($band,$net) $y
+            set y [expr {$y + [trackwidth $net] + 0.6}]
+        }
+    }
+    set bandright($band) $right
+    return [expr {$y + 0.5}]
+}
+
+# Unit array
+# Every resistor is a string of the unit runit (rppd, 1 um x 19.2 um), two of which make R1 in vtoi.
+# The strings run through the array's cells in turn, left to right in even rows and back in odd ones,
+# so that the short strings, which carry most of the current, fill row 0 next to the ports, leg2 row 1, leg1
+# rows 2 and 3, and leg0 (240 units) rows 4 to 7. A row ends in a dummy unit on each side, and the two spare
+# cells of row 0 are dummies too, each shorted to vss.
+set columns 60
+set rows 8
+set unitpitch 1.75
+set strings {{main_a x vss 3} {main_b x vss 10} {leg4 x sw4 15} {leg3 x sw3 30} {spare vss vss 2}
+    {leg2 x sw2 60} {leg1 x sw1 120} {leg0 x sw0 240}}
+set arrayx 2.0
+set stubs {}
+set y 1.0
+
+# Unit heads, above and below the body, as metal1 rectangles relative to the unit's origin
+array set head {bottom {0.02 -0.43 0.98 -0.13} top {0.02 19.33 0.98 19.63}}
+
+proc unitx {column} {
+    global arrayx unitpitch
+    return [expr {$arrayx + ($column + 1) * $unitpitch}]
+}
+
+proc headbox {column y side} {
+    global head
+    lassign $head($side) x0 y0 x1 y1
+    set ux [unitx $column]
+    return [list [expr {$ux + $x0}] [expr {$y + $y0}] [expr {$ux + $x1}] [expr {$y + $y1}]]
+}
+
+# Take a net from a unit's head up to its track, through two vias on the head's middle
+proc headstub {net column y side} {
+    lassign [headbox $column $y $side] x0 y0 x1 y1
+    rect via1 [expr {$x0 + 0.08}] $y0 [expr {$x1 - 0.08}] $y1
+    stub $net [expr {$x0 + 0.08}] $y0 m2 0.8
+}
+
+proc opposite {side} {
+    if {$side eq "bottom"} { return top } else { return bottom }
+}
+
+# Map the cells to strings in turn
+set cells {}
+foreach item $strings {
+    lassign $item name first last count
+    for {set k 0} {$k < $count} {incr k} {
+        if {$name eq "spare"} { lappend cells {} } else { lappend cells [list $name $k $count $first $last] }
+    }
+}
+
+set index 0
+for {set row 0} {$row < $rows} {incr row} {
+    band row$row $y
+    set rowy($row) $y
+
+    # Place the row and its dummies
+    for {set column -1} {$column <= $columns} {incr column} {
+        place runit [unitx $column] $y
+    }
+    foreach column [list -1 $columns] {
+        lassign [headbox $column $y bottom] x0 y0 x1 y1
+        rect m1 [expr {$x0 + 0.33}] $y0 [expr {$x1 - 0.33}] [expr {$y + 19.63}]
+        headstub vss $column $y top
+    }
+
+    # Join each unit to the one before it in its string
+    for {set step 0} {$step < $columns} {incr step} {
+        set column [expr {$row % 2 == 0 ? $step : $columns - 1 - $step}]
+        set cell [lindex $cells $index]
+        incr index
+        if {$cell eq ""} {
+            lassign [headbox $column $y bottom] x0 y0 x1 y1
+            rect m1 [expr {$x0 + 0.33}] $y0 [expr {$x1 - 0.33}] [expr {$y + 19.63}]
+            headstub vss $column $y top
+            continue
+        }
+        lassign $cell name k count first last
+        if {$k == 0} {
+            set entry bottom
+            headstub $first $column $y $entry
+        } elseif {$previous(row) == $row} {
+            set entry $previous(exit)
+            lassign [headbox $previous(column) $y $entry] a0 b0 a1 b1
+            lassign [headbox $column $y $entry] c0 d0 c1 d1
+            rect m1 [expr {min($a0, $c0)}] $b0 [expr {max($a1, $c1)}] $b1
+        } else {
+            # Climb from the last unit of the row below, over that unit on metal2
+            set entry bottom
+            lassign [headbox $column $previous(y) $previous(exit)] a0 b0 a1 b1
+            lassign [headbox $column $y bottom] c0 d0 c1 d1
+            rect via1 [expr {$a0 + 0.08}] $b0 [expr {$a1 - 0.08}] $b1
+            rect via1 [expr {$c0 + 0.08}] $d0 [expr {$c1 - 0.08}] $d1
+            rect m2 [expr {$a0 + 0.08}] $b0 [expr {$a1 - 0.08}] $d1
+        }
+        set exit [opposite $entry]
+        if {$k == $count - 1} { headstub $last $column $y $exit }
+        array set previous [list row $row column $column y $y exit $exit]
+    }
+    set bandtop [expr {$y + 19.81}]
+    set y [expr {[channel] + 1.5}]
+}
+
+# Place the leg switches, widths scaled with the leg conductances
+band switches [expr {$y + 2.0}]
+mos nmos 32 0.45 8 sw4 trim4 vss vss
+mos nmos 16 0.45 4 sw3 trim3 vss vss
+mos nmos 8 0.45 2 sw2 trim2 vss vss
+mos nmos 4 0.45 1 sw1 trim1 vss vss
+mos nmos 2 0.45 1 sw0 trim0 vss vss
+set y [channel]
+
+# Run every stub up to its track
+foreach item $stubs {
+    lassign $item owner net x y0 layer width
+    set ty $track($owner,$net)
+    set top [expr {$ty + [trackwidth $net] - 0.05}]
+    rect m2 $x $y0 [expr {$x + $width}] $top
+    rect via2 $x [expr {$ty + 0.05}] [expr {$x + $width}] $top
+}
+
+# Join each net's tracks by a metal4 trunk of its own along the left side
+set tx 0.0
+foreach net $nets { set tx [expr {$tx - [trunkwidth $net] - 0.6}] }
+set tx [expr {$tx - 1.0}]
+foreach net $nets {
+    set tw [trunkwidth $net]
+    set low {}
+    set high {}
+    foreach key [array names track *,$net] {
+        set owner [lindex [split $key ,] 0]
+        set ty $track($key)
+        set top [expr {$ty + [trackwidth $net]}]
+        rect m3 $tx $ty $bandright($owner) $top
+        rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + $tw - 0.05}] [expr {$top - 0.05}]
+        if {$low eq "" || $ty < $low} { set low $ty }
+        if {$high eq "" || $ty > $high} { set high $ty }
+    }
+    rect m4 $tx [expr {$low - 2.0}] [expr {$tx + $tw}] [expr {$high + [trackwidth $net]}]
+    set trunk($net) [list $tx [expr {$low - 2.0}] $tw]
+    set tx [expr {$tx + $tw + 0.6}]
+}
+
+# Label the ports at the foot of their trunks, in the schematic's order
+set order 1
+foreach net $ports {
+    lassign $trunk($net) tx ty tw
+    box values $tx $ty [expr {$tx + $tw}] [expr {$ty + 1.0}]
+    label $net c metal4
+    port make $order
+    incr order
+}
+
+select top cell
+puts "rtrim size [box size]"
+gds write $build/rtrim.gds
+quit -noprompt
