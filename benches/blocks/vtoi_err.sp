@@ -1,4 +1,4 @@
-V-to-I error and linearity
+* V-to-I error and linearity
 .include benches/lib/sources.spice
 .option method=gear reltol=1e-5
 
@@ -16,10 +16,11 @@ vmeas vdd vdd_dut 0
 xdut vdd_dut 0 vctrl i1 gate gate vbn vbp vtoi
 vi1 i1 0 1.8
 
-* R1 reference, same rppd unit, biased at V(vctrl)
+* R1 reference, two of the same rppd units, biased at V(vctrl)
 evref rref 0 vctrl 0 1
 vrref rref rtop 0
-xr_ref rtop 0 0 rppd w=1u l=38.65u
+xr_ref1 rtop rmid 0 rppd w=1u l=19.2u
+xr_ref2 rmid 0 0 rppd w=1u l=19.2u
 
 .control
 * operating point at 1 V
