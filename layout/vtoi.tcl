@@ -27,6 +27,17 @@ proc stub {net x y {layer m2} {width 0.3}} {
     lappend stubs [list $band $net $x $y $layer $width]
 }
 
+# Width of a net's track and trunk, wide for the nets that carry I1 through R1
+proc trackwidth {net} {
+    if {$net in {f vss}} { return 1.2 }
+    return 0.4
+}
+
+proc trunkwidth {net} {
+    if {$net in {f vss}} { return 3.0 }
+    return 0.4
+}
+
 # Start a band of devices, whose channel of tracks lies above it
 proc band {name y} {
     global band bandy bandtop cursor arrayx
@@ -142,7 +153,7 @@ proc channel {} {
     foreach net $nets {
         if {$net in $used} {
             set track($band,$net) $y
-            set y [expr {$y + 1.0}]
+            set y [expr {$y + [trackwidth $net] + 0.6}]
         }
     }
     set bandright($band) $right
@@ -165,12 +176,11 @@ proc headbox {column y side} {
     return [list [expr {$ux + $x0}] [expr {$y + $y0}] [expr {$ux + $x1}] [expr {$y + $y1}]]
 }
 
-# Take a net from a unit's head up to its track, through a via on the head's middle
+# Take a net from a unit's head up to its track, through two vias on the head's middle
 proc headstub {net column y side} {
     lassign [headbox $column $y $side] x0 y0 x1 y1
-    set centre [expr {($x0 + $x1) / 2.0}]
-    rect via1 [expr {$centre - 0.15}] $y0 [expr {$centre + 0.15}] $y1
-    stub $net [expr {$centre - 0.15}] $y0
+    rect via1 [expr {$x0 + 0.08}] $y0 [expr {$x1 - 0.08}] $y1
+    stub $net [expr {$x0 + 0.08}] $y0 m2 0.8
 }
 
 # Short a dummy unit and tie it to vss
@@ -185,8 +195,8 @@ set stubs {}
 set y 1.0
 
 # Place the resistors in one row of rtrim's rppd unit, each a string of units joined on metal1
-# R1 (two units) sits between the cascode and load strings, with a dummy unit at each end of the row.
-set strings {{cg ncg vss 52} {load pa pb 15} {r1 f vss 2} {bias vcn nb 13}}
+# R1 (two units) sits at the row's left end, next to the f and vss trunks, with a dummy unit on its left.
+set strings {{r1 f vss 2} {load pa pb 15} {bias vcn nb 13} {cg ncg vss 52}}
 band resistors $y
 set column 0
 foreach item $strings {
@@ -268,8 +278,9 @@ foreach item $stubs {
     set ty $track($owner,$net)
     switch $layer {
         m2 {
-            rect m2 $x $y0 [expr {$x + $width}] [expr {$ty + 0.35}]
-            rect via2 $x [expr {$ty + 0.05}] [expr {$x + 0.3}] [expr {$ty + 0.35}]
+            set top [expr {$ty + [trackwidth $net] - 0.05}]
+            rect m2 $x $y0 [expr {$x + $width}] $top
+            rect via2 $x [expr {$ty + 0.05}] [expr {$x + $width}] $top
         }
         m5 {
             rect m5 $x $y0 [expr {$x + 1.2}] [expr {$ty + 0.4}]
@@ -290,10 +301,11 @@ foreach item $stubs {
 
 # Join each net's tracks by a metal4 trunk of its own along the left side
 # vbn reaches no device here, so its port is a bare stretch of trunk.
-set trunkx [expr {-[llength $nets] - 2.0}]
-set index 0
+set tx 0.0
+foreach net $nets { set tx [expr {$tx - [trunkwidth $net] - 0.6}] }
+set tx [expr {$tx - 1.0}]
 foreach net $nets {
-    set tx [expr {$trunkx + $index}]
+    set tw [trunkwidth $net]
     set low 0.0
     set high 0.0
     set keys [array names track *,$net]
@@ -304,21 +316,22 @@ foreach net $nets {
     foreach key $keys {
         set owner [lindex [split $key ,] 0]
         set ty $track($key)
-        rect m3 $tx $ty $bandright($owner) [expr {$ty + 0.4}]
-        rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + 0.35}] [expr {$ty + 0.35}]
+        set top [expr {$ty + [trackwidth $net]}]
+        rect m3 $tx $ty $bandright($owner) $top
+        rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + $tw - 0.05}] [expr {$top - 0.05}]
         if {$low eq "" || $ty < $low} { set low $ty }
         if {$high eq "" || $ty > $high} { set high $ty }
     }
-    rect m4 $tx [expr {$low - 2.0}] [expr {$tx + 0.4}] [expr {$high + 0.4}]
-    set trunk($net) [list $tx [expr {$low - 2.0}]]
-    incr index
+    rect m4 $tx [expr {$low - 2.0}] [expr {$tx + $tw}] [expr {$high + [trackwidth $net]}]
+    set trunk($net) [list $tx [expr {$low - 2.0}] $tw]
+    set tx [expr {$tx + $tw + 0.6}]
 }
 
-# Label the ports on their trunks, in the schematic's order
+# Label the ports at the foot of their trunks, in the schematic's order
 set order 1
 foreach net $ports {
-    lassign $trunk($net) tx ty
-    box values $tx $ty [expr {$tx + 0.4}] [expr {$ty + 1.0}]
+    lassign $trunk($net) tx ty tw
+    box values $tx $ty [expr {$tx + $tw}] [expr {$ty + 1.0}]
     label $net c metal4
     port make $order
     incr order
