@@ -125,11 +125,16 @@ proc channel {} {
 }
 
 # Unit array
-# Every resistor is a string of the unit runit (rppd, 1 um x 19.2 um), two of which make R1 in vtoi.
+# Every resistor is a whole number of the unit runit (rppd, 1 um x 19.2 um) in series, and two units make R1
+# in vtoi. The main resistor is a string of 3 units in parallel with one of 10 (30/13 units), and the legs
+# are 15, 30, 60, 120 and 240 units, so that code 16 gives exactly two units and no leg has a remainder.
 # The strings run through the array's cells in turn, left to right in even rows and back in odd ones,
 # so that the short strings, which carry most of the current, fill row 0 next to the ports, leg2 row 1, leg1
-# rows 2 and 3, and leg0 (240 units) rows 4 to 7. A row ends in a dummy unit on each side, and the two spare
-# cells of row 0 are dummies too, each shorted to vss.
+# rows 2 and 3, and leg0 rows 4 to 7. A row ends in a dummy unit on each side, and the two spare cells of
+# row 0 are dummies too, each shorted to vss.
+# The wiring and vias add about 20 ohm to the 3-unit string and 22 ohm to R1 at 27 C (0.12% of R_REF at code
+# 16 against 0.22% of R1), which the trim takes out. Metal and vias rise about 3500 ppm/K against rppd's
+# 170 ppm/K, so the ratio moves a further 0.03% by 105 C at wcs.
 set columns 60
 set rows 8
 set unitpitch 1.75
