@@ -232,19 +232,19 @@ foreach side {a b b a a b b a} {
 mos pmos 10 2 1 tail vbp vdd vdd
 set y [channel]
 
-# Place the fold sinks, their cascodes and the cascode bias
+# Place the fold sinks
 band sinks [expr {$y + 2.0}]
 mos nmos 160 20 8 fold1 nb vss vss
 mos nmos 160 20 8 fold2 nb vss vss
+set y [channel]
+
+# Place the fold cascodes with their bias, and the cascode load
+band load [expr {$y + 2.0}]
 mos nmos 80 20 4 nrep nb vss vss
 mos nmos 20 1 1 nb vcn nrep vss
 mos nmos 20 1 1 pb vcn fold1 vss
 mos nmos 20 1 1 drv vcn fold2 vss
 mos pmos 5 2 1 vcn vbp vdd vdd
-set y [channel]
-
-# Place the cascode load
-band load [expr {$y + 2.0}]
 mos pmos 80 8 4 pm1 pa vdd vdd
 mos pmos 20 1 1 pa pb pm1 vdd
 mos pmos 80 8 4 pm2 pa vdd vdd
