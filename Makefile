@@ -25,12 +25,14 @@ test: setup pytest signoff
 pytest:
 	.ci/timed pytest $(PYTHON) -m pytest -v tests
 
-# Drawn blocks, from the kit's PCells, written by Magic to build/layout/BLOCK.gds, one Magic run per block script
+# Drawn blocks, from the kit's PCells, each written by Magic to build/layout/BLOCK.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := core wilson rtrim vtoi
 layout:
 	rm -rf build/layout
 	$(PYTHON_EXE) layout/pcells.py build/layout
-	for block in core wilson; do \
-		magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$block.tcl < /dev/null > build/layout/$$block.log || exit 1; \
+	for block in $(DRAWN); do \
+		$(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log || exit 1; \
 		test -s build/layout/$$block.gds || exit 1; \
 	done
 

@@ -26,6 +26,8 @@ CELLS = {
     "cmim36p5": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "rppd_w4_l9p5": ("rppd", {"w": "4u", "l": "9.5u", "b": 0}),
     "rppd_w0p5_l200": ("rppd", {"w": "0.5u", "l": "200u", "b": 0}),
+    "cmim65": ("cmim", {"w": "65u", "l": "65u"}),
+    "runit": ("rppd", {"w": "1u", "l": "19.2u", "b": 0}),
 }
 
 
@@ -33,7 +35,7 @@ def mos_name(kind, width, length, fingers):
     return f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
 
 
-# (kind, w in um, l in um, ng), one per distinct size that layout/core.tcl or layout/wilson.tcl places
+# (kind, w in um, l in um, ng), one per distinct size that the block scripts place
 MOS = [
     ("nmos", 10, 1, 1), ("nmos", 2.5, 2, 1), ("nmos", 20, 2, 1), ("nmos", 60, 0.5, 6),
     ("nmos", 40, 0.5, 4), ("nmos", 400, 0.5, 40), ("nmos", 1, 2.5, 1), ("nmos", 1, 6, 1), ("nmos", 1.5, 6, 1),
@@ -42,6 +44,9 @@ MOS = [
     ("pmos", 15, 8, 1), ("pmos", 20, 6, 1),
     ("nmos", 5, 2, 1), ("nmos", 20, 2, 2), ("pmos", 8, 1, 1), ("pmos", 8, 2, 1),
     ("pmos", 200, 0.5, 10), ("pmos", 20, 0.5, 1), ("pmos", 800, 1, 100),
+    ("nmos", 32, 0.45, 8), ("nmos", 16, 0.45, 4), ("nmos", 8, 0.45, 2), ("nmos", 4, 0.45, 1), ("nmos", 2, 0.45, 1),
+    ("pmos", 125, 4, 5), ("nmos", 160, 20, 8), ("nmos", 80, 20, 4), ("nmos", 20, 1, 1), ("pmos", 80, 8, 4),
+    ("pmos", 20, 1, 1), ("nmos", 50, 1, 2), ("nmos", 100, 1, 4), ("pmos", 500, 2, 10), ("pmos", 200, 1, 4),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"
