@@ -34,7 +34,7 @@ that case C1 asks for comes from the production trim procedure.
    * - R3
      - A part at -12% cannot be reached by a series trim of R_REF in steps of 1% or less.
      - risks power_1mw, match_50uw
-     - R_REF trims its conductance, G(c) = G(16) (1 + (c - 16) d), d = 0.84%, so the power falls as the code
+     - R_REF trims its conductance, G(c) = G(16) (1 + (c - 16) d), d = 1/120 (0.833%), so the power falls as the code
        rises (case C2 below).
      - trim: span_pct = 26.70%, step_max_pct = 0.960%. tests/test_trim.py: parts at +8% and -12% end within half
        a step.

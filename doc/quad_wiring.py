@@ -34,6 +34,10 @@ LAYERS = {"metal1": "m1", "metal2": "m2", "metal3": "m3", "metal4": "m4", "metal
 VIAS = {"via1": "via1", "via2": "via2", "via3": "via3", "via4": "via4", "via5": "topvia1", "via6": "topvia2"}
 TECH = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 
+# Metal temperature coefficients about T0 = 300 K, from the kit's process specification, section 2.13
+TEMPCO = {"m1": 3400e-6, "m2": 3500e-6, "m3": 3500e-6, "m4": 3500e-6, "m5": 3500e-6, "tm1": 3700e-6, "tm2": 3800e-6}
+HOT = 105.0
+
 
 def kit_values(path):
     """Sheet (ohm/sq) and via (ohm per cut) resistances at typical and high (wcs) from the Magic tech."""
@@ -60,6 +64,14 @@ def kit_values(path):
         if missing:
             raise SystemExit(f"quad_wiring: {path} gives no {corner} value for {sorted(missing)}")
     return values
+
+
+def sheets(kit):
+    """Sheet and via resistance at typical and at wcs, 105 C (vias at their wcs value)."""
+    table = {"typ": dict(kit["typ"]), "wcs_hot": dict(kit["wcs"])}
+    for layer, tempco in TEMPCO.items():
+        table["wcs_hot"][layer] = kit["wcs"][layer] * (1 + tempco * (HOT + 273.15 - 300.0))
+    return table
 
 
 def cuts(width, height, size=0.19, border=0.005, space=None):
@@ -358,7 +370,9 @@ def main():
     global KIT
     tech = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), TECH)
     print(f"quad_wiring: kit values from {tech}", flush=True)
+    # Take the worst pairing that a corner or crossing reaches, wcs sheets at 105 C
     KIT = kit_values(tech)
+    KIT["wcs"] = sheets(KIT)["wcs_hot"]
     print(f"quad_wiring: geometry from {arguments.geometry}", flush=True)
     geometry = read_geometry(arguments.geometry)
     nets, terminals = build(geometry)
@@ -490,7 +504,13 @@ def write_doc(path, param, geometry, kit_rows, resistance_rows, loop_rows, worst
         "(hrhc),(hrlc) for wcs). Via resistance is per cut. The typical values agree with",
         "libs.tech/parasitics/itf/sg13g2_typ.itf.",
         "",
-        *table(kit_rows, ["Layer", "Typical", "wcs"]),
+        "The wcs column is taken at 105 C, the worst pairing that a corner or crossing reaches. The kit's",
+        "process specification (SG13G2_os_process_spec.pdf, section 2.13) gives the metals' temperature",
+        "coefficients about T0 = 300 K: 3400 ppm/K for Metal1, 3500 ppm/K for Metal2 to Metal5, 3700 ppm/K for",
+        "TopMetal1 and 3800 ppm/K for TopMetal2. A Metal3 sheet at 105 C is therefore 27% above its 27 C value.",
+        "Vias are kept at their wcs values.",
+        "",
+        *table(kit_rows, ["Layer", "Typical", "wcs 105 C"]),
         "",
         "Cut counts follow Magic's squares-grid rules for each via area (0.19 um cuts at 0.41 um pitch, 0.48 um",
         "in areas of 1.42 um or more, TopVia1 0.42 um at 0.84 um). They were checked against the cuts in",
@@ -511,9 +531,9 @@ def write_doc(path, param, geometry, kit_rows, resistance_rows, loop_rows, worst
         "bound of the current gain.",
         "",
         *table(resistance_rows, ["Device", "Terminal", "Net", "Unit", "Strap", "Crossing", "Spine",
-                                 "Typical", "wcs", "I (uA)", "Drop typ (uV)", "Drop wcs (uV)"]),
+                                 "Typical", "wcs 105 C", "I (uA)", "Drop typ (uV)", "Drop wcs (uV)"]),
         "",
-        f"The largest resistance at wcs is {1000 * worst:.1f} mohm, against the budget of 200 mohm per device.",
+        f"The largest resistance at wcs and 105 C is {1000 * worst:.1f} mohm, against the budget of 200 mohm per device.",
         "",
         "Loop error",
         "----------",
@@ -523,7 +543,7 @@ def write_doc(path, param, geometry, kit_rows, resistance_rows, loop_rows, worst
         "at once. Drops shared by both sides of the loop cancel. The product error is that sum over the thermal",
         "voltage at 27 C.",
         "",
-        *table(loop_rows, ["Point", "I_out (uA)", "Typ (uV)", "Typ (%)", "wcs (uV)", "wcs (%)"]),
+        *table(loop_rows, ["Point", "I_out (uA)", "Typ (uV)", "Typ (%)", "wcs 105 C (uV)", "wcs 105 C (%)"]),
         "",
         "Simulation",
         "----------",
@@ -531,9 +551,8 @@ def write_doc(path, param, geometry, kit_rows, resistance_rows, loop_rows, worst
         "benches/lib/tlmult_wired.spice is generated with this page. It holds the quad with a resistor for each",
         "row's emitter and base (the mean of its eight units' stubs and strap runs), each crossing and each spine",
         "segment, and the quad's servos and cascodes from blocks/tlmult.spice. The values are those of the",
-        "table above. The parameter wire_wcs selects the wcs values wherever the kit's resistors are off",
-        "typical, which is at ss_cold and ff_hot. At ff_hot the wcs values stand in for the rise of the",
-        "wiring's resistance at 105 C, for which the kit gives no coefficient. The bench mult_wired",
+        "table above. The parameter wire_wcs selects the wcs values at 105 C wherever the kit's resistors are",
+        "off typical, which is at ss_cold and ff_hot. The bench mult_wired",
         "(benches/mult_wired.sp, in signoff/saaflowheater.toml) runs the mult sweep and the 1 mW point on it,",
         "against 1%. A row lumps the shared part of its strap into each device's resistor, which overstates",
         "the loop error slightly.",

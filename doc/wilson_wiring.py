@@ -6,11 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from quad_wiring import TECH, cuts, kit_values, topvia1_cuts  # noqa: E402
-
-# Metal temperature coefficients about T0 = 300 K, from the kit's process specification, section 2.13
-TEMPCO = {"m1": 3400e-6, "m2": 3500e-6, "m3": 3500e-6, "m4": 3500e-6, "m5": 3500e-6, "tm1": 3700e-6, "tm2": 3800e-6}
-HOT = 105.0
+from quad_wiring import TECH, cuts, kit_values, sheets, topvia1_cuts  # noqa: E402
 
 # Operating point: 1 mW into 100 ohm, and the unit and copy currents it gives
 I_OUT = 3.16e-3
@@ -22,14 +18,6 @@ COPY_OHMS = 10 * UNIT_OHMS
 # Cell geometry of the parts the script places: rppd w = 4 um heads, source bar of a unit
 HEAD = 3.96
 ARRAY = 3.36
-
-
-def sheets(kit):
-    """Sheet and via resistance at typical and at wcs, 105 C (vias at their wcs value)."""
-    table = {"typ": dict(kit["typ"]), "wcs_hot": dict(kit["wcs"])}
-    for layer, tempco in TEMPCO.items():
-        table["wcs_hot"][layer] = kit["wcs"][layer] * (1 + tempco * (HOT + 273.15 - 300.0))
-    return table
 
 
 def read_geometry(path):

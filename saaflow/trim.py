@@ -13,7 +13,7 @@ class MeasurementError(ValueError):
 class TrimLaw:
     """R_REF conductance G(c) = G(16) (1 + (c - 16) step): the power falls as the code rises."""
 
-    step: float = 0.0084
+    step: float = 1 / 120
     default: int = 16
     codes: int = 32
 

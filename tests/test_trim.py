@@ -23,8 +23,8 @@ def test_known_parts_end_within_half_a_step(error_pct, code):
 
 
 def test_power_falls_as_the_code_rises():
-    assert LAW.factor(0) == pytest.approx(1.155, abs=0.001)
-    assert LAW.factor(31) == pytest.approx(0.888, abs=0.001)
+    assert LAW.factor(0) == pytest.approx(1.154, abs=0.001)
+    assert LAW.factor(31) == pytest.approx(0.889, abs=0.001)
     assert LAW.code_for(8.0, 16) > 16 > LAW.code_for(-8.0, 16)
 
 

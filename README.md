@@ -276,8 +276,8 @@ benches were stepped. Each of opcheck and mc100 names the commit that it ran.
 ## Trim
 
 Trim each part once, at 27 C and 3.3 V, at 1 mW into 1 kohm. The conductance of R_REF follows
-G(c) = G(16) (1 + (c - 16) d) with d = 0.84%, so the power falls as the code rises, from 1.155 P(16) at code 0 to
-0.888 P(16) at code 31. `saaflow.trim.trim` is the procedure: it measures the power error at code 16, sets
+G(c) = G(16) (1 + (c - 16) d) with d = 1/120 (0.833%), so the power falls as the code rises, from 1.154 P(16) at code 0 to
+0.889 P(16) at code 31. `saaflow.trim.trim` is the procedure: it measures the power error at code 16, sets
 c = 16 + e / d, measures again, and steps once more if the error is still above half a step. It takes the
 measurement as a callable, so the same function serves the benches and a tester.
 
