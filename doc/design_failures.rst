@@ -170,6 +170,37 @@ Two layout builds at once
    Four runs of ``pcells.py`` at once failed twice in four. The script now gives the library a temporary
    folder of its own; six runs at once then all passed.
 
+Block layouts
+-------------
+
+Wilson copy short of its ratio
+   The first drawn Wilson mirror's 1:100 copy ran 1.1% short of its ratio, because the copy's source chain
+   and the units' taps shared via stacks that carried the heater current. Each unit and the copy chain now
+   reach the s bus through a via1 array of their own, the bus is Metal2 to TopMetal1 fed on TopMetal2 over
+   the input unit's and the copy's taps, and the chain starts at the feed. doc/wilson_wiring.py works out
+   what is left, and the wilson_wired row simulates it.
+
+Current limit lowered by its own source wiring
+   With the limit's 400 fingers fed through about 10 ohm of source wiring, the shorted-heater limit fell
+   from 3.997 mA to 3.636 mA, 9% down. The four limit devices now take their sources on TopMetal1 plates
+   fed from a 6 um vdd trunk.
+
+Latch-up ties too far apart
+   The first drawn Wilson mirror, R_REF and V-to-I converter failed rule LU.a, which bounds the distance from
+   any active area to its well or substrate tie. The Wilson mirror now has ntap strips along its PMOS bands,
+   and the resistor and device rows of rtrim and vtoi have a tie every 8 um.
+
+R1 on narrow wiring
+   R1 is only two rppd units, so its first wiring on narrow metal added about 130 ohm, 1.3% of 10 kohm,
+   which R_REF's wider nets did not share. Its heads now reach wide tracks, for 21.8 ohm.
+
+Extracted R_REF too slow
+   R_REF drawn from 478 rppd units extracts to about 500 nodes and 4,300 coupling capacitors. ngspice's
+   default sparse solver ran the R_REF bench about 20 times slower on it than on the schematic. Every
+   configuration that simulates the extracted R_REF now sets the klu option, with which the power bench
+   of the whole driver at typical took 250 CPU-s with R_REF, the Wilson mirror and the V-to-I converter
+   extracted, against about 146 CPU-s a corner on their schematics in the run of 1931514.
+
 Whole driver
 ------------
 

@@ -113,7 +113,7 @@ geometry that layout/core.tcl writes, `make quad_wiring`) works out each device'
 0.103 ohm of emitter and 0.140 ohm of base wiring at wcs, against a budget of 0.2 ohm. The mult_wired bench
 simulates the quad with those resistances in place. Every system bench in signoff/saaflowheater.toml simulates the
 extracted core with the other blocks from their schematics; signoff/core.toml holds the core to zero drc errors,
-an lvs match and the multiplier row on its own. doc/core_layout.png (made by layout/core_png.py) shows it.
+an lvs match and the multiplier row on its own. doc/core_layout.png (made by layout/layout_png.py) shows it.
 
 ![drawn core](doc/core_layout.png)
 
@@ -288,7 +288,7 @@ measurement as a callable, so the same function serves the benches and a tester.
 | `signoff` | the project's sign-off, which the project needs; only its last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is listed in signoff/pending) |
 | ngspice 45 | every bench, on the kit's models under $PDK_ROOT/ihp-sg13g2 |
 | Magic | places the core's PCells and writes its GDS (layout/core.tcl) |
-| KLayout | its Python module in $PYTHON_EXE (default /opt/eda/bin/python3) makes the kit's PCells (layout/pcells.py); the klayout program draws doc/core_layout.png (layout/core_png.py) |
+| KLayout | its Python module in $PYTHON_EXE (default /opt/eda/bin/python3) makes the kit's PCells (layout/pcells.py); the klayout program draws doc/core_layout.png and doc/macro_layout.png (layout/layout_png.py) |
 | OpenVAF | compiles model/saaflowheater.va into build/model/saaflowheater.osdi (`make model`) |
 | Python 3 with numpy and pytest | trim procedure, measurements, the model's parameters and their tests; matplotlib for `make plots` and `make grid` |
 
