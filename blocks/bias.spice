@@ -18,9 +18,4 @@ xn_vbn vbn vbn vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=
 * rail decoupling
 xc_vbp vbp vdd cap_cmim w=20u l=20u
 xc_vbn vbn vss cap_cmim w=20u l=20u
-
-* wire estimate
-cw_ibias ibias vss 10f
-cw_vbp vbp vss 30f
-cw_vbn vbn vss 30f
 .ends bias

@@ -28,6 +28,9 @@ CELLS = {
     "rppd_w0p5_l200": ("rppd", {"w": "0.5u", "l": "200u", "b": 0}),
     "cmim65": ("cmim", {"w": "65u", "l": "65u"}),
     "runit": ("rppd", {"w": "1u", "l": "19.2u", "b": 0}),
+    "cmim20": ("cmim", {"w": "20u", "l": "20u"}),
+    "cmim82": ("cmim", {"w": "82u", "l": "82u"}),
+    "rppd_w1_l80": ("rppd", {"w": "1u", "l": "80u", "b": 0}),
 }
 
 
@@ -47,6 +50,8 @@ MOS = [
     ("nmos", 32, 0.45, 8), ("nmos", 16, 0.45, 4), ("nmos", 8, 0.45, 2), ("nmos", 4, 0.45, 1), ("nmos", 2, 0.45, 1),
     ("pmos", 125, 4, 5), ("nmos", 160, 20, 8), ("nmos", 80, 20, 4), ("nmos", 20, 1, 1), ("pmos", 80, 8, 4),
     ("pmos", 20, 1, 1), ("nmos", 50, 1, 2), ("nmos", 100, 1, 4), ("pmos", 500, 2, 10), ("pmos", 200, 1, 4),
+    ("nmos", 1, 0.45, 1), ("pmos", 2, 0.45, 1), ("pmos", 8, 0.45, 1), ("pmos", 2, 2, 1), ("pmos", 4, 2, 1),
+    ("pmos", 50, 4, 2), ("nmos", 5, 5, 1), ("nmos", 20, 5, 4),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"
