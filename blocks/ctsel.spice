@@ -38,6 +38,8 @@ xn_cs out first vss vss sg13_hv_nmos w=20u l=5u ng=4 as=5.3p ad=3.8p ps=32.12u p
 * Miller compensation with nulling resistor
 * 10 pF against the 5 pF of the V-to-I gate at vin
 xr_zero first zero vss rppd w=1u l=80u
-xc_comp zero out cap_cmim w=82u l=82u
+* The kit takes at most 5625 um2 in one MIM device (MIM.g), so the capacitor is two halves.
+xc_comp_a zero out cap_cmim w=58u l=58u
+xc_comp_b zero out cap_cmim w=58u l=58u
 
 .ends ctsel

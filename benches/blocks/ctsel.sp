@@ -1,4 +1,4 @@
-Control voltage selector error, supply and loop margin
+* Control voltage selector error, supply and loop margin
 .include benches/lib/sources.spice
 .include benches/lib/loop_margin.spice
 .option method=gear reltol=1e-5 abstol=1e-14
