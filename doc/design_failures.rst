@@ -201,6 +201,16 @@ Extracted R_REF too slow
    of the whole driver at typical took 250 CPU-s with R_REF, the Wilson mirror and the V-to-I converter
    extracted, against about 146 CPU-s a corner on their schematics in the run of 1931514.
 
+Selector's Miller capacitor over MIM.g
+   The first drawn selector failed rule MIM.g, which allows at most 5625 um2 for one MIM device, at its
+   82 um by 82 um Miller capacitor (6724 um2). The schematic and the layout now carry two 58 um by 58 um
+   halves in parallel (6728 um2).
+
+Included bench title read as a device
+   The selector's own configuration first ended in a spec error, "nothing but Control is on the node
+   voltage, so it loads nothing". Its deck includes benches/blocks/ctsel.sp, whose title line was then read
+   as a device line. That title is now a comment, as in vtoi_err.sp.
+
 Whole driver
 ------------
 
