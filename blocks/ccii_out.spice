@@ -13,10 +13,14 @@ xm7 drv vbn vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u 
 * Miller compensation with nulling resistor
 * Compensate for twice the X loop gain, because the Z loop closes through the same gate
 * with equal DC gain. 40 pF against a 1 uA tail keeps the 2T crossover below 2.5 MHz at 180 uA.
-xcc1 cm o2 cap_cmim w=81.5u l=81.5u $ 10 pF each
-xcc2 cm o2 cap_cmim w=81.5u l=81.5u
-xcc3 cm o2 cap_cmim w=81.5u l=81.5u
-xcc4 cm o2 cap_cmim w=81.5u l=81.5u
+* Six plates of 6.65 pF make the 39.9 pF of four 10 pF ones, because the kit allows at most 5625 um2
+* in one MIM device (MIM.g).
+xcc1 cm o2 cap_cmim w=66.535u l=66.535u
+xcc2 cm o2 cap_cmim w=66.535u l=66.535u
+xcc3 cm o2 cap_cmim w=66.535u l=66.535u
+xcc4 cm o2 cap_cmim w=66.535u l=66.535u
+xcc5 cm o2 cap_cmim w=66.535u l=66.535u
+xcc6 cm o2 cap_cmim w=66.535u l=66.535u
 xrz drv cm vss rppd w=1u l=19u b=0 $ 5 kohm, about 1.4 times 1/gm of xm6 at 27 C
 
 * feed-forward from x
@@ -36,15 +40,4 @@ xmpz pz gate vdd vdd sg13_hv_pmos w=240u l=2.8u ng=12 as=48.6p ad=48.6p ps=264.9
 xmcx x vcas px px sg13_hv_pmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u $ wide, so its V_GS leaves the pass device near 0.3 V at 180 uA
 xmcz z vcas pz pz sg13_hv_pmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u $ matched to xmcx
 
-* wire estimate
-cw_o1 o1 vss 10f
-cw_o2 o2 vss 10f
-cw_drv drv vss 20f
-cw_gate gate vss 30f
-cw_cm cm vss 10f
-cw_vcas vcas vss 20f
-cw_px px vss 10f
-cw_pz pz vss 10f
-cw_x x vss 20f
-cw_z z vss 20f
 .ends ccii_out

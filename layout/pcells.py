@@ -28,6 +28,9 @@ CELLS = {
     "rppd_w0p5_l200": ("rppd", {"w": "0.5u", "l": "200u", "b": 0}),
     "cmim65": ("cmim", {"w": "65u", "l": "65u"}),
     "runit": ("rppd", {"w": "1u", "l": "19.2u", "b": 0}),
+    "rppd_w1_l19": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
+    "cmim66p535": ("cmim", {"w": "66.535u", "l": "66.535u"}),
+    "cmim44p72": ("cmim", {"w": "44.72u", "l": "44.72u"}),
 }
 
 
@@ -47,6 +50,7 @@ MOS = [
     ("nmos", 32, 0.45, 8), ("nmos", 16, 0.45, 4), ("nmos", 8, 0.45, 2), ("nmos", 4, 0.45, 1), ("nmos", 2, 0.45, 1),
     ("pmos", 125, 4, 5), ("nmos", 160, 20, 8), ("nmos", 80, 20, 4), ("nmos", 20, 1, 1), ("pmos", 80, 8, 4),
     ("pmos", 20, 1, 1), ("nmos", 50, 1, 2), ("nmos", 100, 1, 4), ("pmos", 500, 2, 10), ("pmos", 200, 1, 4),
+    ("pmos", 2, 8, 1), ("pmos", 100, 1, 5), ("pmos", 120, 2.8, 6), ("nmos", 10, 2, 1),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"
