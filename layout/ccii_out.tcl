@@ -3,6 +3,7 @@
 set build build/layout
 set ports {vdd vss o1 o2 x z drv gate vbn vbp}
 set nets [concat $ports {cm vcas px pz}]
+set local {px pz}
 
 # Read the kit's cells
 gds readonly true
@@ -21,14 +22,16 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
-# Note a stub, the vertical wire from a terminal up to its net's track above the band
+# Note a stub, the vertical wire from a terminal to its net's track, above the band or in reach below
 proc stub {net x y {layer m2} {width 0.3}} {
-    global band stubs
-    lappend stubs [list $band $net $x $y $layer $width]
+    global band stubs reach
+    set owner $band
+    if {[info exists reach($net)]} { set owner $reach($net) }
+    lappend stubs [list $owner $net $x $y $layer $width]
 }
 
 proc trackwidth {net} {
-    if {$net eq "vdd"} { return 1.2 }
+    if {$net in {vdd px pz}} { return 1.2 }
     return 0.4
 }
 
@@ -234,9 +237,12 @@ set centre [expr {([lindex $units 0] + [lindex $units end] + 6 * 3.18 + 0.3) / 2
 set y [channel]
 
 # Place their cascodes above them about the same centre
+# Their sources and wells drop straight onto the px and pz tracks of the pass band's channel below.
 band cascode [expr {$y + 2.0}]
+array set reach {px pass pz pass}
 set cursor [centred $centre 1 5 4]
 foreach side {x z z x} { mos pmos 100 1 5 $side vcas p$side p$side }
+array unset reach
 set y [channel]
 
 # Place the Miller capacitors, three to a band
@@ -253,7 +259,7 @@ foreach item $stubs {
     switch $layer {
         m2 {
             set top [expr {$ty + [trackwidth $net] - 0.05}]
-            rect m2 $x $y0 [expr {$x + $width}] $top
+            rect m2 $x [expr {min($y0, $ty + 0.05)}] [expr {$x + $width}] [expr {max($top, $y0 + 0.3)}]
             if {$width > 0.3} {
                 rect via2 [expr {$x + 0.05}] [expr {$ty + 0.05}] [expr {$x + $width - 0.05}] $top
             } else {
@@ -277,11 +283,20 @@ foreach item $stubs {
     }
 }
 
+# Lay the tracks of the nets that stay in one band across that band alone
+foreach net $local {
+    foreach key [array names track *,$net] {
+        set owner [lindex [split $key ,] 0]
+        rect m3 $arrayx $track($key) $bandright($owner) [expr {$track($key) + [trackwidth $net]}]
+    }
+}
+
 # Join each net's tracks by a metal4 trunk of its own along the left side, down to the cell's foot
 # vbp reaches no device here, so its port is a bare stretch of trunk.
+set trunks [lmap net $nets { expr {$net in $local ? [continue] : $net} }]
 set tx 0.0
-foreach net $nets { set tx [expr {$tx - [trunkwidth $net] - 0.6}] }
-foreach net $nets {
+foreach net $trunks { set tx [expr {$tx - [trunkwidth $net] - 0.6}] }
+foreach net $trunks {
     set tw [trunkwidth $net]
     set high [expr {$base + 2.0}]
     foreach key [array names track *,$net] {
@@ -313,11 +328,15 @@ foreach item $heavies {
 # Write the pass units' geometry for doc/ccii_wiring.py
 set wiring [open $build/ccii_wiring.txt w]
 foreach item $heavies { puts $wiring "unit $item" }
+foreach item $stubs {
+    lassign $item owner net x y0 layer width
+    if {$net in $local} { puts $wiring "stub $owner $net $x $y0 $width" }
+}
 foreach key [array names track] {
     lassign [split $key ,] owner net
     puts $wiring "track $owner $net $track($key) [trackwidth $net] $bandright($owner)"
 }
-foreach net $nets { puts $wiring "trunk $net $trunkx($net) [trunkwidth $net] $base" }
+foreach net $trunks { puts $wiring "trunk $net $trunkx($net) [trunkwidth $net] $base" }
 close $wiring
 
 # Label the ports at the foot of their trunks, on the cell's lower edge, in the schematic's order
