@@ -9,7 +9,7 @@ COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "of no commit")
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails ctamp_gain ctsel wilson_copy
 
-.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring beforeafter mc100 trim_mc
+.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring ccii_wiring beforeafter mc100 trim_mc
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -43,6 +43,10 @@ quad_wiring: layout
 # Wilson mirror's tap and copy wiring, from the geometry that make layout writes
 wilson_wiring: layout
 	$(PYTHON) doc/wilson_wiring.py
+
+# CCII pass device and Z copy wiring, from the geometry that make layout writes
+ccii_wiring: layout
+	$(PYTHON) doc/ccii_wiring.py
 
 # Verilog-A model, compiled by OpenVAF
 model: build/model/saaflowheater.osdi
