@@ -13,8 +13,8 @@ from wilson_wiring import sheets  # noqa: E402
 I_X = 180e-6
 I_UNIT = I_X / 2
 
-# Z/X ratio sensitivities from the probe run on the schematic (ss_cold at 131 uA, ff_hot at 156 uA):
-# gm/I of the copy against a drop at its sources, and the ratio's change per mV lost from its drain
+# Z/X ratio sensitivities of the schematic at the bench's highest currents (ss_cold at 131 uA for gm/I,
+# ff_hot at 156 uA for the drain): a drop at the copy's sources, and each mV lost from its drain
 GM_OVER_I = 9.53
 DRAIN_PCT_PER_MV = 0.0065
 

@@ -51,7 +51,7 @@ proc band {name y} {
 
 # Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
 # A heavy device's source bar is stacked up to a TopMetal1 plate on a band fed from the vdd trunk,
-# because the Z/X ratio moves by up to 1% for each mV between the X and Z units' sources.
+# because the Z/X ratio moves by about 1% for each mV between the X and Z units' sources at 180 uA.
 proc mos {kind w l ng d g s b {heavy 0}} {
     global band bandy bandtop cursor heavies
     set x [expr {$cursor + 4.3}]
