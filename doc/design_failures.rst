@@ -211,6 +211,18 @@ Included bench title read as a device
    voltage, so it loads nothing". Its deck includes benches/blocks/ctsel.sp, whose title line was then read
    as a device line. That title is now a comment, as in vtoi_err.sp.
 
+CCII Miller capacitors over MIM.g
+   The first drawn CCII output stage failed rule MIM.g four times, because each 10 pF plate of 81.5 um by
+   81.5 um is 6642 um2 against the kit's 5625 um2 for one MIM device. The Miller capacitance is now six
+   plates of 66.535 um (6.65 pF each, 39.9 pF in all), and the schematic matches.
+
+CCII pass wiring on narrow tracks
+   The first cut ran px and pz on 0.4 um tracks out to trunks at the left and back up into the cascode
+   band, about 80 ohm at wcs and 105 C in series with the pass devices' drains. Each 0.1 ohm of difference
+   between the X and Z source paths moves the Z/X ratio by about 0.017% at 180 uA. The cascode sources now
+   drop onto wide tracks directly below them, and the pass units' sources are stacked to TopMetal1 plates
+   fed from the vdd trunk, so the ratio moves by 0.008% at wcs and 105 C (doc/ccii_wiring.py).
+
 Whole driver
 ------------
 

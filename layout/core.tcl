@@ -7,8 +7,8 @@ set nets [concat $ports {q1c q2c q3c q4c a b c f1 g2 g3 vcl vch2 vch3 ys xs nb p
 # Read the kit's cells
 gds readonly true
 gds rescale false
-foreach file [lsort [glob $build/*.gds]] {
-    if {[file tail $file] ne "core.gds"} { gds read $file }
+foreach file [lsort [glob $build/pcells/*.gds]] {
+    gds read $file
 }
 load core
 

@@ -7,8 +7,8 @@ set nets [concat $ports {cpmode out tail first diode zero}]
 # Read the kit's cells
 gds readonly true
 gds rescale false
-foreach file [lsort [glob $build/*.gds]] {
-    if {[file tail $file] ni {core.gds wilson.gds rtrim.gds vtoi.gds bias.gds ctsel.gds}} { gds read $file }
+foreach file [lsort [glob $build/pcells/*.gds]] {
+    gds read $file
 }
 load ctsel
 

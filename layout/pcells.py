@@ -1,4 +1,4 @@
-"""Kit PCells of the drawn blocks, one GDS each under build/layout."""
+"""Kit PCells of the drawn blocks, one GDS each under build/layout/pcells."""
 import os
 import shutil
 import sys
@@ -31,6 +31,9 @@ CELLS = {
     "cmim20": ("cmim", {"w": "20u", "l": "20u"}),
     "cmim58": ("cmim", {"w": "58u", "l": "58u"}),
     "rppd_w1_l80": ("rppd", {"w": "1u", "l": "80u", "b": 0}),
+    "rppd_w1_l19": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
+    "cmim66p535": ("cmim", {"w": "66.535u", "l": "66.535u"}),
+    "cmim44p72": ("cmim", {"w": "44.72u", "l": "44.72u"}),
 }
 
 
@@ -52,6 +55,7 @@ MOS = [
     ("pmos", 20, 1, 1), ("nmos", 50, 1, 2), ("nmos", 100, 1, 4), ("pmos", 500, 2, 10), ("pmos", 200, 1, 4),
     ("nmos", 1, 0.45, 1), ("pmos", 2, 0.45, 1), ("pmos", 8, 0.45, 1), ("pmos", 2, 2, 1), ("pmos", 4, 2, 1),
     ("pmos", 50, 4, 2), ("nmos", 5, 5, 1), ("nmos", 20, 5, 4),
+    ("pmos", 2, 8, 1), ("pmos", 100, 1, 5), ("pmos", 120, 2.8, 6), ("nmos", 10, 2, 1),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"
@@ -75,7 +79,7 @@ def make(name, pcell, params, folder):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pcells"
     os.makedirs(folder, exist_ok=True)
     for name, (pcell, params) in CELLS.items():
         print(f"pcell {name}", flush=True)

@@ -7,8 +7,8 @@ set nets [concat $ports {sw4 sw3 sw2 sw1 sw0}]
 # Read the kit's cells
 gds readonly true
 gds rescale false
-foreach file [lsort [glob $build/*.gds]] {
-    if {[file tail $file] ni {core.gds rtrim.gds vtoi.gds}} { gds read $file }
+foreach file [lsort [glob $build/pcells/*.gds]] {
+    gds read $file
 }
 load rtrim
 

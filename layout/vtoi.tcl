@@ -7,8 +7,8 @@ set nets [concat $ports {tail fold1 fold2 f nb vcn nrep pb pa pm1 pm2 kp k vcg n
 # Read the kit's cells
 gds readonly true
 gds rescale false
-foreach file [lsort [glob $build/*.gds]] {
-    if {[file tail $file] ni {core.gds rtrim.gds vtoi.gds}} { gds read $file }
+foreach file [lsort [glob $build/pcells/*.gds]] {
+    gds read $file
 }
 load vtoi
 

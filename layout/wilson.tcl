@@ -7,8 +7,8 @@ set nets [concat $ports {s g vl fd fs}]
 # Read the kit's cells
 gds readonly true
 gds rescale false
-foreach file [lsort [glob $build/*.gds]] {
-    if {[file tail $file] ni {core.gds wilson.gds}} { gds read $file }
+foreach file [lsort [glob $build/pcells/*.gds]] {
+    gds read $file
 }
 load wilson
 
