@@ -27,7 +27,7 @@ pytest:
 
 # Drawn blocks, from the kit's PCells, each written by Magic to build/layout/BLOCK.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core wilson rtrim vtoi
+DRAWN := core wilson rtrim vtoi ctamp
 layout:
 	rm -rf build/layout
 	$(PYTHON_EXE) layout/pcells.py build/layout

@@ -39,7 +39,13 @@ xn_sink2 fold2 nb vss vss sg13_hv_nmos w=320u l=40u ng=16 as=66.8p ad=60.8p ps=3
 * sink and cascode bias
 * half-size replica of sink and cascode
 xp_bias vcn vbp vdd vdd sg13_hv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xr_bias vcn nb vss rppd w=1u l=270u
+* 270 um in six segments of 45 um
+xr_bias_1 vcn bias_1 vss rppd w=1u l=45u
+xr_bias_2 bias_1 bias_2 vss rppd w=1u l=45u
+xr_bias_3 bias_2 bias_3 vss rppd w=1u l=45u
+xr_bias_4 bias_3 bias_4 vss rppd w=1u l=45u
+xr_bias_5 bias_4 bias_5 vss rppd w=1u l=45u
+xr_bias_6 bias_5 nb vss rppd w=1u l=45u
 xn_cas_rep nb vcn nrep vss sg13_hv_nmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xn_sink_rep nrep nb vss vss sg13_hv_nmos w=160u l=40u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u
 
@@ -60,7 +66,17 @@ xn_cas2 cct vcn fold2 vss sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.
 * long mirror devices for output resistance and matching
 xp_load1 pm1 pa vdd vdd sg13_hv_pmos w=80u l=20u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
 xp_loadc1 pa pb pm1 vdd sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xr_load pa pb vss rppd w=1u l=450u
+* 450 um in ten segments of 45 um
+xr_load_1 pa load_1 vss rppd w=1u l=45u
+xr_load_2 load_1 load_2 vss rppd w=1u l=45u
+xr_load_3 load_2 load_3 vss rppd w=1u l=45u
+xr_load_4 load_3 load_4 vss rppd w=1u l=45u
+xr_load_5 load_4 load_5 vss rppd w=1u l=45u
+xr_load_6 load_5 load_6 vss rppd w=1u l=45u
+xr_load_7 load_6 load_7 vss rppd w=1u l=45u
+xr_load_8 load_7 load_8 vss rppd w=1u l=45u
+xr_load_9 load_8 load_9 vss rppd w=1u l=45u
+xr_load_10 load_9 pb vss rppd w=1u l=45u
 xp_load2 pm2 pa vdd vdd sg13_hv_pmos w=80u l=20u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
 xp_loadc2 cct pb pm2 vdd sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
@@ -71,7 +87,21 @@ xp_loadc2 cct pb pm2 vdd sg13_hv_pmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u
 * Above the floor it is off, and leaks about 1.4 nA into cct at 0.2 V and 105 C.
 xp_floor_bias fgate vbp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_floor_rep fgate fgate fsrc vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr_floor fsrc vss vss rppd w=1u l=770u
+* 770 um in fourteen segments of 55 um
+xr_floor_1 fsrc floor_1 vss rppd w=1u l=55u
+xr_floor_2 floor_1 floor_2 vss rppd w=1u l=55u
+xr_floor_3 floor_2 floor_3 vss rppd w=1u l=55u
+xr_floor_4 floor_3 floor_4 vss rppd w=1u l=55u
+xr_floor_5 floor_4 floor_5 vss rppd w=1u l=55u
+xr_floor_6 floor_5 floor_6 vss rppd w=1u l=55u
+xr_floor_7 floor_6 floor_7 vss rppd w=1u l=55u
+xr_floor_8 floor_7 floor_8 vss rppd w=1u l=55u
+xr_floor_9 floor_8 floor_9 vss rppd w=1u l=55u
+xr_floor_10 floor_9 floor_10 vss rppd w=1u l=55u
+xr_floor_11 floor_10 floor_11 vss rppd w=1u l=55u
+xr_floor_12 floor_11 floor_12 vss rppd w=1u l=55u
+xr_floor_13 floor_12 floor_13 vss rppd w=1u l=55u
+xr_floor_14 floor_13 vss vss rppd w=1u l=55u
 xp_floor_src fdrv vbp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_floor fdrv fgate cct vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xp_floor cct fdrv vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -85,7 +115,17 @@ xc_floor fdrv vdd cap_cmim w=20u l=20u
 xn_wfol vdd vctrl wsrc vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn_wsink wsrc vbn vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_wsrc wgate vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_wshift wgate wsrc vss rppd w=0.5u l=450u
+* 450 um in ten segments of 45 um
+xr_wshift_1 wgate wshift_1 vss rppd w=0.5u l=45u
+xr_wshift_2 wshift_1 wshift_2 vss rppd w=0.5u l=45u
+xr_wshift_3 wshift_2 wshift_3 vss rppd w=0.5u l=45u
+xr_wshift_4 wshift_3 wshift_4 vss rppd w=0.5u l=45u
+xr_wshift_5 wshift_4 wshift_5 vss rppd w=0.5u l=45u
+xr_wshift_6 wshift_5 wshift_6 vss rppd w=0.5u l=45u
+xr_wshift_7 wshift_6 wshift_7 vss rppd w=0.5u l=45u
+xr_wshift_8 wshift_7 wshift_8 vss rppd w=0.5u l=45u
+xr_wshift_9 wshift_8 wshift_9 vss rppd w=0.5u l=45u
+xr_wshift_10 wshift_9 wsrc vss rppd w=0.5u l=45u
 xp_clamp vss wgate cct cct sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends ctamp

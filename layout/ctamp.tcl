@@ -1,0 +1,330 @@
+# Constant-temperature amplifier layout
+
+set build build/layout
+set ports {vdd vss mode rset hsense vctrl cct ccts vbn vbp}
+set nets [concat $ports {cpmode inp inn tail fold1 fold2 nb vcn nrep vcn2 lev mid1 pb pa pm1 pm2 fgate fsrc fdrv wsrc wgate}]
+
+# Read the kit's cells
+gds readonly true
+gds rescale false
+foreach file [lsort [glob $build/*.gds]] {
+    if {[file tail $file] ni {core.gds wilson.gds rtrim.gds vtoi.gds ctamp.gds}} { gds read $file }
+}
+load ctamp
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent $x $y
+}
+
+# Note a stub, the vertical wire from a terminal up to its net's track above the band
+proc stub {net x y {layer m2} {width 0.3}} {
+    global band stubs
+    lappend stubs [list $band $net $x $y $layer $width]
+}
+
+proc trackwidth {net} {
+    if {$net in {vdd vss}} { return 1.2 }
+    return 0.4
+}
+
+proc trunkwidth {net} {
+    if {$net in {vdd vss}} { return 3.0 }
+    return 0.4
+}
+
+# Start a band of devices, whose channel of tracks lies above it
+proc band {name y} {
+    global band bandy bandtop cursor arrayx
+    set band $name
+    set bandy($name) $y
+    set bandtop $y
+    set cursor $arrayx
+}
+
+# Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
+proc mos {kind w l ng d g s b} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 4.3}]
+    set y $bandy($band)
+    set finger [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    set active [expr {$ng * $pitch + 0.3}]
+    place [format "%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng] $x $y
+
+    # Strap the sources
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect m1 $strip [expr {$y - 0.8}] [expr {$strip + 0.16}] [expr {$y + 0.05}]
+    }
+    rect m1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$strip + 0.16}] [expr {$y - 0.8}]
+    rect via1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$x - 1.05}] [expr {$y - 0.8}]
+    stub $s [expr {$x - 1.35}] [expr {$y - 1.1}]
+
+    # Strap the drains
+    set middle [expr {$y + $finger / 2.0}]
+    for {set k 1} {$k <= $ng} {incr k 2} {
+        set strip [expr {$x + 0.07 + $k * $pitch}]
+        rect via1 [expr {$strip - 0.07}] [expr {$middle - 0.15}] [expr {$strip + 0.23}] [expr {$middle + 0.15}]
+    }
+    rect m2 [expr {$x + $pitch}] [expr {$middle - 0.15}] [expr {$x + $active + 1.35}] [expr {$middle + 0.15}]
+    stub $d [expr {$x + $active + 1.05}] [expr {$middle - 0.15}]
+
+    # Contact the gates on a poly bar above the fingers
+    set top [expr {$y + $finger}]
+    for {set k 0} {$k < $ng} {incr k} {
+        set gate [expr {$x + 0.34 + $k * $pitch}]
+        set centre [expr {$gate + $l / 2.0}]
+        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
+        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
+        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
+    }
+    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
+    set centre [expr {$x + $active / 2.0}]
+    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
+    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
+    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
+    rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
+    stub $g [expr {$centre - 0.15}] [expr {$top + 0.7}]
+
+    # Tie the body, a pmos in a well of its own
+    if {$kind eq "nmos"} { place ptap [expr {$x - 4.0}] $y } else { place ntap [expr {$x - 4.0}] $y }
+    rect via1 [expr {$x - 3.65}] [expr {$y + 1.85}] [expr {$x - 3.35}] [expr {$y + 2.15}]
+    stub $b [expr {$x - 3.65}] [expr {$y + 1.85}]
+    set height [expr {max($finger, 4.0)}]
+    set extra 0.0
+    if {$kind eq "pmos"} {
+        # Repeat the well ties up the left side, and down the right of a wide device, because no P+ active
+        # may lie more than 20 um from a tie (LU.a).
+        set sides [list [expr {$x - 4.0}]]
+        if {$active > 14.0} {
+            set extra 2.0
+            set right [expr {$x + $active + 1.7}]
+            lappend sides $right
+            place ntap $right $y
+            rect via1 [expr {$right + 0.35}] [expr {$y + 1.85}] [expr {$right + 0.65}] [expr {$y + 2.15}]
+            stub $b [expr {$right + 0.35}] [expr {$y + 1.85}]
+        }
+        foreach side $sides {
+            for {set ty [expr {$y + 8.0}]} {$ty + 4.0 <= $y + $height} {set ty [expr {$ty + 8.0}]} {
+                place ntap $side $ty
+            }
+            rect m1 [expr {$side + 0.35}] [expr {$y + 0.17}] [expr {$side + 0.65}] [expr {$ty - 4.17}]
+        }
+        rect nwell [expr {$x - 4.3}] [expr {$y - 0.62}] [expr {$x + $active + 0.62 + $extra}] [expr {$y + $height + 0.62}]
+    }
+
+    set bandtop [expr {max($bandtop, $y + $height + 1.1)}]
+    set cursor [expr {$x + $active + 4.15 + $extra}]
+}
+
+# Draw one MIM capacitor, bottom plate up on metal5 at its left, top plate up on TopMetal1 at its right
+proc cmim {size top bottom} {
+    global band bandy bandtop cursor
+    set x [expr {$cursor + 1.0}]
+    set y $bandy($band)
+    place cmim$size $x $y
+    rect m5 [expr {$x - 0.6}] [expr {$y + $size - 2.0}] [expr {$x + 0.6}] [expr {$y + $size + 0.6}]
+    stub $bottom [expr {$x - 0.6}] [expr {$y + $size}] m5
+    rect m6 [expr {$x + $size - 2.4}] [expr {$y + $size - 2.4}] [expr {$x + $size - 0.4}] [expr {$y + $size}]
+    stub $top [expr {$x + $size - 2.4}] [expr {$y + $size}] m6
+    set bandtop [expr {max($bandtop, $y + $size + 0.6)}]
+    set cursor [expr {$x + $size + 6.0}]
+}
+
+# Draw a resistor as a string of equal rppd segments, heads joined on metal1 in turn below and above
+# The ends go up to their tracks through vias across the middle of the head.
+proc rstring {width length count first last} {
+    global band bandy bandtop cursor
+    set cell [format "rppd_w%s_l%s" [string map {. p} $width] [string map {. p} $length]]
+    set y $bandy($band)
+    set pitch [expr {$width + 0.75}]
+    set x [expr {$cursor + 1.0}]
+    set head(bottom) [list [expr {$y - 0.43}] [expr {$y - 0.13}]]
+    set head(top) [list [expr {$y + $length + 0.13}] [expr {$y + $length + 0.43}]]
+    for {set k 0} {$k < $count} {incr k} {
+        set ux [expr {$x + $k * $pitch}]
+        place $cell $ux $y
+        set entry [expr {$k % 2 == 0 ? "bottom" : "top"}]
+        set exit [expr {$entry eq "bottom" ? "top" : "bottom"}]
+        if {$k == 0} {
+            lassign $head($entry) y0 y1
+            rect via1 [expr {$ux + 0.1}] $y0 [expr {$ux + $width - 0.1}] $y1
+            stub $first [expr {$ux + 0.1}] $y0 m2 [expr {$width - 0.2}]
+        } else {
+            lassign $head($entry) y0 y1
+            rect m1 [expr {$ux - $pitch + 0.02}] $y0 [expr {$ux + $width - 0.02}] $y1
+        }
+        if {$k == $count - 1} {
+            lassign $head($exit) y0 y1
+            rect via1 [expr {$ux + 0.1}] $y0 [expr {$ux + $width - 0.1}] $y1
+            stub $last [expr {$ux + 0.1}] $y0 m2 [expr {$width - 0.2}]
+        }
+    }
+    set bandtop [expr {max($bandtop, $y + $length + 0.61)}]
+    set cursor [expr {$x + $count * $pitch + 1.0}]
+}
+
+# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
+proc channel {} {
+    global band bandtop stubs nets track bandright
+    set used {}
+    set right 0
+    foreach item $stubs {
+        lassign $item owner net x y layer width
+        if {$owner eq $band} {
+            if {$net ni $used} { lappend used $net }
+            set right [expr {max($right, $x + $width + 0.7)}]
+        }
+    }
+    set y [expr {$bandtop + 1.5}]
+    foreach net $nets {
+        if {$net in $used} {
+            set track($band,$net) $y
+            set y [expr {$y + [trackwidth $net] + 0.6}]
+        }
+    }
+    set bandright($band) $right
+    return [expr {$y + 0.5}]
+}
+
+set arrayx 2.0
+set stubs {}
+set y 1.0
+
+# Place the resistors in strings of 45 um and 55 um segments, then the mode logic, switches, floor and clamp
+band control $y
+rstring 1 45 6 vcn nb
+rstring 1 45 10 pa pb
+rstring 1 55 14 fsrc vss
+rstring 0.5 45 10 wgate wsrc
+mos nmos 1 0.45 1 cpmode mode vss vss
+mos pmos 2 0.45 1 cpmode mode vdd vdd
+mos nmos 2 1 1 rset mode inp vss
+mos pmos 4 1 1 rset cpmode inp vdd
+mos nmos 2 1 1 hsense mode inn vss
+mos pmos 4 1 1 hsense cpmode inn vdd
+mos nmos 2 1 1 vctrl cpmode inp vss
+mos pmos 4 1 1 vctrl mode inp vdd
+mos nmos 2 1 1 ccts cpmode inn vss
+mos pmos 4 1 1 ccts mode inn vdd
+mos pmos 1 20 1 fgate vbp vdd vdd
+mos nmos 4 20 1 fgate fgate fsrc vss
+mos pmos 1 20 1 fdrv vbp vdd vdd
+mos nmos 4 20 1 fdrv fgate cct vss
+mos pmos 4 2 1 cct fdrv vdd vdd
+cmim 20 fdrv vdd
+mos nmos 2 2 1 vdd vctrl wsrc vss
+mos nmos 2 2 1 wsrc vbn vss vss
+mos pmos 2 2 1 wgate vbp vdd vdd
+mos pmos 10 2 1 vss wgate cct cct
+set y [channel]
+
+# Place the fold sinks and their replica, the sinks in common centroid over two bands
+band sinks_low [expr {$y + 2.0}]
+foreach unit {fold1 fold2 nrep fold2 fold1} { mos nmos 80 40 4 $unit nb vss vss }
+set y [channel]
+band sinks_high [expr {$y + 2.0}]
+foreach unit {fold2 fold1 nrep fold1 fold2} { mos nmos 80 40 4 $unit nb vss vss }
+set y [channel]
+
+# Connect the input pair's gates
+set pairgate(a) inp
+set pairgate(b) inn
+
+# Place the input pair in common centroid, its tail, the cascodes and their bias
+band pair [expr {$y + 2.0}]
+foreach side {a b b a} {
+    set drain [expr {$side eq "a" ? "fold1" : "fold2"}]
+    mos pmos 20 4 1 $drain $pairgate($side) tail tail
+}
+mos pmos 4 2 1 tail vbp vdd vdd
+mos pmos 2.5 2 1 vcn vbp vdd vdd
+mos nmos 40 4 2 nb vcn nrep vss
+mos nmos 80 4 4 mid1 vcn fold1 vss
+mos nmos 80 4 4 pb vcn2 mid1 vss
+mos nmos 80 4 4 cct vcn fold2 vss
+mos pmos 1 2 1 vcn2 vbp vdd vdd
+mos nmos 10 4 1 vcn2 vcn2 lev vss
+mos nmos 10 4 1 lev lev vss vss
+set y [channel]
+
+# Place the cascode load, its mirror devices interleaved
+band load [expr {$y + 2.0}]
+foreach side {a b b a a b b a} {
+    set drain [expr {$side eq "a" ? "pm1" : "pm2"}]
+    mos pmos 20 20 1 $drain pa vdd vdd
+}
+mos pmos 40 2 2 pa pb pm1 vdd
+mos pmos 40 2 2 cct pb pm2 vdd
+set y [channel]
+
+# Run every stub up to its track
+foreach item $stubs {
+    lassign $item owner net x y0 layer width
+    set ty $track($owner,$net)
+    switch $layer {
+        m2 {
+            set top [expr {$ty + [trackwidth $net] - 0.05}]
+            rect m2 $x $y0 [expr {$x + $width}] $top
+            rect via2 $x [expr {$ty + 0.05}] [expr {$x + $width}] $top
+        }
+        m5 {
+            rect m5 $x $y0 [expr {$x + 1.2}] [expr {$ty + 0.4}]
+            rect m4 [expr {$x + 0.4}] $ty [expr {$x + 0.8}] [expr {$ty + 0.4}]
+            rect via4 [expr {$x + 0.45}] [expr {$ty + 0.05}] [expr {$x + 0.75}] [expr {$ty + 0.35}]
+            rect via3 [expr {$x + 0.45}] [expr {$ty + 0.05}] [expr {$x + 0.75}] [expr {$ty + 0.35}]
+        }
+        m6 {
+            rect m6 $x $y0 [expr {$x + 2.0}] [expr {$ty + 1.0}]
+            rect m5 [expr {$x + 0.5}] [expr {$ty - 0.3}] [expr {$x + 1.5}] [expr {$ty + 0.7}]
+            rect via5 [expr {$x + 0.69}] [expr {$ty - 0.11}] [expr {$x + 1.31}] [expr {$ty + 0.51}]
+            rect m4 [expr {$x + 0.8}] $ty [expr {$x + 1.2}] [expr {$ty + 0.4}]
+            rect via4 [expr {$x + 0.85}] [expr {$ty + 0.05}] [expr {$x + 1.15}] [expr {$ty + 0.35}]
+            rect via3 [expr {$x + 0.85}] [expr {$ty + 0.05}] [expr {$x + 1.15}] [expr {$ty + 0.35}]
+        }
+    }
+}
+
+# Join each net's tracks by a metal4 trunk of its own along the left side, the ports' down to the bottom edge
+set edge -2.0
+set tx 0.0
+foreach net $nets { set tx [expr {$tx - [trunkwidth $net] - 0.6}] }
+set tx [expr {$tx - 1.0}]
+foreach net $nets {
+    set tw [trunkwidth $net]
+    set low {}
+    set high {}
+    foreach key [array names track *,$net] {
+        set owner [lindex [split $key ,] 0]
+        set ty $track($key)
+        set top [expr {$ty + [trackwidth $net]}]
+        rect m3 $tx $ty $bandright($owner) $top
+        rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + $tw - 0.05}] [expr {$top - 0.05}]
+        if {$low eq "" || $ty < $low} { set low $ty }
+        if {$high eq "" || $ty > $high} { set high $ty }
+    }
+    if {$net in $ports} { set low [expr {$edge + 2.0}] }
+    rect m4 $tx [expr {$low - 2.0}] [expr {$tx + $tw}] [expr {$high + [trackwidth $net]}]
+    set trunk($net) [list $tx $tw]
+    set tx [expr {$tx + $tw + 0.6}]
+}
+
+# Label the ports at the foot of their trunks on the bottom edge, in the schematic's order
+set order 1
+foreach net $ports {
+    lassign $trunk($net) tx tw
+    box values $tx $edge [expr {$tx + $tw}] [expr {$edge + 1.0}]
+    label $net c metal4
+    port make $order
+    incr order
+}
+
+select top cell
+puts "ctamp size [box size]"
+gds write $build/ctamp.gds
+quit -noprompt
