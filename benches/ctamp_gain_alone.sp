@@ -12,3 +12,8 @@ xp_vbp vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.6
 xp_vbn vbn vbp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xn_vbn vbn vbn vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends bias
+
+.control
+* report the bench's own CPU and wall time
+rusage time elapsed
+.endc

@@ -170,15 +170,18 @@ proc rstring {width length count first last} {
 }
 
 # Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
+# A track ends just past its own net's last stub, which keeps the input nets' capacitance down.
 proc channel {} {
-    global band bandtop stubs nets track bandright
+    global band bandtop stubs nets track trackright
     set used {}
-    set right 0
     foreach item $stubs {
         lassign $item owner net x y layer width
         if {$owner eq $band} {
-            if {$net ni $used} { lappend used $net }
-            set right [expr {max($right, $x + $width + 0.7)}]
+            if {$net ni $used} {
+                lappend used $net
+                set trackright($band,$net) 0
+            }
+            set trackright($band,$net) [expr {max($trackright($band,$net), $x + $width + 0.7)}]
         }
     }
     set y [expr {$bandtop + 1.5}]
@@ -188,7 +191,6 @@ proc channel {} {
             set y [expr {$y + [trackwidth $net] + 0.6}]
         }
     }
-    set bandright($band) $right
     return [expr {$y + 0.5}]
 }
 
@@ -196,22 +198,12 @@ set arrayx 2.0
 set stubs {}
 set y 1.0
 
-# Place the resistors in strings of 45 um and 55 um segments, then the mode logic, switches, floor and clamp
+# Place the resistors in strings of 45 um and 55 um segments, then the floor and the clamp
 band control $y
 rstring 1 45 6 vcn nb
 rstring 1 45 10 pa pb
 rstring 1 55 14 fsrc vss
 rstring 0.5 45 10 wgate wsrc
-mos nmos 1 0.45 1 cpmode mode vss vss
-mos pmos 2 0.45 1 cpmode mode vdd vdd
-mos nmos 2 1 1 rset mode inp vss
-mos pmos 4 1 1 rset cpmode inp vdd
-mos nmos 2 1 1 hsense mode inn vss
-mos pmos 4 1 1 hsense cpmode inn vdd
-mos nmos 2 1 1 vctrl cpmode inp vss
-mos pmos 4 1 1 vctrl mode inp vdd
-mos nmos 2 1 1 ccts cpmode inn vss
-mos pmos 4 1 1 ccts mode inn vdd
 mos pmos 1 20 1 fgate vbp vdd vdd
 mos nmos 4 20 1 fgate fgate fsrc vss
 mos pmos 1 20 1 fdrv vbp vdd vdd
@@ -232,17 +224,39 @@ band sinks_high [expr {$y + 2.0}]
 foreach unit {fold2 fold1 nrep fold1 fold2} { mos nmos 80 40 4 $unit nb vss vss }
 set y [channel]
 
+# Place the mode inverter and the input switches next to the pair, to keep inp and inn short
+band pair [expr {$y + 2.0}]
+mos nmos 1 0.45 1 cpmode mode vss vss
+mos pmos 2 0.45 1 cpmode mode vdd vdd
+mos nmos 2 1 1 rset mode inp vss
+mos pmos 4 1 1 rset cpmode inp vdd
+mos nmos 2 1 1 vctrl cpmode inp vss
+mos pmos 4 1 1 vctrl mode inp vdd
+mos nmos 2 1 1 hsense mode inn vss
+mos pmos 4 1 1 hsense cpmode inn vdd
+mos nmos 2 1 1 ccts cpmode inn vss
+mos pmos 4 1 1 ccts mode inn vdd
+
 # Connect the input pair's gates
 set pairgate(a) inp
 set pairgate(b) inn
 
-# Place the input pair in common centroid, its tail, the cascodes and their bias
-band pair [expr {$y + 2.0}]
+# Place the input pair in common centroid and its tail
 foreach side {a b b a} {
     set drain [expr {$side eq "a" ? "fold1" : "fold2"}]
     mos pmos 20 4 1 $drain $pairgate($side) tail tail
 }
 mos pmos 4 2 1 tail vbp vdd vdd
+set y [channel]
+
+# Place the cascode load, its mirror devices interleaved, then the fold cascodes and their bias
+band load [expr {$y + 2.0}]
+foreach side {a b b a a b b a} {
+    set drain [expr {$side eq "a" ? "pm1" : "pm2"}]
+    mos pmos 20 20 1 $drain pa vdd vdd
+}
+mos pmos 40 2 2 pa pb pm1 vdd
+mos pmos 40 2 2 cct pb pm2 vdd
 mos pmos 2.5 2 1 vcn vbp vdd vdd
 mos nmos 40 4 2 nb vcn nrep vss
 mos nmos 80 4 4 mid1 vcn fold1 vss
@@ -251,16 +265,6 @@ mos nmos 80 4 4 cct vcn fold2 vss
 mos pmos 1 2 1 vcn2 vbp vdd vdd
 mos nmos 10 4 1 vcn2 vcn2 lev vss
 mos nmos 10 4 1 lev lev vss vss
-set y [channel]
-
-# Place the cascode load, its mirror devices interleaved
-band load [expr {$y + 2.0}]
-foreach side {a b b a a b b a} {
-    set drain [expr {$side eq "a" ? "pm1" : "pm2"}]
-    mos pmos 20 20 1 $drain pa vdd vdd
-}
-mos pmos 40 2 2 pa pb pm1 vdd
-mos pmos 40 2 2 cct pb pm2 vdd
 set y [channel]
 
 # Run every stub up to its track
@@ -303,7 +307,7 @@ foreach net $nets {
         set owner [lindex [split $key ,] 0]
         set ty $track($key)
         set top [expr {$ty + [trackwidth $net]}]
-        rect m3 $tx $ty $bandright($owner) $top
+        rect m3 $tx $ty $trackright($key) $top
         rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + $tw - 0.05}] [expr {$top - 0.05}]
         if {$low eq "" || $ty < $low} { set low $ty }
         if {$high eq "" || $ty > $high} { set high $ty }
