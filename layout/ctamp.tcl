@@ -137,7 +137,6 @@ proc cmim {size top bottom} {
 }
 
 # Draw a resistor as a string of equal rppd segments, heads joined on metal1 in turn below and above
-# The ends go up to their tracks through vias across the middle of the head.
 proc rstring {width length count first last} {
     global band bandy bandtop cursor
     set cell [format "rppd_w%s_l%s" [string map {. p} $width] [string map {. p} $length]]

@@ -1,4 +1,4 @@
-* Constant-temperature amplifier gain, offset and limits
+Constant-temperature amplifier gain, offset and limits
 .include benches/lib/sources.spice
 .option method=gear reltol=1e-5 abstol=1e-14
 
