@@ -34,6 +34,9 @@ CELLS = {
     "rppd_w1_l19": ("rppd", {"w": "1u", "l": "19u", "b": 0}),
     "cmim66p535": ("cmim", {"w": "66.535u", "l": "66.535u"}),
     "cmim44p72": ("cmim", {"w": "44.72u", "l": "44.72u"}),
+    "rppd_w1_l45": ("rppd", {"w": "1u", "l": "45u", "b": 0}),
+    "rppd_w1_l55": ("rppd", {"w": "1u", "l": "55u", "b": 0}),
+    "rppd_w0p5_l45": ("rppd", {"w": "0.5u", "l": "45u", "b": 0}),
 }
 
 
@@ -56,6 +59,10 @@ MOS = [
     ("nmos", 1, 0.45, 1), ("pmos", 2, 0.45, 1), ("pmos", 8, 0.45, 1), ("pmos", 2, 2, 1), ("pmos", 4, 2, 1),
     ("pmos", 50, 4, 2), ("nmos", 5, 5, 1), ("nmos", 20, 5, 4),
     ("pmos", 2, 8, 1), ("pmos", 100, 1, 5), ("pmos", 120, 2.8, 6), ("nmos", 10, 2, 1),
+    ("nmos", 2, 1, 1), ("pmos", 4, 1, 1),
+    ("pmos", 20, 4, 1), ("nmos", 80, 40, 4), ("nmos", 40, 4, 2), ("pmos", 1, 2, 1), ("nmos", 10, 4, 1),
+    ("nmos", 80, 4, 4), ("pmos", 20, 20, 1), ("pmos", 40, 2, 2), ("pmos", 1, 20, 1), ("nmos", 4, 20, 1),
+    ("nmos", 2, 2, 1),
 ]
 for kind, width, length, fingers in MOS:
     pcell = "nmosHV" if kind == "nmos" else "pmosHV"
