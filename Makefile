@@ -9,7 +9,7 @@ COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "of no commit")
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails ctamp_gain ctsel wilson_copy
 
-.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring ccii_wiring beforeafter mc100 trim_mc
+.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring ccii_wiring layout_png beforeafter mc100 trim_mc
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -25,7 +25,7 @@ test: setup pytest signoff
 pytest:
 	.ci/timed pytest $(PYTHON) -m pytest -v tests
 
-# Drawn blocks, from the kit's PCells, each written by Magic to build/layout/BLOCK.gds
+# Drawn blocks, from the kit's PCells, each written by Magic to build/layout/BLOCK.gds, then the macro
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := core wilson rtrim vtoi bias ctsel ccii_out ctamp
 layout:
@@ -35,6 +35,15 @@ layout:
 		$(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log || exit 1; \
 		test -s build/layout/$$block.gds || exit 1; \
 	done
+	$(PYTHON_EXE) layout/ports.py build/layout $(DRAWN)
+	$(MAGIC) layout/top.tcl < /dev/null > build/layout/top.log
+	test -s build/layout/saaflowheater.gds
+
+# Pictures of the drawn core and the macro for the README and the datasheet
+KLAYOUT_PNG := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/layout_png.py
+layout_png: layout
+	$(KLAYOUT_PNG) -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd script=layout/core.tcl -rd size=900x1150
+	$(KLAYOUT_PNG) -rd gds=build/layout/saaflowheater.gds -rd png=doc/macro_layout.png -rd script=layout/top.tcl -rd size=1600x420
 
 # Quad wiring page and wired quad deck, from the geometry that make layout writes
 quad_wiring: layout

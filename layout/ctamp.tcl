@@ -236,14 +236,9 @@ mos pmos 4 1 1 hsense cpmode inn vdd
 mos nmos 2 1 1 ccts cpmode inn vss
 mos pmos 4 1 1 ccts mode inn vdd
 
-# Connect the input pair's gates
-set pairgate(a) inp
-set pairgate(b) inn
-
 # Place the input pair in common centroid and its tail
 foreach side {a b b a} {
-    set drain [expr {$side eq "a" ? "fold1" : "fold2"}]
-    mos pmos 20 4 1 $drain $pairgate($side) tail tail
+    if {$side eq "a"} { mos pmos 20 4 1 fold1 inp tail tail } else { mos pmos 20 4 1 fold2 inn tail tail }
 }
 mos pmos 4 2 1 tail vbp vdd vdd
 set y [channel]
