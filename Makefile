@@ -67,6 +67,7 @@ build/model/saaflowheater.osdi: model/saaflowheater.va
 # Every configuration, whole; only SIGNOFF PASS is signed off
 signoff: layout model
 	$(PYTHON) doc/quad_wiring.py --check
+	$(PYTHON) doc/wilson_wiring.py --check
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; .ci/timed "signoff run $$config" signoff run $$config; done

@@ -194,12 +194,20 @@ R1 on narrow wiring
    R1 is only two rppd units, so its first wiring on narrow metal added about 130 ohm, 1.3% of 10 kohm,
    which R_REF's wider nets did not share. Its heads now reach wide tracks, for 21.8 ohm.
 
-Extracted R_REF too slow
-   R_REF drawn from 478 rppd units extracts to about 500 nodes and 4,300 coupling capacitors. ngspice's
-   default sparse solver ran the R_REF bench about 20 times slower on it than on the schematic. Every
-   configuration that simulates the extracted R_REF now sets the klu option, with which the power bench
-   of the whole driver at typical took 250 CPU-s with R_REF, the Wilson mirror and the V-to-I converter
-   extracted, against about 146 CPU-s a corner on their schematics in the run of 1931514.
+Extracted blocks slow the whole driver
+   R_REF drawn from 478 rppd units extracts to about 500 nets and 4,300 coupling capacitors, and ngspice's
+   default sparse solver ran its own bench about 20 times slower than on the schematic. rtrim.toml and
+   vtoi.toml therefore set the klu option. In the whole driver the same option did harm: with only the core
+   extracted, the power bench at tt was still in its trim step after 8 minutes with klu, and took 154 CPU-s in
+   all without it. Without klu, the bench took 358 CPU-s with the core, Wilson mirror, V-to-I converter, bias
+   and CCII output stage extracted; with R_REF extracted as well it needed klu and took 271 CPU-s. With ctsel
+   extracted it had not finished after its 20 minutes, and a 60 us transient of the whole driver had not left
+   its transient operating point after 12 minutes, against 280 CPU-s with ctsel's schematic, while ctsel alone
+   settles at once. The extracted ctamp runs its own bench 3.5 to 6.4 times slower than its schematic. These
+   runs were single power benches at tt (signoff sim, run folders under the scratch area) on a machine shared
+   with other runs, so their CPU times are high by a similar factor. signoff/saaflowheater.toml keeps the core
+   alone extracted and no klu, because the other blocks would at least double the CPU time of make test, which
+   already misses its bound. signoff/pending (system-extracted-blocks) keeps the item open.
 
 Selector's Miller capacitor over MIM.g
    The first drawn selector failed rule MIM.g, which allows at most 5625 um2 for one MIM device, at its
@@ -222,6 +230,17 @@ CCII pass wiring on narrow tracks
    between the X and Z source paths moves the Z/X ratio by about 0.017% at 180 uA. The cascode sources now
    drop onto wide tracks directly below them, and the pass units' sources are stacked to TopMetal1 plates
    fed from the vdd trunk, so the ratio moves by 0.008% at wcs and 105 C (doc/ccii_wiring.py).
+
+ctamp inputs on long tracks
+   The first drawn ctamp put inp and inn on 156 fF of wiring and rset on 83 fF, because the input switches sat
+   in another band and every track ran to its band's right end. The pair's own 0.16 pF at rset had already held
+   the 2 kohm film in a limit cycle. The switches now sit beside the pair and each track ends at its net's last
+   stub, which gives inp and inn 61 fF and rset 46 fF.
+
+Extracted ctamp bench voided by device probes
+   ctamp's own configuration first ended in a spec error, "no such device or model name n.xdut.xn_floor",
+   because the block bench's leakage figures probe devices by their schematic names and Magic names them X0 to
+   X93. The row's deck (benches/ctamp_gain_alone.sp) holds only the gain part of the block bench.
 
 Whole driver
 ------------

@@ -354,3 +354,48 @@ each point 40 us after its change, and again at half the step.
      - make test's CPU time is held to at most 12 times that of signoff/core.toml in the same run.
      - .ci/run prints the ratio; the README quotes it with its run, and signoff/pending says by how much it
        misses.
+
+Drawn blocks and macro
+----------------------
+
+Every block is drawn and signed off extracted in a configuration of its own, and layout/top.tcl assembles them
+into the macro that signoff/top.toml holds to drc and lvs. The findings on the drawn blocks were reviewed
+against those configurations and the wired Wilson deck. The whole driver's benches still simulate only the core
+extracted (signoff/pending, system-extracted-blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run, figure
+   * - C1
+     - Starts and steps that settled on one netlist may not settle on the next, and the extracted blocks are
+       the next netlist.
+     - false figures on rows near their limit
+     - make opcheck runs again once the system benches simulate the extracted blocks.
+     - Open: make opcheck was not run on the extracted blocks (signoff/pending, opcheck-extracted). Its last
+       record is on the extracted core at 1471770 (doc/records/opcheck.txt).
+   * - C2
+     - The Wilson mirror sets its 1:10 gain and the 1:100 copy through nets s and g, which carry up to 4 mA,
+       and extraction takes capacitance only.
+     - risks power_1mw at 100 ohm and ct_rh_err
+     - Kelvin taps of s for the input unit, every output unit and the copy chain, an s bus of Metal2 to
+       TopMetal1 fed on TopMetal2, and the limit's sources on TopMetal1 plates. doc/wilson_wiring.py works out
+       the taps, bus and chain with wcs sheets at 105 C and writes the wired mirror.
+     - wilson_wired_gain 0.048% and wilson_wired_copy 0.042% at ss_cold, against 0.4% and 0.3% (signoff sim,
+       schematic mirror with its drawn wiring); the wiring's own share is -0.050% of gain and +0.042% of the
+       copy. wilson_gain on the extracted mirror alone: 0.047%, 0.035% and 0.073% (signoff/wilson.toml).
+       ct_hold with the drawn Wilson mirror extracted is not run (system-extracted-blocks).
+   * - C3
+     - Once vtoi and ctamp are drawn, faults that edit only their schematics no longer change what the
+       extracted benches read.
+     - a fault that can no longer be caught
+     - tests/faults/vtoi_pair_missized.patch and tests/faults/ctamp_inputs_swapped.patch make the same slip in
+       layout/vtoi.tcl and layout/ctamp.tcl, and both build with make layout. lvs of each block still
+       matches with its patch applied (signoff run --only lvs on a patched copy).
+     - The faults check of signoff/saaflowheater.toml in .ci/run: model_50uw and ct_rh_err must fail. The
+       Wilson layout fault (tests/faults/wilson_copy_drain_on_out.patch) must fail lvs in signoff/wilson.toml.

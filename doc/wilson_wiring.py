@@ -262,6 +262,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--geometry", default="build/layout/wilson_wiring.txt")
     parser.add_argument("--deck", default="benches/lib/wilson_wired.spice")
+    parser.add_argument("--check", action="store_true", help="compare the deck with the committed one, write nothing")
     parser.add_argument("--sensitivity", nargs=4, type=float, metavar=("GAIN_A", "GAIN_B", "COPY_B", "COPY_E"),
                         help="percent per mV of tap drop, from the sensitivity run")
     args = parser.parse_args()
@@ -269,6 +270,14 @@ def main():
         raise SystemExit(f"wilson_wiring: {args.geometry} missing, run make layout first")
     geometry = read_geometry(args.geometry)
     table = sheets(kit_values(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), TECH)))
+    if args.check:
+        write_deck(args.deck + ".check", geometry, table)
+        same = open(args.deck).read() == open(args.deck + ".check").read()
+        os.remove(args.deck + ".check")
+        if not same:
+            raise SystemExit(f"wilson_wiring: {args.deck} differs from the drawn layout, run make wilson_wiring")
+        print("wilson_wiring: deck agrees with the drawn layout", flush=True)
+        return
     write_deck(args.deck, geometry, table)
     print(f"wilson_wiring: wrote {args.deck}", flush=True)
     for corner, sheet in table.items():
