@@ -180,6 +180,11 @@ mos pmos 2 2 1 tail vbp vdd vdd
 mos pmos 4 2 1 out vbp vdd vdd
 set y [channel]
 
+# Lay one well under the pair band and its channel
+# Metal of tail over bare substrate gave it 15 fF to vss, and the driver's transient start then
+# crawled. Over the well, that coupling goes to vdd, which the tail follows.
+rect nwell [expr {-1.0 * [llength $nets] - 2.0}] [expr {$bandy(pair) - 1.5}] [expr {$bandright(pair) + 1.0}] $y
+
 # Place the mirror load and the output stage
 band sinks [expr {$y + 2.0}]
 mos nmos 5 5 1 diode diode vss vss
@@ -221,11 +226,35 @@ foreach item $stubs {
     }
 }
 
+# Find the span of each net's stubs
+foreach item $stubs {
+    lassign $item owner net x y0 layer width
+    switch $layer { m5 { set width 1.2 } m6 { set width 2.0 } }
+    set key $owner,$net
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x + $width)}]]
+    } else {
+        set span($key) [list $x [expr {$x + $width}]]
+    }
+}
+
 # Join each net's tracks by a metal4 trunk along the left side, down to the cell's foot
 # vbn reaches no device here, so its port is a bare stretch of trunk.
+# An inner net of one band keeps a track only as long as its stubs, and no trunk, to keep its
+# capacitance to the substrate down.
 set foot -3.0
 set tx [expr {-1.0 * [llength $nets] - 1.0}]
 foreach net $nets {
+    set keys [array names track *,$net]
+    if {$net ni $ports && [llength $keys] == 1} {
+        set key [lindex $keys 0]
+        set ty $track($key)
+        lassign $span($key) low high
+        rect m3 $low $ty $high [expr {$ty + 0.4}]
+        set tx [expr {$tx + 1.0}]
+        continue
+    }
     set high [expr {$foot + 1.0}]
     foreach key [array names track *,$net] {
         set owner [lindex [split $key ,] 0]
