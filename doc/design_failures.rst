@@ -242,6 +242,18 @@ Extracted ctamp bench voided by device probes
    because the block bench's leakage figures probe devices by their schematic names and Magic names them X0 to
    X93. The row's deck (benches/ctamp_gain_alone.sp) holds only the gain part of the block bench.
 
+Selector start crawled on its tail's substrate capacitance
+   With the drawn selector extracted, the whole driver's transient operating point at typical (30 us from a
+   10 us supply ramp) had not finished after 200 s, against 108 s with the selector's schematic, and the power
+   bench did not finish in its 20 minutes. Bisecting the extracted coupling capacitors left two, tail to vdd
+   (22.3 fF) and tail to vss (14.9 fF). The same 37 fF placed from tail to vdd alone ran in 100 s, so the
+   capacitance from the pair's common source to the substrate was the cause, only under ngspice's transient
+   start (a plain transient up a supply ramp did not crawl). The pair band and its channel now lie in one
+   n-well at vdd, and a net of one band keeps a short track without a trunk. tail then extracts 32.1 fF to vdd
+   and 4.2 fF to vss, the start takes 113 s, and a 60 us transient of the driver with the selector extracted
+   took 243 s against 195 s with its schematic. Only typical was tried, and how much substrate capacitance the
+   start tolerates is not known (about 3 fF ran, 15 fF crawled).
+
 Whole driver
 ------------
 

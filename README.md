@@ -149,8 +149,9 @@ Metal3 at the macro's left edge, from the top of the channel down in this order:
 | 4 to 7 | hsense, vctrl, iref2, ibias | 1 um |
 | 8 to 15 | trim4, trim3, trim2, trim1, trim0, mode, rset, cct | 1 um |
 
-The tracks are 1.5 um apart. signoff/top.toml holds the macro to zero drc errors and an lvs match against the
-whole schematic. doc/macro_layout.png (`make layout_png`, layout/layout_png.py) shows it.
+The tracks are 1.5 um apart. signoff/top.toml holds the macro to zero drc errors, an lvs match against the
+whole schematic and the pretrim row (at most 12% at 1 mW into 1 kohm with code 16), read from one operating
+point of the whole extracted macro. doc/macro_layout.png (`make layout_png`, layout/layout_png.py) shows it.
 
 ![macro](doc/macro_layout.png)
 
