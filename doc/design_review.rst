@@ -386,9 +386,9 @@ extracted (signoff/pending, system-extracted-blocks).
      - Kelvin taps of s for the input unit, every output unit and the copy chain, an s bus of Metal2 to
        TopMetal1 fed on TopMetal2, and the limit's sources on TopMetal1 plates. doc/wilson_wiring.py works out
        the taps, bus and chain with wcs sheets at 105 C and writes the wired mirror.
-     - wilson_wired_gain 0.048% and wilson_wired_copy 0.042% at ss_cold, against 0.4% and 0.3% (signoff sim,
-       schematic mirror with its drawn wiring); the wiring's own share is -0.050% of gain and +0.042% of the
-       copy. wilson_gain on the extracted mirror alone: 0.047%, 0.035% and 0.073% (signoff/wilson.toml).
+     - wilson_wired_gain 0.029%, 0.048% and 0.042% and wilson_wired_copy 0.020%, 0.042% and 0.045% at tt,
+       ss_cold and ff_hot, against 0.4% and 0.3% (.ci/run of 376d5be, schematic mirror with its drawn wiring);
+       the wiring's own share is at most -0.053% of gain and +0.045% of the copy. wilson_gain on the extracted mirror alone: 0.047%, 0.035% and 0.073% (signoff/wilson.toml).
        ct_hold with the drawn Wilson mirror extracted is not run (system-extracted-blocks).
    * - C3
      - Once vtoi and ctamp are drawn, faults that edit only their schematics no longer change what the
