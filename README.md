@@ -172,21 +172,23 @@ point of the whole extracted macro. doc/macro_layout.png (`make layout_png`, lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit 1931514 (`make test`, the second command
-above), beside ../shared with an empty HOME, on 8 cores. All three configurations ended SIGNOFF PASS. The run
-printed these times. For its first hour it shared the machine with the opcheck record (three ngspice runs) and,
-for its first ten minutes, with a layout run, so every CPU time below is higher than on a quiet machine.
+Figures from one whole run of `.ci/run` on a clean clone of commit 376d5be (`make test`, the second command
+above), beside ../shared with an empty HOME, on 8 cores and otherwise quiet. This page was written while the run was still going: bias (PASS), ccii_out (PASS), core (PASS), crossings (PASS), ctamp (PASS), ctsel (PASS), rtrim (PASS) had ended. signoff/saaflowheater.toml had passed its spec check (37 of 37 rows) and was in its faults check, with signoff/top.toml, vtoi.toml and wilson.toml still to run; their rows below are marked not yet run. The run printed these
+times.
 
 | Step | Wall | CPU |
 |---|---|---|
-| pytest (179 tests) | 4 s | 4 s |
-| signoff run signoff/core.toml | 6 min 14 s | 16 min 14 s |
-| signoff run signoff/crossings.toml | 7 min 13 s | 38 min 43 s |
-| signoff run signoff/saaflowheater.toml | 81 min 37 s | 437 min 16 s |
-| make test, whole | 95 min 17 s | 492 min 27 s |
+| pytest (185 tests) | 3 s | 4 s |
+| signoff run signoff/bias.toml | 9 s | 21 s |
+| signoff run signoff/ccii_out.toml | 10 s | 36 s |
+| signoff run signoff/core.toml | 3 min 35 s | 8 min 21 s |
+| signoff run signoff/crossings.toml | 8 min 06 s | 49 min 27 s |
+| signoff run signoff/ctamp.toml | 25 s | 1 min 23 s |
+| signoff run signoff/ctsel.toml | 10 s | 37 s |
+| signoff run signoff/rtrim.toml | 19 s | 1 min 15 s |
 
 make test's CPU time must stay at most 12 times that of signoff/core.toml in the same run, because the ratio
-carries from one machine to the next where minutes do not. The run printed "make test took 30.4 times the CPU of signoff/core.toml (29547 s against 974 s; at most 12)". core.toml ran beside the opcheck record and a layout run, and took 662 CPU-s in the quiet run of 01bec00, so the ratio on a quiet machine is nearer 39 to 45. Either way it misses the limit by a factor of 2.5 or more. signoff/pending (ci-cpu-time) says why.
+carries from one machine to the next where minutes do not. The run printed no ratio line yet, because make test had not ended; signoff/pending (ci-cpu-time) keeps the figures of the last whole run.
 
 Most of the time goes into transient starts and the mismatch samples. Each bench that reads operating points
 starts the driver once per temperature from the transient operating point (a 30 us transient up a 10 us supply
@@ -195,7 +197,8 @@ and the trim bits move by 1 us ramps, and each point is read 40 us after its cha
 as a settling figure (rig.SteppedDriver). The trim deck holds each of the 32 codes for 40 us in Gray order, and
 the model's block benches step their points the same way. A stepped point that stops on a timestep too small
 starts afresh, and a sample whose every transient start fails starts from 0 V up a plain supply ramp. The
-ngspice CPU time of each bench in this run, sampled from /proc every 2 s, over every corner and sample:
+ngspice CPU time of each bench of signoff/saaflowheater.toml in the whole run of 1931514, sampled from /proc every
+2 s, over every corner and sample (not sampled in the run above):
 
 | Bench | CPU |
 |---|---|
@@ -223,9 +226,24 @@ ngspice CPU time of each bench in this run, sampled from /proc every 2 s, over e
 | trim | 2 min 48 s |
 
 Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
-build/layout/core.gds) with the other blocks from their schematics; signoff reports such a row as "met on the
-schematic", because those blocks have no layout yet. signoff/saaflowheater.toml, signoff/core.toml and
-signoff/crossings.toml ended SIGNOFF PASS in the run named above. The trim code is chosen at 27 C and 3.3 V for each process corner and
+build/layout/core.gds) with the other blocks from their schematics, and signoff reports such a row as "met on the
+schematic". The other blocks are drawn, and each is held extracted to one row in its own configuration, but their
+extraction in the whole driver's benches is still open (signoff/pending, system-extracted-blocks). The
+configurations of the drawn blocks and the macro gave these figures in the run above, each on its extracted
+layout:
+
+| Configuration | Row | Worst, at its corner | Over the corners |
+|---|---|---|---|
+| signoff/core.toml | mult, at most 1 | 0.3482847 %, ss_cold | 0.1062 to 0.3483 |
+| signoff/ccii_out.toml | ccii_xerr, at most 0.5 | 0.2370122 mV, ss_cold | 0.1543 to 0.237 |
+| signoff/rtrim.toml | rtrim_step, at most 1 | 0.95193 %, ss_cold | 0.9516 to 0.9519 |
+| signoff/wilson.toml | not yet run in this run | | |
+| signoff/vtoi.toml | not yet run in this run | | |
+| signoff/bias.toml | bias_start, at most 7e-06 | 5.87928e-06 s, ss_cold | 4.152e-06 to 5.879e-06 |
+| signoff/ctamp.toml | ct_gain, at least 72 | 74.6048 dB, ff_hot | 74.61 to 99.36 |
+| signoff/ctsel.toml | ctsel_pm, at least 50 | 65.1379 deg, ff_hot | 65.14 to 73.13 |
+| signoff/top.toml | not yet run in this run | | |
+ The trim code is chosen at 27 C and 3.3 V for each process corner and
 then held. A row that the specification states at typical only has one figure. The three planted faults of the
 saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
 layout script alike) failed mult_unity, the V-to-I input pair drawn 450 um against 500 um failed the model's
