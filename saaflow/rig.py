@@ -21,7 +21,8 @@ TRIM_TEMP, TRIM_VDD, TRIM_CTRL, TRIM_LOAD = 27.0, 3.3, 1.0, 1000.0
 DECK = """* saaflowheater command bench
 .include "{header}"
 .include "{netlist}"
-{top}{bench}.end
+.include "{root}/blocks/saaflowheater.spice"
+{bench}.end
 """
 
 # Trim bits at code 16 and the fixture's references and control
@@ -107,14 +108,6 @@ def describe(views):
     return "; ".join(parts)
 
 
-def top_level(netlist):
-    """The include of the top's schematic, unless the cells' netlist holds the whole extracted macro."""
-    with open(netlist) as handle:
-        if any(line.lower().startswith(".subckt saaflowheater ") for line in handle):
-            return ""
-    return f'.include "{ROOT}/blocks/saaflowheater.spice"\n'
-
-
 def open_session(name, text=None):
     """An ngspice session on the driver, with the corner's models and the listed cells.
 
@@ -125,8 +118,7 @@ def open_session(name, text=None):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("this bench runs under signoff, which sets SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    deck = DECK.format(header=header, netlist=netlist, top=top_level(netlist),
-                       bench=text or bench("xdut", "saaflowheater", pins=CT_PINS))
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, bench=text or bench("xdut", "saaflowheater", pins=CT_PINS))
     session = spice.Session(deck, folder, name)
     session.command([OPTRAN])
     return session

@@ -211,12 +211,3 @@ def test_stepped_trim_bits_follow_the_code():
     assert [session.level(f"vbit{bit}", 1.0) for bit in (4, 3, 2, 1, 0)] == [1, 0, 1, 0, 1]
     with pytest.raises(ValueError):
         driver.error_pct(HERE, 32, 1.0, 1000.0)
-
-
-def test_the_top_schematic_is_included_unless_the_netlist_holds_the_extracted_macro(tmp_path):
-    blocks = tmp_path / "blocks.spice"
-    blocks.write_text(".subckt core vdd vss\n.ends core\n")
-    macro = tmp_path / "macro.spice"
-    macro.write_text("* saaflowheater, extracted by Magic\n.subckt saaflowheater vdd vss heat\n.ends saaflowheater\n")
-    assert "blocks/saaflowheater.spice" in rig.top_level(str(blocks))
-    assert rig.top_level(str(macro)) == ""
