@@ -9,7 +9,7 @@ COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo "of no commit")
 
 BLOCK_BENCHES := short ccii_xerr ccii_loop vtoi_err vtoi_block_loop wilson_gain wilson_start rtrim_law bias_rails ctamp_gain ctsel wilson_copy
 
-.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring ccii_wiring layout_png beforeafter mc100 trim_mc
+.PHONY: setup table test pytest signoff blocks plots clean layout model grid mc200 loops opcheck crossings quad_wiring wilson_wiring ccii_wiring layout_png beforeafter mc100 trim_mc ct_curve
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -130,7 +130,7 @@ crossings: layout
 
 # Settled operating points: the benches that start from ngspice's transient fallback or walk stepped transients,
 # again with every start and every step doubled, on the nominal netlists
-OPCHECK_BENCHES := trim mult xloop vtoi_loop supply tlmult_loops wilson_loop power match model ct_hold ct_loop
+OPCHECK_BENCHES := trim mult xloop vtoi_loop supply tlmult_loops wilson_loop power match model ct_hold ct_limit ct_loop
 OPCHECK_CORNERS := tt,ss_cold,ff_hot
 OPCHECK_JOBS := 3
 DOUBLED := build/opcheck/doubled
@@ -186,6 +186,12 @@ grid: layout model
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots/model_grid.py build/grid doc/model_grid.png doc/model_temperature.png
 
+# Datasheet curve of constant-temperature mode at typical; no row reads it, so make test does not run it
+ct_curve: layout model
+	signoff sim $(CONFIG) ct_curve --corner tt -j 1 --out build/ct_curve
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/plots/ct_curve.py build/ct_curve doc/ct_curve.png
+
 # Datasheet plots from the benches of a whole run (make test first), into doc
 RUN ?= build/signoff/saaflowheater
 plots:
@@ -196,7 +202,8 @@ plots:
 	$(PYTHON) doc/plots/match_histogram.py $(RUN) doc/match_histogram.png
 	$(PYTHON) doc/plots/trim_law.py $(RUN) doc/trim_law.png
 	$(PYTHON) doc/plots/model_grid.py $(RUN) doc/model_grid.png doc/model_temperature.png
-	$(PYTHON) doc/plots/ct.py $(RUN) doc/ct_curve.png doc/ct_step.png doc/ct_start.png
+	$(PYTHON) doc/plots/ct.py $(RUN) doc/ct_step.png doc/ct_start.png
+	$(MAKE) ct_curve
 
 clean:
 	rm -rf build

@@ -16,9 +16,6 @@ G_ZERO, G_FULL = 20e-6, 40e-6
 FILMS = (100.0, 2000.0)
 FLOWS = ((0.0, "zero flow"), (1.0, "full flow"))
 
-# Flow far beyond full makes G_th so large that the film stays at R_0, as the trim's fixed 1 kohm
-NO_HEATING = 1e6
-
 # User's loop network: the zero R C at the film's slowest tau, 100 us
 LOOP_C, LOOP_R = 68e-12, 1.47e6
 
@@ -268,17 +265,10 @@ def ctamp_gain_db():
     return min(gains)
 
 
-def trimmed_code(session, conditions):
-    """The production trim at 27 C and 3.3 V, 1 mW into 1 kohm in constant-power mode, with the film held at R_0."""
-    film = Film(session, rig.Conditions(rig.TRIM_TEMP, rig.TRIM_VDD))
-
-    def error(code):
-        film.set(rig.TRIM_LOAD, NO_HEATING, r_set(100.0), mode=0, ctrl=rig.TRIM_CTRL, code=code, ramp=False)
-        text = rig.started(session, ["op", "let pw_vs = v(hsense)", "let pw_ih = i(vheat)", "let pw_vc = v(vctrl)", "print pw_vs pw_ih pw_vc"])
-        read = spice.values(text, ["pw_vs", "pw_ih", "pw_vc"])
-        return measure.power_error_pct(read["pw_vs"], read["pw_ih"], read["pw_vc"])
-
-    done = trim(error)
+def trimmed_code():
+    """The production trim at 27 C and 3.3 V, 1 mW into 1 kohm, on the constant-power bench's stepped transient."""
+    with rig.open_session("ct_trim") as session:
+        done = trim(rig.SteppedDriver(session, reuse=True).trim_measure())
     print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {value:+.3f}%" for code, value in done.history), flush=True)
     return done.code
 
@@ -309,16 +299,23 @@ def hold():
                       f"({errors[r0, label]:+.4f}%), overheat {point['dt']:.3f} K, power {1e3 * point['vs'] * point['ih']:.4f} mW, "
                       f"V(cct) {point['vcct']:.4f} V", flush=True)
 
-        # Power against flow and overheat on the 100 ohm film, for the datasheet's curve
-        # Its points keep V(cct) between 0.45 V and 0.75 V, below the ceiling and above the ctamp output's low
-        # end (signoff/pending)
-        for flow, overheat in ((0.5, 15.0), (1.0, 15.0), (0.5, OVERHEAT), (0.0, 25.0), (0.5, 25.0)):
-            film.set(100.0, flow, N * 100.0 * (1 + ALPHA * overheat), preset=(overheat, g_th(flow) * overheat / measure.WATTS_PER_VOLT))
-            point = film.hold()
-            print(f"curve: flow {flow:g}, set overheat {overheat:g} K: overheat {point['dt']:.3f} K, "
-                  f"power {1e3 * point['vs'] * point['ih']:.4f} mW", flush=True)
+    print(f"Film held at R_SET / N at {rig.corner_name()} ({conditions.temp:g} C, {conditions.vdd:g} V), {rig.describe(rig.views())}")
+    print(f"rh_err_pct = {max(abs(error) for error in errors.values()):.4f}")
+    print(f"rh_err_100_zero_pct = {errors[100.0, 'zero flow']:.4f}")
 
-        code = trimmed_code(session, conditions)
+
+def gain():
+    conditions = rig.corner_conditions()
+    least = ctamp_gain_db()
+    print(f"ctamp alone at {rig.corner_name()} ({conditions.temp:g} C, {conditions.vdd:g} V), {rig.describe(rig.views())}")
+    print(f"gain_db = {least:.3f}")
+
+
+def limit():
+    conditions = rig.corner_conditions()
+    code = trimmed_code()
+    with rig.open_session("ct_limit", bench_text()) as session:
+        film = Film(session, conditions)
         ceiling = {}
         for r0 in FILMS:
             film.set(r0, 0.0, OPEN, code=code, preset=(50.0, 1.0))
@@ -335,16 +332,31 @@ def hold():
         short = film.hold(200e-6)
         print(f"film shorted (1 ohm): I(heat) {1e3 * short['ih']:.3f} mA, I(rset) {1e6 * short['irset']:.2f} uA, V(cct) {short['vcct']:.3f} V", flush=True)
 
-    gain = ctamp_gain_db()
-    print(f"Film held at R_SET / N at {rig.corner_name()} ({conditions.temp:g} C, {conditions.vdd:g} V), {rig.describe(rig.views())}")
-    print(f"rh_err_pct = {max(abs(error) for error in errors.values()):.4f}")
-    print(f"rh_err_100_zero_pct = {errors[100.0, 'zero flow']:.4f}")
+    print(f"Limits in constant-temperature mode at {rig.corner_name()} ({conditions.temp:g} C, {conditions.vdd:g} V), {rig.describe(rig.views())}")
     print(f"trim_code = {code}")
-    print(f"gain_db = {gain:.3f}")
     print(f"limit_err_pct = {max(abs(error) for error in ceiling.values()):.4f}")
     print(f"floor_uw = {1e6 * floor['vs'] * floor['ih']:.3f}")
     print(f"short_iheat_ma = {1e3 * short['ih']:.4f}")
     print(f"short_irset_ua = {1e6 * short['irset']:.3f}")
+
+
+# Overheats of the datasheet's curve, whose points keep V(cct) between 0.45 V and 0.75 V, below the ceiling and
+# above the ctamp output's low end (signoff/pending)
+CURVE = ((0.0, OVERHEAT), (1.0, OVERHEAT), (0.5, 15.0), (1.0, 15.0), (0.5, OVERHEAT), (0.0, 25.0), (0.5, 25.0))
+
+
+def curve():
+    """Power against flow and overheat on the 100 ohm film, for the datasheet."""
+    conditions = rig.corner_conditions()
+    with rig.open_session("ct_curve", bench_text()) as session:
+        film = Film(session, conditions)
+        for flow, overheat in CURVE:
+            film.set(100.0, flow, N * 100.0 * (1 + ALPHA * overheat), preset=(overheat, g_th(flow) * overheat / measure.WATTS_PER_VOLT))
+            point = film.hold()
+            print(f"curve: flow {flow:g}, set overheat {overheat:g} K: overheat {point['dt']:.3f} K, "
+                  f"power {1e3 * point['vs'] * point['ih']:.4f} mW", flush=True)
+    print(f"Power against flow and overheat at {rig.corner_name()}, {rig.describe(rig.views())}")
+    print(f"points = {len(CURVE)}")
 
 
 def settle_from(time, power, overheat, start, flow):
@@ -496,7 +508,7 @@ def loop():
     print(f"pm_deg = {min(margins):.3f}")
 
 
-BENCHES = {"hold": hold, "step": step, "start": start, "mode": mode, "loop": loop}
+BENCHES = {"hold": hold, "gain": gain, "limit": limit, "curve": curve, "step": step, "start": start, "mode": mode, "loop": loop}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

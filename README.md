@@ -72,8 +72,8 @@ Choose R_SET = 100 R_0 (1 + alpha dT), and C_set = C_heat / 100 across it, where
 heat (the benches' 20 pF pad, so 0.2 pF). The loop's zero sits at the film's slowest tau, R_z = tau / C, and
 C = 1e-3 gm K_min / w_c with gm = 22.7 uA/V (ff_hot) and K = I_H alpha R_0 / G_th. For the bench's films
 (100 ohm and 2 kohm, 20 uW/K to 40 uW/K, 2 nJ/K, 20 K) that is 68 pF and 1.47 Mohm. doc/datasheet.rst gives the
-procedure. The bench film is benches/lib/film.spice, and the benches (ct_hold, ct_loop, ct_step, ct_start,
-ct_mode) are in saaflow/ct.py.
+procedure. The bench film is benches/lib/film.spice, and the benches (ct_hold, ct_gain,
+ct_limit, ct_curve, ct_loop, ct_step, ct_start, ct_mode) are in saaflow/ct.py.
 
 Figures from the whole run of commit 19e6045 (extracted core and the other blocks from their schematics),
 before the benches were stepped; Results names the run that compares them with the stepped benches:
@@ -82,8 +82,8 @@ before the benches were stepped; Results names the run that compares them with t
 |---|---|---|---|---|
 | R_H against R_SET / 100, both films, zero and full flow (ct_hold) | 0.5% | 0.0056% | 0.0031% | 0.0248% |
 | sigma of R_H against R_SET / 100, 100 ohm, zero flow, 30 samples (ct_hold) | 1% | 0.80% | | |
-| ctamp's DC gain at V(cct) = 0.8 V (ct_hold) | at least 72 dB | 93.1 dB | 99.3 dB | 74.1 dB |
-| power at the ceiling with R_SET open (ct_hold) | 3% | 0.06% | 0.14% | 0.11% |
+| ctamp's DC gain at V(cct) = 0.8 V (ct_gain) | at least 72 dB | 93.1 dB | 99.3 dB | 74.1 dB |
+| power at the ceiling with R_SET open (ct_limit) | 3% | 0.06% | 0.14% | 0.11% |
 | loop phase margin, lowest and highest gain (ct_loop) | at least 50 deg | 108.1 and 84.1 deg | 107.7 and 83.2 deg | 107.6 and 85.2 deg |
 | loop crossover, lowest and highest gain (ct_loop) | at least 7 krad/s | 12.3 and 59.3 krad/s | 15.4 and 69.0 krad/s | 9.4 and 49.8 krad/s |
 | settling after flow steps (ct_step) | 2 ms | 0.59 ms | 0.53 ms | 0.67 ms |
@@ -92,7 +92,7 @@ before the benches were stepped; Results names the run that compares them with t
 | settling over the mode changes (ct_mode) | 2 ms | 0.16 ms | 0.17 ms | 0.10 ms |
 | peak power over the mode changes (ct_mode) | 1.05 mW | 0.638 mW | 0.624 mW | 0.648 mW |
 
-ct_hold also prints the floor with R_SET shorted (57.8 uW at tt, 49.0 uW at ss_cold, 70.5 uW at ff_hot) and the
+ct_limit also prints the floor with R_SET shorted (57.8 uW at tt, 49.0 uW at ss_cold, 70.5 uW at ff_hot) and the
 film shorted at 1 ohm, where the Wilson limit holds I(heat) at 4.00 mA (tt, 3.88 mA at ss_cold, 4.10 mA at
 ff_hot) and rset carries 40.0 uA. The supply bench prints 0.58 mA of supply current beyond the heater in
 constant-temperature mode at 1 kohm and zero flow, at tt. The peak power after a supply ramp (up to 1.79 mW for a
