@@ -519,6 +519,14 @@ The swapped-input fault was not caught at ff_hot
    errors of 7.6% to 9.7%. A hold point that stops so now runs again from its start at 20 ns steps with
    trtol=1.
 
+The swapped-input fault was again not caught at ff_hot
+   In the whole run of ce2c3c3, ct_hold on the copy with ctamp's inputs crossed read 8.6% to 9.8% off R_SET / N
+   at ff_hot, but the bench then ended on ctamp's gain, whose operating point failed on the crossed inputs
+   (signoff sim ct_hold at ff_hot on a patched copy, which repeated it). One bench carried the hold points,
+   the limits, the gain and the datasheet curve, so a failure in any of them took every figure with it. The
+   bench is now four: ct_hold (the hold points), ct_gain, ct_limit (the trim and the limits) and ct_curve
+   (the datasheet curve, which no row reads and make ct_curve runs). The fault reruns ct_hold alone.
+
 Sign-off cost
 -------------
 
