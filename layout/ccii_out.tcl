@@ -5,32 +5,10 @@ set ports {vdd vss o1 o2 x z drv gate vbn vbp}
 set nets [concat $ports {cm vcas px pz}]
 set local {px pz}
 
-# Read the kit's cells
-gds readonly true
-gds rescale false
-foreach file [lsort [glob $build/pcells/*.gds]] {
-    gds read $file
-}
+source layout/common.tcl
 load ccii_out
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent $x $y
-}
-
-# Note a stub, the vertical wire from a terminal to its net's track, above the band or in reach below
-proc stub {net x y {layer m2} {width 0.3}} {
-    global band stubs reach
-    set owner $band
-    if {[info exists reach($net)]} { set owner $reach($net) }
-    lappend stubs [list $owner $net $x $y $layer $width]
-}
-
-proc trackwidth {net} {
+proc trackwidth {net {owner {}}} {
     if {$net in {vdd px pz}} { return 1.2 }
     return 0.4
 }
@@ -38,15 +16,6 @@ proc trackwidth {net} {
 proc trunkwidth {net} {
     if {$net eq "vdd"} { return 3.0 }
     return 0.4
-}
-
-# Start a band of devices, whose channel of tracks lies above it
-proc band {name y} {
-    global band bandy bandtop cursor arrayx
-    set band $name
-    set bandy($name) $y
-    set bandtop $y
-    set cursor $arrayx
 }
 
 # Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
@@ -97,19 +66,9 @@ proc mos {kind w l ng d g s b {heavy 0}} {
     }
 
     # Contact the gates on a poly bar above the fingers
-    set top [expr {$y + $finger}]
-    for {set k 0} {$k < $ng} {incr k} {
-        set gate [expr {$x + 0.34 + $k * $pitch}]
-        set centre [expr {$gate + $l / 2.0}]
-        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
-        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
-        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
-    }
-    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
+    gatebar $x $y $finger $l $ng $pitch $active
     set centre [expr {$x + $active / 2.0}]
-    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
-    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
-    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
+    set top [expr {$y + $finger}]
     rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
     stub $g [expr {$centre - 0.15}] [expr {$top + 0.7}]
 
@@ -153,20 +112,6 @@ proc centred {centre l ng count} {
     return [expr {$centre - $span / 2.0 - 4.3}]
 }
 
-# Draw one MIM capacitor, bottom plate up on metal5 at its left, top plate up on TopMetal1 at its right
-proc cmim {size top bottom} {
-    global band bandy bandtop cursor
-    set x [expr {$cursor + 1.0}]
-    set y $bandy($band)
-    place cmim[string map {. p} $size] $x $y
-    rect m5 [expr {$x - 0.6}] [expr {$y + $size - 2.0}] [expr {$x + 0.6}] [expr {$y + $size + 0.6}]
-    stub $bottom [expr {$x - 0.6}] [expr {$y + $size}] m5
-    rect m6 [expr {$x + $size - 2.4}] [expr {$y + $size - 2.4}] [expr {$x + $size - 0.4}] [expr {$y + $size}]
-    stub $top [expr {$x + $size - 2.4}] [expr {$y + $size}] m6
-    set bandtop [expr {max($bandtop, $y + $size + 0.6)}]
-    set cursor [expr {$x + $size + 6.0}]
-}
-
 # Draw an upright rppd with a substrate tap at its left, two vias on each head
 proc resistor {cell length plus minus} {
     global band bandy bandtop cursor
@@ -183,29 +128,6 @@ proc resistor {cell length plus minus} {
     stub $minus [expr {$x + 1.5}] [expr {$y - 0.43}] m2 0.8
     set bandtop [expr {max($bandtop, $y + $length + 1.0)}]
     set cursor [expr {$x + 3.5}]
-}
-
-# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
-proc channel {} {
-    global band bandtop stubs nets track bandright
-    set used {}
-    set right 0
-    foreach item $stubs {
-        lassign $item owner net x y layer width
-        if {$owner eq $band} {
-            if {$net ni $used} { lappend used $net }
-            set right [expr {max($right, $x + $width + 0.7)}]
-        }
-    }
-    set y [expr {$bandtop + 1.5}]
-    foreach net $nets {
-        if {$net in $used} {
-            set track($band,$net) $y
-            set y [expr {$y + [trackwidth $net] + 0.6}]
-        }
-    }
-    set bandright($band) $right
-    return [expr {$y + 0.5}]
 }
 
 set arrayx 2.0

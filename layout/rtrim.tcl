@@ -4,31 +4,11 @@ set build build/layout
 set ports {x vss trim4 trim3 trim2 trim1 trim0}
 set nets [concat $ports {sw4 sw3 sw2 sw1 sw0}]
 
-# Read the kit's cells
-gds readonly true
-gds rescale false
-foreach file [lsort [glob $build/pcells/*.gds]] {
-    gds read $file
-}
+source layout/common.tcl
 load rtrim
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent $x $y
-}
-
-# Note a stub, the vertical wire from a terminal up to its net's track above the band
-proc stub {net x y {layer m2} {width 0.3}} {
-    global band stubs
-    lappend stubs [list $band $net $x $y $layer $width]
-}
-
 # Width of a net's track and trunk, wide for the nets that carry R_REF's current
-proc trackwidth {net} {
+proc trackwidth {net {owner {}}} {
     if {$net in {x vss}} { return 1.2 }
     return 0.4
 }
@@ -36,92 +16,6 @@ proc trackwidth {net} {
 proc trunkwidth {net} {
     if {$net in {x vss}} { return 3.0 }
     return 0.4
-}
-
-# Start a band of devices, whose channel of tracks lies above it
-proc band {name y} {
-    global band bandy bandtop cursor arrayx
-    set band $name
-    set bandy($name) $y
-    set bandtop $y
-    set cursor $arrayx
-}
-
-# Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
-proc mos {kind w l ng d g s b} {
-    global band bandy bandtop cursor
-    set x [expr {$cursor + 4.3}]
-    set y $bandy($band)
-    set finger [expr {double($w) / $ng}]
-    set pitch [expr {$l + 0.38}]
-    set active [expr {$ng * $pitch + 0.3}]
-    place [format "%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng] $x $y
-
-    # Strap the sources
-    for {set k 0} {$k <= $ng} {incr k 2} {
-        set strip [expr {$x + 0.07 + $k * $pitch}]
-        rect m1 $strip [expr {$y - 0.8}] [expr {$strip + 0.16}] [expr {$y + 0.05}]
-    }
-    rect m1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$strip + 0.16}] [expr {$y - 0.8}]
-    rect via1 [expr {$x - 1.35}] [expr {$y - 1.1}] [expr {$x - 1.05}] [expr {$y - 0.8}]
-    stub $s [expr {$x - 1.35}] [expr {$y - 1.1}]
-
-    # Strap the drains
-    set middle [expr {$y + $finger / 2.0}]
-    for {set k 1} {$k <= $ng} {incr k 2} {
-        set strip [expr {$x + 0.07 + $k * $pitch}]
-        rect via1 [expr {$strip - 0.07}] [expr {$middle - 0.15}] [expr {$strip + 0.23}] [expr {$middle + 0.15}]
-    }
-    rect m2 [expr {$x + $pitch}] [expr {$middle - 0.15}] [expr {$x + $active + 1.35}] [expr {$middle + 0.15}]
-    stub $d [expr {$x + $active + 1.05}] [expr {$middle - 0.15}]
-
-    # Contact the gates on a poly bar above the fingers
-    set top [expr {$y + $finger}]
-    for {set k 0} {$k < $ng} {incr k} {
-        set gate [expr {$x + 0.34 + $k * $pitch}]
-        set centre [expr {$gate + $l / 2.0}]
-        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
-        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
-        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
-    }
-    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
-    set centre [expr {$x + $active / 2.0}]
-    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
-    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
-    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
-    rect via1 [expr {$centre - 0.15}] [expr {$top + 0.7}] [expr {$centre + 0.15}] [expr {$top + 1.0}]
-    stub $g [expr {$centre - 0.15}] [expr {$top + 0.7}]
-
-    # Tie the body
-    place ptap [expr {$x - 4.0}] $y
-    rect via1 [expr {$x - 3.65}] [expr {$y + 1.85}] [expr {$x - 3.35}] [expr {$y + 2.15}]
-    stub $b [expr {$x - 3.65}] [expr {$y + 1.85}]
-
-    set bandtop [expr {max($bandtop, $y + max($finger, 4.0) + 1.1)}]
-    set cursor [expr {$x + $active + 4.15}]
-}
-
-# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
-proc channel {} {
-    global band bandtop stubs nets track bandright
-    set used {}
-    set right 0
-    foreach item $stubs {
-        lassign $item owner net x y layer width
-        if {$owner eq $band} {
-            if {$net ni $used} { lappend used $net }
-            set right [expr {max($right, $x + $width + 0.7)}]
-        }
-    }
-    set y [expr {$bandtop + 1.5}]
-    foreach net $nets {
-        if {$net in $used} {
-            set track($band,$net) $y
-            set y [expr {$y + [trackwidth $net] + 0.6}]
-        }
-    }
-    set bandright($band) $right
-    return [expr {$y + 0.5}]
 }
 
 # Unit array
@@ -147,25 +41,6 @@ set y 1.0
 # Unit heads, above and below the body, as metal1 rectangles relative to the unit's origin
 array set head {bottom {0.02 -0.43 0.98 -0.13} top {0.02 19.33 0.98 19.63}}
 
-proc unitx {column} {
-    global arrayx unitpitch
-    return [expr {$arrayx + ($column + 1) * $unitpitch}]
-}
-
-proc headbox {column y side} {
-    global head
-    lassign $head($side) x0 y0 x1 y1
-    set ux [unitx $column]
-    return [list [expr {$ux + $x0}] [expr {$y + $y0}] [expr {$ux + $x1}] [expr {$y + $y1}]]
-}
-
-# Take a net from a unit's head up to its track, through two vias on the head's middle
-proc headstub {net column y side} {
-    lassign [headbox $column $y $side] x0 y0 x1 y1
-    rect via1 [expr {$x0 + 0.08}] $y0 [expr {$x1 - 0.08}] $y1
-    stub $net [expr {$x0 + 0.08}] $y0 m2 0.8
-}
-
 proc opposite {side} {
     if {$side eq "bottom"} { return top } else { return bottom }
 }
@@ -189,9 +64,7 @@ for {set row 0} {$row < $rows} {incr row} {
         place runit [unitx $column] $y
     }
     foreach column [list -1 $columns] {
-        lassign [headbox $column $y bottom] x0 y0 x1 y1
-        rect m1 [expr {$x0 + 0.33}] $y0 [expr {$x1 - 0.33}] [expr {$y + 19.63}]
-        headstub vss $column $y top
+        dummy $column $y
     }
 
     # Join each unit to the one before it in its string
@@ -200,9 +73,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set cell [lindex $cells $index]
         incr index
         if {$cell eq ""} {
-            lassign [headbox $column $y bottom] x0 y0 x1 y1
-            rect m1 [expr {$x0 + 0.33}] $y0 [expr {$x1 - 0.33}] [expr {$y + 19.63}]
-            headstub vss $column $y top
+            dummy $column $y
             continue
         }
         lassign $cell name k count first last

@@ -4,35 +4,15 @@ set build build/layout
 set ports {vdd vss iin iins out vbn vbp rset}
 set nets [concat $ports {s g vl fd fs}]
 
-# Read the kit's cells
-gds readonly true
-gds rescale false
-foreach file [lsort [glob $build/pcells/*.gds]] {
-    gds read $file
-}
+source layout/common.tcl
 load wilson
-
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent $x $y
-}
-
-# Note a stub, the vertical wire from a terminal up to its net's track above the band
-proc stub {net x y {layer m2} {width 0.3}} {
-    global band stubs
-    lappend stubs [list $band $net $x $y $layer $width]
-}
 
 # Width of a net's track and trunk, wide where the heater current flows
 # The kit's process specification (libs.doc/doc/SG13G2_os_process_spec.pdf, section 2.15, 11 years at
 # 105 C) allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1 and 0.4 mA per
 # Via1 to Via4 cut. The limit's 4.1 mA runs on 3 um Metal3 tracks and Metal4 trunks (6 mA), a unit's
 # share of it (0.41 mA) on 0.8 um Metal1 source bars and 1.2 um Metal2 straps.
-proc trackwidth {owner net} {
+proc trackwidth {net {owner {}}} {
     if {$net in {out vdd} || ($net eq "s" && [string match limit* $owner])} { return 3.0 }
     return 0.4
 }
@@ -41,15 +21,6 @@ proc trunkwidth {net} {
     if {$net eq "vdd"} { return 6.0 }
     if {$net in {out s}} { return 3.0 }
     return 0.4
-}
-
-# Start a band of devices, whose channel of tracks lies above it
-proc band {name y} {
-    global band bandy bandtop cursor left
-    set band $name
-    set bandy($name) $y
-    set bandtop $y
-    set cursor $left
 }
 
 # Draw one MOS with a tap of its own, sources strapped below, gates above and drains on metal2
@@ -130,37 +101,6 @@ proc mos {kind w l ng d g s b {heavy 0}} {
     return $x
 }
 
-# Join the gates of a device on a poly bar with metal1 above its fingers
-proc gatebar {x y finger l ng pitch active} {
-    set top [expr {$y + $finger}]
-    for {set k 0} {$k < $ng} {incr k} {
-        set gate [expr {$x + 0.34 + $k * $pitch}]
-        set centre [expr {$gate + $l / 2.0}]
-        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$top + 0.7}]
-        rect poly [expr {$centre - 0.25}] [expr {$top + 0.6}] [expr {$centre + 0.25}] [expr {$top + 1.1}]
-        rect pc [expr {$centre - 0.1}] [expr {$top + 0.75}] [expr {$centre + 0.1}] [expr {$top + 0.95}]
-    }
-    rect poly [expr {$x + 0.34}] [expr {$top + 0.6}] [expr {$gate + $l}] [expr {$top + 1.1}]
-    set centre [expr {$x + $active / 2.0}]
-    set left [expr {min($x + 0.34 + $l / 2.0, $centre) - 0.2}]
-    set right [expr {max($gate + $l / 2.0, $centre) + 0.2}]
-    rect m1 $left [expr {$top + 0.65}] $right [expr {$top + 1.05}]
-}
-
-# Draw one MIM capacitor, bottom plate up on metal5 at its left, top plate up on TopMetal1 at its right
-proc cmim {size top bottom} {
-    global band bandy bandtop cursor
-    set x [expr {$cursor + 1.0}]
-    set y $bandy($band)
-    place cmim[string map {. p} $size] $x $y
-    rect m5 [expr {$x - 0.6}] [expr {$y + $size - 2.0}] [expr {$x + 0.6}] [expr {$y + $size + 0.6}]
-    stub $bottom [expr {$x - 0.6}] [expr {$y + $size}] m5
-    rect m6 [expr {$x + $size - 2.4}] [expr {$y + $size - 2.4}] [expr {$x + $size - 0.4}] [expr {$y + $size}]
-    stub $top [expr {$x + $size - 2.4}] [expr {$y + $size}] m6
-    set bandtop [expr {max($bandtop, $y + $size + 0.6)}]
-    set cursor [expr {$x + $size + 6.0}]
-}
-
 # Draw the long foldback resistor upright, with a substrate tap at its left, both heads up to tracks
 proc rlong {plus minus} {
     global band bandy bandtop cursor
@@ -179,29 +119,6 @@ proc rlong {plus minus} {
     set cursor [expr {$x + 3.0}]
 }
 
-# Give each net of the band a metal3 track above it, in the order of nets, and return the channel's top
-proc channel {} {
-    global band bandtop stubs nets track bandright
-    set used {}
-    set right 0
-    foreach item $stubs {
-        lassign $item owner net x y layer width
-        if {$owner eq $band} {
-            if {$net ni $used} { lappend used $net }
-            set right [expr {max($right, $x + $width + 0.7)}]
-        }
-    }
-    set y [expr {$bandtop + 1.5}]
-    foreach net $nets {
-        if {$net in $used} {
-            set track($band,$net) $y
-            set y [expr {$y + [trackwidth $band $net] + 0.6}]
-        }
-    }
-    set bandright($band) $right
-    return [expr {$y + 0.5}]
-}
-
 # Bring a resistor's bottom head down onto the s bus by a pad of metal1 and a via1 array
 proc landing {x y} {
     rect m1 $x [expr {$y - 7.0}] [expr {$x + 3.96}] $y
@@ -210,7 +127,7 @@ proc landing {x y} {
 
 set stubs {}
 set heavies {}
-set left 10.0
+set arrayx 10.0
 set y 0.0
 
 # Place the current limit, 400 fingers as four devices of 100
@@ -425,7 +342,7 @@ rect via6 $feedx [expr {$buslow + 0.5}] [expr {$feedx + $feedwidth}] [expr {$bus
 # Drop the feed to each of the limit's s tracks
 foreach row {0 1} {
     set ty $track(limit$row,s)
-    set tw [trackwidth limit$row s]
+    set tw [trackwidth s limit$row]
     rect m4 $feedx $ty [expr {$feedx + $feedwidth}] [expr {$ty + $tw}]
     rect m5 $feedx $ty [expr {$feedx + $feedwidth}] [expr {$ty + $tw}]
     rect m6 $feedx $ty [expr {$feedx + $feedwidth}] [expr {$ty + $tw}]
@@ -441,7 +358,7 @@ foreach item $stubs {
     set ty $track($owner,$net)
     switch $layer {
         m2 {
-            set top [expr {$ty + [trackwidth $owner $net] - 0.05}]
+            set top [expr {$ty + [trackwidth $net $owner] - 0.05}]
             rect m2 $x $y0 [expr {$x + $width}] $top
             if {$width > 0.3} {
                 rect via2 [expr {$x + 0.05}] [expr {$ty + 0.05}] [expr {$x + $width - 0.05}] $top
@@ -480,7 +397,7 @@ foreach net $nets {
     foreach key [array names track *,$net] {
         set owner [lindex [split $key ,] 0]
         set ty $track($key)
-        set tw [trackwidth $owner $net]
+        set tw [trackwidth $net $owner]
         rect m3 $tx $ty $bandright($owner) [expr {$ty + $tw}]
         set vw [expr {min($width, $tw)}]
         rect via3 [expr {$tx + 0.05}] [expr {$ty + 0.05}] [expr {$tx + $vw - 0.05}] [expr {$ty + $tw - 0.05}]
@@ -524,7 +441,7 @@ foreach name {resistory lowery uppery toptop bottom busleft busright buslow bush
 foreach item $heavies { puts $wiring "limit $item" }
 foreach key [array names track] {
     lassign [split $key ,] owner net
-    puts $wiring "track $owner $net $track($key) [trackwidth $owner $net] $bandright($owner)"
+    puts $wiring "track $owner $net $track($key) [trackwidth $net $owner] $bandright($owner)"
 }
 foreach net $nets {
     puts $wiring "trunk $net $trunkx($net) [trunkwidth $net] [lindex $trunk($net) 1]"
