@@ -104,7 +104,9 @@ signoff/pending lists what is open, among it the low end of cct (below about 0.2
 ## Layout
 
 Every block is drawn from the kit's PCells: layout/pcells.py makes each PCell once with KLayout, and a short Magic
-script per block (layout/BLOCK.tcl) places them and writes build/layout/BLOCK.gds (`make layout`). Matched devices
+script per block (layout/BLOCK.tcl) places them and writes build/layout/BLOCK.gds (`make layout`). The procedures
+that the block scripts share, such as mos, cmim, band and channel, are in layout/common.tcl, which every block
+script sources. A block keeps its own variant of a procedure where its drawing differs. Matched devices
 are placed as the design needs. The quad is a common-centroid array of its 256 npn13G2 units ringed by dummies,
 the CCII's X pass device and Z copy with their cascodes form one common-centroid group, the Wilson mirror's input
 unit and 1:100 copy sit at the centroid of its ten output units, the V-to-I and ctamp input pairs are in common
