@@ -76,7 +76,8 @@ procedure. The bench film is benches/lib/film.spice, and the benches (ct_hold, c
 ct_limit, ct_curve, ct_loop, ct_step, ct_start, ct_mode) are in saaflow/ct.py.
 
 Figures from the whole run of commit 19e6045 (extracted core and the other blocks from their schematics),
-before the benches were stepped; Results names the run that compares them with the stepped benches:
+before the benches were stepped; Results names the run that compares them with the stepped benches. In that run
+ct_hold also carried ctamp's gain, the limits and the datasheet curve, which now have benches of their own:
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
