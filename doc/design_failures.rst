@@ -612,3 +612,15 @@ Two ngspice forms that do nothing
    start's and rebuilds it from that, to about 1e-7 of P(16). The same trial found that
    ``alter @v$n[pwl] = ...`` changes nothing and prints no error, while ``alter vbit$bit pwl = wave`` works,
    and that ``$&wave[4]`` is refused, so the read times go into scalars first.
+
+Node voltages as Newton's start did not hold at every corner
+   Most of the whole run's CPU goes into transient starts. On a mismatch sample at ss_cold the start took
+   about 5,700 Newton iterations, 83 s with 47 s of device loads (ngspice rusage, single run on a loaded
+   machine), and the transient with coarser steps (optran at 200 ns or 1 us) stopped on a timestep too small.
+   Newton from a full set of node voltages of another sample at the same corner converged in 15 iterations
+   (6 s) to the same power, to seven digits. Node voltages written at each corner by a nodeset bench and
+   included in every command bench then failed at tt, at the very conditions that wrote them: Newton did not
+   converge, the transient from those voltages took 5,357 iterations (294 s), and the power bench's next
+   stepped point stopped on a timestep too small in a Q1 unit. The benches keep the transient start, so
+   the split of ct_hold, with the limits' trim on the stepped transient, is all that landed of the second
+   attempt at the CPU bound.
