@@ -65,12 +65,23 @@ build/model/saaflowheater.osdi: model/saaflowheater.va
 	openvaf $< -o $@
 
 # Every configuration, whole; only SIGNOFF PASS is signed off
+# core.toml runs first and alone, because its CPU time is the measure of the machine. The whole driver then
+# runs on every core while the other configurations run one after another on two more, so that no
+# configuration's tail leaves the machine idle; the driver's log follows theirs.
+SIDE_JOBS := 2
 signoff: layout model
 	$(PYTHON) doc/quad_wiring.py --check
 	$(PYTHON) doc/wilson_wiring.py --check
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; .ci/timed "signoff run $$config" signoff run $$config; done
+	@echo "signoff run signoff/core.toml"; .ci/timed "signoff run signoff/core.toml" signoff run signoff/core.toml
+	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs
+	@( .ci/timed "signoff run signoff/saaflowheater.toml" signoff run signoff/saaflowheater.toml > build/signoff-logs/saaflowheater.log 2>&1; \
+	   echo $$? > build/signoff-logs/saaflowheater.status ) & \
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/core.toml|signoff/saaflowheater.toml) continue;; esac; \
+	  echo "signoff run $$config (-j $(SIDE_JOBS), beside signoff/saaflowheater.toml)"; \
+	  .ci/timed "signoff run $$config" signoff run $$config -j $(SIDE_JOBS) || status=1; done; \
+	wait; echo "signoff run signoff/saaflowheater.toml"; cat build/signoff-logs/saaflowheater.log || status=1; \
+	[ "$$(cat build/signoff-logs/saaflowheater.status 2>/dev/null)" = 0 ] || status=1; exit $$status
 
 # Block benches at typical (the shorted heater at the two extreme corners), printed into doc/records
 blocks:
