@@ -624,3 +624,10 @@ Node voltages as Newton's start did not hold at every corner
    stepped point stopped on a timestep too small in a Q1 unit. The benches keep the transient start, so
    the split of ct_hold, with the limits' trim on the stepped transient, is all that landed of the second
    attempt at the CPU bound.
+
+The Wilson block bench came within minutes of its run limit
+   signoff/wilson.toml's gain deck carried four drawn mirrors, three of them only for operating points that no
+   row reads, and its 462-point sweep solved all four at every point. Beside the whole driver in the .ci/run of
+   5ab6220 the ss_cold run took 1,663 s against the 30 minutes that signoff allows a run. The deck now holds the
+   swept mirror alone: signoff run signoff/wilson.toml took 69 s of wall time on a quiet machine, with the same
+   wilson_gain figures to five digits (0.0474%, 0.0345% and 0.0726% at tt, ss_cold and ff_hot).

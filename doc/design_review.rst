@@ -399,3 +399,6 @@ extracted (signoff/pending, system-extracted-blocks).
        matches with its patch applied (signoff run --only lvs on a patched copy).
      - The faults check of signoff/saaflowheater.toml in .ci/run: model_50uw and ct_rh_err must fail. The
        Wilson layout fault (tests/faults/wilson_copy_drain_on_out.patch) must fail lvs in signoff/wilson.toml.
+       In the run of ce2c3c3 the crossed ctamp inputs were not counted as caught, because ct_hold at ff_hot
+       ended on ctamp's gain and gave no value (doc/design_failures.rst); with ct_hold split, the .ci/run of
+       dfb7939 caught all three faults of the whole driver and the Wilson layout fault.

@@ -175,23 +175,32 @@ point of the whole extracted macro. doc/macro_layout.png (`make layout_png`, lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit 376d5be (`make test`, the second command
-above), beside ../shared with an empty HOME, on 8 cores and otherwise quiet. This page was written while the run was still going: bias (PASS), ccii_out (PASS), core (PASS), crossings (PASS), ctamp (PASS), ctsel (PASS), rtrim (PASS) had ended. signoff/saaflowheater.toml had passed its spec check (37 of 37 rows) and was in its faults check, with signoff/top.toml, vtoi.toml and wilson.toml still to run; their rows below are marked not yet run. The run printed these
-times.
+Figures from one whole run of `.ci/run` on a clean clone of commit 5ab6220 (`make test`, the second command
+above), beside ../shared with an empty HOME, on 8 cores and otherwise quiet. All 11 configurations ended SIGNOFF PASS. make test runs
+signoff/core.toml alone first, then signoff/saaflowheater.toml on every core while the other configurations run
+one after another on two more cores beside it, so their wall times overlap. The run printed these times.
 
 | Step | Wall | CPU |
 |---|---|---|
-| pytest (185 tests) | 3 s | 4 s |
-| signoff run signoff/bias.toml | 9 s | 21 s |
-| signoff run signoff/ccii_out.toml | 10 s | 36 s |
-| signoff run signoff/core.toml | 3 min 35 s | 8 min 21 s |
-| signoff run signoff/crossings.toml | 8 min 06 s | 49 min 27 s |
-| signoff run signoff/ctamp.toml | 25 s | 1 min 23 s |
-| signoff run signoff/ctsel.toml | 10 s | 37 s |
-| signoff run signoff/rtrim.toml | 19 s | 1 min 15 s |
+| pytest (184 tests) | 3 s | 4 s |
+| signoff run signoff/core.toml | 4 min 13 s | 10 min 20 s |
+| signoff run signoff/bias.toml | 16 s | 24 s |
+| signoff run signoff/ccii_out.toml | 39 s | 53 s |
+| signoff run signoff/crossings.toml | 36 min 12 s | 55 min 24 s |
+| signoff run signoff/ctamp.toml | 1 min 16 s | 1 min 47 s |
+| signoff run signoff/ctsel.toml | 40 s | 55 s |
+| signoff run signoff/rtrim.toml | 1 min 12 s | 1 min 48 s |
+| signoff run signoff/top.toml | 7 min 51 s | 10 min 56 s |
+| signoff run signoff/vtoi.toml | 53 s | 1 min 15 s |
+| signoff run signoff/wilson.toml | 28 min 32 s | 35 min 36 s |
+| signoff run signoff/saaflowheater.toml | 1 h 16 min | 7 h 45 min |
+| make test | 1 h 22 min | 9 h 45 min |
+
+signoff/wilson.toml's gain deck has since lost three mirrors that only printed operating points: on its own,
+`signoff run signoff/wilson.toml` then took 69 s of wall time, with the same wilson_gain figures to five digits.
 
 make test's CPU time must stay at most 12 times that of signoff/core.toml in the same run, because the ratio
-carries from one machine to the next where minutes do not. The run printed no ratio line yet, because make test had not ended; signoff/pending (ci-cpu-time) keeps the figures of the last whole run.
+carries from one machine to the next where minutes do not. The run printed "make test took 56.7 times the CPU of signoff/core.toml (35130 s against 620 s; at most 12)". That misses the limit by a factor of 4.72: make test would have to take 124 CPU-minutes against the 586 it took. signoff/pending (ci-cpu-time) says why.
 
 Most of the time goes into transient starts and the mismatch samples. Each bench that reads operating points
 starts the driver once per temperature from the transient operating point (a 30 us transient up a 10 us supply
@@ -200,57 +209,63 @@ and the trim bits move by 1 us ramps, and each point is read 40 us after its cha
 as a settling figure (rig.SteppedDriver). The trim deck holds each of the 32 codes for 40 us in Gray order, and
 the model's block benches step their points the same way. A stepped point that stops on a timestep too small
 starts afresh, and a sample whose every transient start fails starts from 0 V up a plain supply ramp. The
-ngspice CPU time of each bench of signoff/saaflowheater.toml in the whole run of 1931514, sampled from /proc every
-2 s, over every corner and sample (not sampled in the run above):
+benches of signoff/saaflowheater.toml took these times in the run above, each summed over its corners and
+samples from the file times of its run folders, with eight runs at a time on 8 cores (each ngspice runs on one
+thread, so a run's wall time is close to its CPU time):
 
-| Bench | CPU |
+| Bench | Time |
 |---|---|
-| match | 84 min 26 s |
-| ct_hold | 64 min 50 s |
-| tlmult_loops | 36 min 45 s |
-| ct_hold, inside the faults | 31 min 21 s |
-| ct_step | 23 min 32 s |
-| ct_start | 20 min 52 s |
-| ct_mode | 20 min 35 s |
-| xloop | 18 min 06 s |
-| model_grid | 16 min 34 s |
-| startup | 15 min 16 s |
-| mult | 11 min 40 s |
-| ct_loop | 11 min 03 s |
-| model | 10 min 31 s |
-| vtoi_loop | 10 min 04 s |
-| wilson_loop | 8 min 49 s |
-| loadstep | 8 min 33 s |
-| mult_wired | 7 min 57 s |
-| model, inside the faults | 7 min 37 s |
-| power | 7 min 19 s |
-| mult, inside the faults | 6 min 56 s |
-| supply | 3 min 55 s |
-| trim | 2 min 48 s |
+| match | 2 h 20 min |
+| ct_hold | 52 min 39 s |
+| tlmult_loops | 37 min 35 s |
+| ct_step | 33 min 31 s |
+| ct_start | 32 min 16 s |
+| xloop | 31 min 39 s |
+| ct_mode | 30 min 44 s |
+| model_grid | 28 min 27 s |
+| startup | 20 min 14 s |
+| ct_loop | 16 min 55 s |
+| model | 16 min 07 s |
+| vtoi_loop | 14 min 42 s |
+| ct_limit | 14 min 39 s |
+| loadstep | 12 min 36 s |
+| mult | 12 min 32 s |
+| power | 10 min 09 s |
+| wilson_loop | 9 min 36 s |
+| ct_hold, inside the fault ctamp_inputs_swapped | 9 min 25 s |
+| model, inside the fault vtoi_pair_missized | 9 min 05 s |
+| mult_wired | 7 min 59 s |
+| mult, inside the fault cancellation_open | 5 min 50 s |
+| supply | 5 min 21 s |
+| trim | 3 min 32 s |
+| ct_gain | 1 min 06 s |
 
 Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics, and signoff reports such a row as "met on the
 schematic". The other blocks are drawn, and each is held extracted to one row in its own configuration, but their
-extraction in the whole driver's benches is still open (signoff/pending, system-extracted-blocks). The
-configurations of the drawn blocks and the macro gave these figures in the run above, each on its extracted
-layout:
+extraction in the whole driver's benches is still open (signoff/pending, system-extracted-blocks), so the CPU
+ratio above is the one before that extraction; with it, the power bench alone took at least twice the CPU
+(signoff/pending). The configurations of the drawn blocks and the macro gave these figures in the run above, each
+on its extracted layout:
 
 | Configuration | Row | Worst, at its corner | Over the corners |
 |---|---|---|---|
 | signoff/core.toml | mult, at most 1 | 0.3482847 %, ss_cold | 0.1062 to 0.3483 |
 | signoff/ccii_out.toml | ccii_xerr, at most 0.5 | 0.2370122 mV, ss_cold | 0.1543 to 0.237 |
 | signoff/rtrim.toml | rtrim_step, at most 1 | 0.95193 %, ss_cold | 0.9516 to 0.9519 |
-| signoff/wilson.toml | not yet run in this run | | |
-| signoff/vtoi.toml | not yet run in this run | | |
+| signoff/wilson.toml | wilson_gain, at most 0.4 | 0.0726255 %, ff_hot | 0.03447 to 0.07262 |
+| signoff/vtoi.toml | vtoi_err50, at least -0.25, at most 0.25 | -0.0877342 mV, ff_hot | -0.08773 to -0.01168 |
 | signoff/bias.toml | bias_start, at most 7e-06 | 5.87928e-06 s, ss_cold | 4.152e-06 to 5.879e-06 |
 | signoff/ctamp.toml | ct_gain, at least 72 | 74.6048 dB, ff_hot | 74.61 to 99.36 |
 | signoff/ctsel.toml | ctsel_pm, at least 50 | 65.1379 deg, ff_hot | 65.14 to 73.13 |
-| signoff/top.toml | not yet run in this run | | |
- The trim code is chosen at 27 C and 3.3 V for each process corner and
-then held. A row that the specification states at typical only has one figure. The three planted faults of the
-saaflowheater configuration were caught: the quad's cancellation branch left open (in the schematic and the
-layout script alike) failed mult_unity, the V-to-I input pair drawn 450 um against 500 um failed the model's
-own 50 uW row (model_50uw), and ctamp's inputs crossed failed ct_rh_err.
+| signoff/top.toml | macro_pretrim, at most 12 | 0.147486 %, ff_hot | 0.05916 to 0.1475 |
+
+The trim code is chosen at 27 C and 3.3 V for each process corner and then held. A row that the specification
+states at typical only has one figure. The faults check of signoff/saaflowheater.toml caught all three of its planted faults: the quad's cancellation
+branch left open (in the schematic and the layout script alike) failed mult_unity, the V-to-I input pair drawn
+450 um against 500 um failed the model's own 50 uW row (model_50uw), and ctamp's inputs crossed failed
+ct_rh_err. In signoff/wilson.toml lvs refused the copy's drain drawn on out, and in signoff/core.toml lvs refused
+the swapped quad units.
 
 The Verilog-A model (model/saaflowheater.va, `make model`) takes its parameters from block simulations at the
 corner being judged: the core with the CCII output stage, R_REF and the Wilson mirror at seven operating points,
