@@ -276,8 +276,9 @@ with the transistors on the 1 mW error curve, at 50 uW into 100 ohm, 500 ohm and
 3.0 V and 3.6 V. It models constant-power mode only. doc/datasheet.rst describes it.
 
 The table below holds the figures of the whole run of commit 19e6045, made before the benches were stepped.
-`make beforeafter` compares each of them, and each constant-temperature figure above, with the run named at the
-top of this section (doc/records/beforeafter.txt): 97 of 97 figures moved by at most a tenth of their margin.
+`make beforeafter` compared each of them, and each constant-temperature figure in the Design section, with the
+spec check of the whole run of 376d5be (doc/records/beforeafter.txt): 97 of 97 figures moved by at most a tenth
+of their margin. It was not run again on the run above.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
