@@ -269,7 +269,7 @@ def trimmed_code():
     """The production trim at 27 C and 3.3 V, 1 mW into 1 kohm, on the constant-power bench's stepped transient."""
     with rig.open_session("ct_trim") as session:
         done = trim(rig.SteppedDriver(session, reuse=True).trim_measure())
-    print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {value:+.3f}%" for code, value in done.history), flush=True)
+    print(done.line(), flush=True)
     return done.code
 
 

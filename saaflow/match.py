@@ -49,7 +49,7 @@ def measure(driver, conditions, trimmed):
     if not trimmed:
         return Figures(pretrim)
     done = trim(driver.trim_measure())
-    print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {error:+.3f}%" for code, error in done.history), flush=True)
+    print(done.line(), flush=True)
     return Figures(pretrim, done.code, driver.error_pct(conditions, done.code, 0.05, 100.0))
 
 

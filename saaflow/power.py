@@ -16,7 +16,7 @@ def main():
     with rig.open_session("power") as session:
         driver = rig.SteppedDriver(session, reuse=True)
         done = trim(driver.trim_measure())
-        print(f"trim: code {done.code}, error {done.error_pct:+.3f}% after " + ", ".join(f"code {code} {error:+.3f}%" for code, error in done.history), flush=True)
+        print(done.line(), flush=True)
 
         grid = {}
         for ctrl, label in LEVELS:

@@ -40,6 +40,11 @@ class TrimResult:
     error_pct: float
     history: tuple
 
+    def line(self):
+        """The line that a bench prints of its trim: the chosen code and every code tried."""
+        tried = ", ".join(f"code {code} {error:+.3f}%" for code, error in self.history)
+        return f"trim: code {self.code}, error {self.error_pct:+.3f}% after {tried}"
+
 
 # Parts beyond this are broken, not mistrimmed
 PLAUSIBLE_PCT = 50.0

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from saaflow.trim import MeasurementError, TrimLaw, trim
+from saaflow.trim import MeasurementError, TrimLaw, TrimResult, trim
 
 LAW = TrimLaw()
 
@@ -57,3 +57,8 @@ def test_a_missing_or_garbled_reading_is_refused(reading):
 def test_a_garbled_second_reading_is_refused():
     with pytest.raises(MeasurementError, match="code 26"):
         trim(lambda code: 8.0 if code == 16 else math.nan)
+
+
+def test_trim_line_names_the_code_and_every_code_tried():
+    done = TrimResult(17, 0.144, ((16, 0.981), (17, 0.144)))
+    assert done.line() == "trim: code 17, error +0.144% after code 16 +0.981%, code 17 +0.144%"
