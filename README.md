@@ -313,15 +313,16 @@ folded-back Wilson limit holds the film near 1.3 mW to 1.8 mW while the CCII sle
 first peak. Every row from mult_wired down is the project's own, not the specification's. The supply current
 beyond the heater includes ctamp, ctsel and the copy, which run in constant-power mode too.
 
-Power-by-load table at tt after trim, as `make table` prints it (power bench, same run, extracted core):
+Power-by-load table at tt after trim, as `make table` prints it (power bench, extracted core), from `make table` in
+a fresh clone of commit 41c1248 with an empty HOME; the power bench of the .ci/run of 5ab6220 printed the same:
 
 | R_H (ohm) | error at 1 mW (%) | error at 50 uW (%) |
 |---|---|---|
-| 100 | -0.035 | +0.323 |
-| 200 | +0.035 | +0.296 |
-| 500 | +0.082 | +0.270 |
-| 1000 | +0.086 | +0.254 |
-| 2000 | +0.065 | +0.238 |
+| 100 | -0.028 | +0.330 |
+| 200 | +0.043 | +0.302 |
+| 500 | +0.089 | +0.277 |
+| 1000 | +0.094 | +0.261 |
+| 2000 | +0.072 | +0.245 |
 
 The core alone (signoff/core.toml, same run): zero drc errors, an lvs match, the multiplier row on the extracted
 core at the three corners, and the planted layout fault caught by lvs.
