@@ -402,3 +402,8 @@ extracted (signoff/pending, system-extracted-blocks).
        In the run of ce2c3c3 the crossed ctamp inputs were not counted as caught, because ct_hold at ff_hot
        ended on ctamp's gain and gave no value (doc/design_failures.rst); with ct_hold split, the .ci/run of
        dfb7939 caught all three faults of the whole driver and the Wilson layout fault.
+   * - C6
+     - Start-up into 100 ohm at ss_cold with every block extracted.
+     - fails startup
+     - None yet; the extracted ctamp couples cct to vbp and vbn.
+     - Open: 20.9 us against 20 us, whole extracted macro (signoff/pending, startup-extracted-ctamp).

@@ -291,7 +291,7 @@ of their margin. It was not run again on the run above.
 | X loop phase margin, 100 ohm and 2 kohm (xloop) | at least 50 deg | 71.8 and 64.9 deg | 77.4 and 70.7 deg | 69.8 and 60.1 deg |
 | V-to-I phase margin (vtoi_loop) | at least 50 deg | 56.1 deg | 55.8 deg | 56.9 deg |
 | settling after 200 ohm to 2 kohm (loadstep) | 20 us | 6.6 us | 5.1 us | 9.3 us |
-| settling from the start of the 10 us supply ramp, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.3 and 12.9 us | 12.4 and 14.2 us |
+| settling from the start of the 10 us supply ramp, 1 mW, 100 ohm and 2 kohm (startup) | 20 us | 11.8 and 12.8 us | 11.3 and 12.9 us | 12.4 and 14.2 us |
 | sigma of the error at 50 uW, 100 ohm, after trim, 30 samples (match) | 1.5% | 0.96% | | |
 | worst error before trim, 30 samples at each corner (match) | 12% | 5.28%, worst of the three corners | | |
 | supply current beyond the heater (supply) | 1.0 mA | 0.82 mA | | |
@@ -306,6 +306,9 @@ of their margin. It was not run again on the run above.
 | model's own error at 50 uW, 100 ohm to 2 kohm (model) | 5% | 0.31% | 0.28% | 0.54% |
 | model, 1 mW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 3% | 0.13% | 0.18% | 0.12% |
 | model, 50 uW, -40 C to 105 C at 3.0 V and 3.6 V (model_grid) | 5% | 0.41% | 0.36% | 0.48% |
+
+These start-up figures hold with only the core extracted. With every block extracted, as drawn, the start-up
+into 100 ohm fails the 20 us limit at ss_cold, because the extracted ctamp disturbs vbp and vbn as it wakes up.
 
 Settling is timed from the step, or from the start of the 10 us supply ramp, to the last exit from a band of 1%
 around the final power, and the final power must lie within 3% of the set power. After the load step the
