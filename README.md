@@ -175,32 +175,29 @@ point of the whole extracted macro. doc/macro_layout.png (`make layout_png`, lay
 
 ## Results
 
-Figures from one whole run of `.ci/run` on a clean clone of commit 5ab6220 (`make test`, the second command
+Figures from one whole run of `.ci/run` on a clean clone of commit 4d83faa (`make test`, the second command
 above), beside ../shared with an empty HOME, on 8 cores and otherwise quiet. All 11 configurations ended SIGNOFF PASS. make test runs
 signoff/core.toml alone first, then signoff/saaflowheater.toml on every core while the other configurations run
 one after another on two more cores beside it, so their wall times overlap. The run printed these times.
 
 | Step | Wall | CPU |
 |---|---|---|
-| pytest (184 tests) | 3 s | 4 s |
-| signoff run signoff/core.toml | 4 min 13 s | 10 min 20 s |
-| signoff run signoff/bias.toml | 16 s | 24 s |
-| signoff run signoff/ccii_out.toml | 39 s | 53 s |
-| signoff run signoff/crossings.toml | 36 min 12 s | 55 min 24 s |
-| signoff run signoff/ctamp.toml | 1 min 16 s | 1 min 47 s |
-| signoff run signoff/ctsel.toml | 40 s | 55 s |
-| signoff run signoff/rtrim.toml | 1 min 12 s | 1 min 48 s |
-| signoff run signoff/top.toml | 7 min 51 s | 10 min 56 s |
-| signoff run signoff/vtoi.toml | 53 s | 1 min 15 s |
-| signoff run signoff/wilson.toml | 28 min 32 s | 35 min 36 s |
-| signoff run signoff/saaflowheater.toml | 1 h 16 min | 7 h 45 min |
-| make test | 1 h 22 min | 9 h 45 min |
-
-signoff/wilson.toml's gain deck has since lost three mirrors that only printed operating points: on its own,
-`signoff run signoff/wilson.toml` then took 69 s of wall time, with the same wilson_gain figures to five digits.
+| pytest (185 tests) | 3 s | 3 s |
+| signoff run signoff/core.toml | 2 min 27 s | 5 min 30 s |
+| signoff run signoff/bias.toml | 11 s | 16 s |
+| signoff run signoff/ccii_out.toml | 19 s | 31 s |
+| signoff run signoff/crossings.toml | 15 min 10 s | 23 min 17 s |
+| signoff run signoff/ctamp.toml | 35 s | 48 s |
+| signoff run signoff/ctsel.toml | 19 s | 23 s |
+| signoff run signoff/rtrim.toml | 44 s | 1 min 02 s |
+| signoff run signoff/top.toml | 4 min 11 s | 6 min 07 s |
+| signoff run signoff/vtoi.toml | 26 s | 38 s |
+| signoff run signoff/wilson.toml | 1 min 51 s | 2 min 14 s |
+| signoff run signoff/saaflowheater.toml | 37 min 02 s | 3 h 45 min |
+| make test | 40 min 04 s | 4 h 26 min |
 
 make test's CPU time must stay at most 12 times that of signoff/core.toml in the same run, because the ratio
-carries from one machine to the next where minutes do not. The run printed "make test took 56.7 times the CPU of signoff/core.toml (35130 s against 620 s; at most 12)". That misses the limit by a factor of 4.72: make test would have to take 124 CPU-minutes against the 586 it took. signoff/pending (ci-cpu-time) says why.
+carries from one machine to the next where minutes do not. The run printed "make test took 48.5 times the CPU of signoff/core.toml (15997 s against 330 s; at most 12)". That misses the limit by a factor of 4.04: make test would have to take 66 CPU-minutes against the 267 it took. signoff/pending (ci-cpu-time) says why.
 
 Most of the time goes into transient starts and the mismatch samples. Each bench that reads operating points
 starts the driver once per temperature from the transient operating point (a 30 us transient up a 10 us supply
@@ -215,30 +212,31 @@ thread, so a run's wall time is close to its CPU time):
 
 | Bench | Time |
 |---|---|
-| match | 2 h 20 min |
-| ct_hold | 52 min 39 s |
-| tlmult_loops | 37 min 35 s |
-| ct_step | 33 min 31 s |
-| ct_start | 32 min 16 s |
-| xloop | 31 min 39 s |
-| ct_mode | 30 min 44 s |
-| model_grid | 28 min 27 s |
-| startup | 20 min 14 s |
-| ct_loop | 16 min 55 s |
-| model | 16 min 07 s |
-| vtoi_loop | 14 min 42 s |
-| ct_limit | 14 min 39 s |
-| loadstep | 12 min 36 s |
-| mult | 12 min 32 s |
-| power | 10 min 09 s |
-| wilson_loop | 9 min 36 s |
-| ct_hold, inside the fault ctamp_inputs_swapped | 9 min 25 s |
-| model, inside the fault vtoi_pair_missized | 9 min 05 s |
-| mult_wired | 7 min 59 s |
-| mult, inside the fault cancellation_open | 5 min 50 s |
-| supply | 5 min 21 s |
-| trim | 3 min 32 s |
-| ct_gain | 1 min 06 s |
+| match | 1 h 0 min |
+| ct_hold | 29 min 45 s |
+| ct_step | 15 min 47 s |
+| ct_mode | 15 min 43 s |
+| ct_start | 15 min 10 s |
+| tlmult_loops | 15 min 02 s |
+| xloop | 13 min 02 s |
+| model_grid | 11 min 14 s |
+| startup | 9 min 49 s |
+| ct_loop | 8 min 38 s |
+| ct_limit | 7 min 50 s |
+| model | 6 min 47 s |
+| vtoi_loop | 6 min 38 s |
+| ct_hold, inside the fault ctamp_inputs_swapped | 6 min 10 s |
+| model, inside the fault vtoi_pair_missized | 5 min 49 s |
+| loadstep | 5 min 48 s |
+| power | 5 min 23 s |
+| mult | 4 min 37 s |
+| wilson_loop | 3 min 31 s |
+| mult, inside the fault cancellation_open | 3 min 22 s |
+| mult_wired | 3 min 05 s |
+| supply | 2 min 39 s |
+| trim | 1 min 26 s |
+| ct_gain | 42 s |
+| wilson_wired | 2 s |
 
 Every system bench simulated the extracted core (quad, servos, level shifters and CCII input pair, from
 build/layout/core.gds) with the other blocks from their schematics, and signoff reports such a row as "met on the
@@ -253,7 +251,7 @@ on its extracted layout:
 | signoff/core.toml | mult, at most 1 | 0.3482847 %, ss_cold | 0.1062 to 0.3483 |
 | signoff/ccii_out.toml | ccii_xerr, at most 0.5 | 0.2370122 mV, ss_cold | 0.1543 to 0.237 |
 | signoff/rtrim.toml | rtrim_step, at most 1 | 0.95193 %, ss_cold | 0.9516 to 0.9519 |
-| signoff/wilson.toml | wilson_gain, at most 0.4 | 0.0726255 %, ff_hot | 0.03447 to 0.07262 |
+| signoff/wilson.toml | wilson_gain, at most 0.4 | 0.0726256 %, ff_hot | 0.03447 to 0.07262 |
 | signoff/vtoi.toml | vtoi_err50, at least -0.25, at most 0.25 | -0.0877342 mV, ff_hot | -0.08773 to -0.01168 |
 | signoff/bias.toml | bias_start, at most 7e-06 | 5.87928e-06 s, ss_cold | 4.152e-06 to 5.879e-06 |
 | signoff/ctamp.toml | ct_gain, at least 72 | 74.6048 dB, ff_hot | 74.61 to 99.36 |
@@ -317,7 +315,7 @@ first peak. Every row from mult_wired down is the project's own, not the specifi
 beyond the heater includes ctamp, ctsel and the copy, which run in constant-power mode too.
 
 Power-by-load table at tt after trim, as `make table` prints it (power bench, extracted core), from `make table` in
-a fresh clone of commit 41c1248 with an empty HOME; the power bench of the .ci/run of 5ab6220 printed the same:
+a fresh clone of commit 41c1248 with an empty HOME; the power bench of the .ci/run of 4d83faa printed the same:
 
 | R_H (ohm) | error at 1 mW (%) | error at 50 uW (%) |
 |---|---|---|
@@ -331,7 +329,7 @@ The core alone (signoff/core.toml, same run): zero drc errors, an lvs match, the
 core at the three corners, and the planted layout fault caught by lvs.
 
 At the crossings of the specification's ranges (signoff/crossings.toml, same run, core from its schematic: see
-signoff/pending) the X loop held at least 56.8 deg (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2 kohm) at 1 mW and 63.9 deg at 50 uW, and the CCII copied V_H
+signoff/pending) the X loop held at least 57.4 deg (ss MOS and npn against bcs passives, -40 C, 3.0 V, 2 kohm) at 1 mW and 64.1 deg at 50 uW, and the CCII copied V_H
 onto R_REF within 0.24 mV. `make crossings` ran every block bench there before the Wilson foldback;
 doc/records/crossings_*.txt hold what each printed.
 
