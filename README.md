@@ -315,7 +315,7 @@ first peak. Every row from mult_wired down is the project's own, not the specifi
 beyond the heater includes ctamp, ctsel and the copy, which run in constant-power mode too.
 
 Power-by-load table at tt after trim, as `make table` prints it (power bench, extracted core), from `make table` in
-a fresh clone of commit 41c1248 with an empty HOME; the power bench of the .ci/run of 4d83faa printed the same:
+a fresh clone of commit 253edb7 with an empty HOME; the power bench of the .ci/run of 4d83faa printed the same:
 
 | R_H (ohm) | error at 1 mW (%) | error at 50 uW (%) |
 |---|---|---|
