@@ -64,12 +64,14 @@ build/model/saaflowheater.osdi: model/saaflowheater.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Every configuration, whole; only SIGNOFF PASS is signed off
+# Every configuration, whole; only SIGNOFF PASS is signed off. Rule LU.b on each part of N+ active, which the
+# kit's deck checks on whole shapes only, runs first on every drawn block and the macro.
 # core.toml runs first and alone, because its CPU time is the measure of the machine. The whole driver then
 # runs on every core while the other configurations run one after another on two more, so that no
 # configuration's tail leaves the machine idle; the driver's log follows theirs.
 SIDE_JOBS := 2
 signoff: layout model
+	$(PYTHON_EXE) layout/latchup.py build/layout $(DRAWN) saaflowheater
 	$(PYTHON) doc/quad_wiring.py --check
 	$(PYTHON) doc/wilson_wiring.py --check
 	@echo "signoff run signoff/core.toml"; .ci/timed "signoff run signoff/core.toml" signoff run signoff/core.toml

@@ -407,3 +407,12 @@ extracted (signoff/pending, system-extracted-blocks).
      - fails startup
      - None yet; the extracted ctamp couples cct to vbp and vbn.
      - Open: 20.9 us against 20 us, whole extracted macro (signoff/pending, startup-extracted-ctamp).
+   * - C7
+     - N+ active of the wide and tall nmos in core, ctamp, ctsel and vtoi lies partly more than 20 um from a
+       substrate tie (rule LU.b), which the kit's deck does not flag because each shape also reaches a tie.
+     - latch-up
+     - A row of substrate tie above the gates of every such nmos, and below a wide and tall one, joined to its
+       left tap on Metal1 (layout/common.tcl, layout/pcells.py).
+     - layout/latchup.py, run by make signoff on every drawn block and the macro: no part of N+ active out of
+       20 um of a tie (make layout, then layout/latchup.py, on the tree that added the rows; the same step runs in
+       every make signoff). tests/test_latchup.py checks it on a shape that reaches a tie at one end only.

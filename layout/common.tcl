@@ -99,6 +99,20 @@ proc mos {kind w l ng d g s b} {
     stub $b [expr {$x - 3.65}] [expr {$y + 1.85}]
     set height [expr {max($finger, 4.0)}]
     set extra 0.0
+    if {$kind eq "nmos" && ($active > 14.0 || $finger > 16.0)} {
+        # No part of N+ active may lie more than 20 um from a substrate tie (LU.b): where the left tap is too
+        # far, run a row of tie across the device above its gates, and below it too if it is wide and tall,
+        # each joined to the left tap on metal1. layout/pcells.py makes the rows by the same test.
+        set row [format "ptaprow_%s_w%s_l%s_ng%d" $kind [string map {. p} $w] [string map {. p} $l] $ng]
+        set above [expr {$y + $height + 1.6}]
+        place $row [expr {$x - 4.0}] $above
+        rect m1 [expr {$x - 3.65}] [expr {$y + 3.5}] [expr {$x - 3.35}] [expr {$above + 0.5}]
+        if {$active > 14.0 && $finger > 16.0} {
+            set below [expr {$y - 2.6}]
+            place $row [expr {$x - 4.0}] $below
+            rect m1 [expr {$x - 3.65}] [expr {$below + 0.5}] [expr {$x - 3.35}] [expr {$y + 0.5}]
+        }
+    }
     if {$kind eq "pmos"} {
         if {$wellties} {
             # Repeat the well ties up the left side, and down the right of a wide device, because no P+ active

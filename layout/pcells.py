@@ -69,6 +69,13 @@ for kind, width, length, fingers in MOS:
     CELLS[mos_name(kind, width, length, fingers)] = (
         pcell, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
 
+    # A row of substrate tie from the nmos's left tap across its active, for an nmos whose far parts lie
+    # out of 20 um of that tap (LU.b); layout/common.tcl places it above the gates, and below a wide, tall one
+    active = fingers * (length + 0.38) + 0.3
+    if kind == "nmos" and (active > 14.0 or width / fingers > 16.0):
+        CELLS["ptaprow_" + mos_name(kind, width, length, fingers)] = (
+            "ptap1", {"w": f"{active + 4.0:.2f}u", "l": "1u"})
+
 
 def make(name, pcell, params, folder):
     layout = pya.Layout()

@@ -115,6 +115,15 @@ centroid, and R_REF's legs and R1 are strings of one rppd unit (1 um x 19.2 um),
 Each block has a configuration of its own in signoff/, which holds it to zero drc errors, an lvs match and one row
 from its block bench, simulated on the extracted block at the three corners.
 
+Rule LU.b allows no part of N+ active more than 20 um from a substrate tie. The kit's KLayout deck
+(rule_decks/feol/7_2_latchup.drc) flags a shape only when all of it lies that far, and signoff's drc does not show
+the rest, so layout/latchup.py checks each part, on every drawn block and the macro, before make signoff runs the
+configurations. It exits non-zero on any part. An nmos of layout/common.tcl
+that is too wide or too tall for its one tap at the left has a row of substrate tie above its gates, and one below
+too where it is both wide and tall; each row is joined to that tap on Metal1. On the layout as now drawn
+(`make layout`, then `$PYTHON_EXE layout/latchup.py build/layout core wilson rtrim vtoi bias ctsel ccii_out ctamp
+saaflowheater`), it finds no part in any of them.
+
 | Block | Size (um) | Configuration | Row on the extracted block |
 |---|---|---|---|
 | core (quad, servos, followers, CCII pair) | 355.5 x 553.9 | signoff/core.toml | mult, at most 1% |
