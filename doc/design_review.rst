@@ -416,3 +416,6 @@ extracted (signoff/pending, system-extracted-blocks).
      - layout/latchup.py, run by make signoff on every drawn block and the macro: no part of N+ active out of
        20 um of a tie (make layout, then layout/latchup.py, on the tree that added the rows; the same step runs in
        every make signoff). tests/test_latchup.py checks it on a shape that reaches a tie at one end only.
+       With the rows drawn, tlmult_loops reads tlmult_pm_i1 at ss_cold, I1 = 1 uA, as 47.9 deg against 59.3
+       deg before; that reading follows the transient start rather than the layout, and stays open
+       (signoff/pending, saaflowheater:spec:tlmult_pm_i1).

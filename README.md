@@ -214,7 +214,8 @@ ramp) and then walks it through its points in one stepped transient: the load, t
 and the trim bits move by 1 us ramps, and each point is read 40 us after its change, and again at half the step
 as a settling figure (rig.SteppedDriver). The trim deck holds each of the 32 codes for 40 us in Gray order, and
 the model's block benches step their points the same way. A stepped point that stops on a timestep too small
-starts afresh, and a sample whose every transient start fails starts from 0 V up a plain supply ramp. The
+starts afresh, and a sample whose every transient start fails starts from 0 V up a plain supply ramp of 10 us,
+or of 30 us where that one stops on a timestep too small too. The
 benches of signoff/saaflowheater.toml took these times in the run above, each summed over its corners and
 samples from the file times of its run folders, with eight runs at a time on 8 cores (each ngspice runs on one
 thread, so a run's wall time is close to its CPU time):
