@@ -189,8 +189,7 @@ class Driver:
 STEP_TIME = 40e-6
 STEP_EDGE = 1e-6
 STEP_TMAX = 0.5e-6
-# The plain starts, in turn: step, time read at and supply ramp
-RAMP_STARTS = (("tran 50n", 80e-6, 10e-6), ("tran 50n", 80e-6, 30e-6))
+RAMP_START = ("tran 50n", 80e-6, 30e-6)   # the plain start: step, time read at and supply ramp
 SOURCES = ("vload", "vctrl", "vdd", "vbit4", "vbit3", "vbit2", "vbit1", "vbit0")
 
 
@@ -233,23 +232,16 @@ class SteppedDriver:
                     raise
                 print(f"stepped start: {error.args[0].split(' after ')[0]}; trying the next start", flush=True)
         # A supply ramp from 0 V at fine steps all along, under uic: without it the transient op at 0 V failed as the
-        # optran starts did (ss_cold samples 33, 41 and 49 of the extracted core). The 10 us ramp stopped on a
-        # quad unit at 7.7 us in ss_cold sample 1, which the 30 us ramp starts.
+        # optran starts did (ss_cold samples 33, 41 and 49 of the extracted core). The ramp is 30 us, because a 10 us
+        # one stops on a timestep too small in a quad unit of ss_cold sample 1, and the six other samples of the
+        # pretrim_mc row that reach this start read the same pretrim error to four digits from either ramp.
+        step, read_at, ramp = RAMP_START
         vdd = levels["vdd"]
-        for number, (step, read_at, ramp) in enumerate(RAMP_STARTS, 1):
-            try:
-                self.session.command(["delete all", *setup, "optran 0 0 0 50n 30u 10u", "alter vdd dc=0",
-                                      f"alter @vdd[pwl] = [ 0 0 {ramp:.9g} {vdd} 1 {vdd} ]",
-                                      f"stop when time > {read_at:.9g}", f"{step} 1 0 {step.split()[1]} uic"], pause=True)
-            except spice.SimulationError as error:
-                if number == len(RAMP_STARTS) or "Timestep too small" not in str(error):
-                    raise
-                print(f"stepped start: {error.args[0].split(' after ')[0]} up a {ramp * 1e6:g} us supply ramp; "
-                      "trying the next ramp", flush=True)
-                continue
-            self.starts_run += 1
-            print(f"stepped start: plain transient up a {ramp * 1e6:g} us supply ramp, read at {read_at * 1e6:g} us", flush=True)
-            return read_at
+        self.session.command(["delete all", *setup, "optran 0 0 0 50n 30u 10u", "alter vdd dc=0", f"alter @vdd[pwl] = [ 0 0 {ramp:.9g} {vdd} 1 {vdd} ]",
+                              f"stop when time > {read_at:.9g}", f"{step} 1 0 {step.split()[1]} uic"], pause=True)
+        self.starts_run += 1
+        print(f"stepped start: plain transient up a {ramp * 1e6:g} us supply ramp, read at {read_at * 1e6:g} us", flush=True)
+        return read_at
 
     def _step(self, levels):
         """Move the running transient to the levels; returns the time that the step ends."""

@@ -107,13 +107,12 @@ def test_without_reuse_every_point_is_simulated(tmp_path):
 class SteppedSession:
     """Answers a stepped transient: tracks the levels each PWL sets after its ramp, and reads them back at a time.
 
-    fail_steps, fail_starts and fail_ramps make that many resumes, optran starts or supply-ramp starts stop on a
-    timestep too small; ramps holds the ramp times of the supply-ramp starts that ran to their end.
+    fail_steps and fail_starts make that many resumes or optran starts stop on a timestep too small.
     """
 
-    def __init__(self, fail_steps=0, fail_starts=0, fail_ramps=0):
-        self.fail_steps, self.fail_starts, self.fail_ramps = fail_steps, fail_starts, fail_ramps
-        self.commands, self.trans, self.ramp_starts, self.ramps = [], 0, 0, []
+    def __init__(self, fail_steps=0, fail_starts=0):
+        self.fail_steps, self.fail_starts = fail_steps, fail_starts
+        self.commands, self.trans, self.ramp_starts = [], 0, 0
         self.pwl = {}
 
     def level(self, source, time):
@@ -133,12 +132,8 @@ class SteppedSession:
                 self.pwl[source] = list(zip(numbers[0::2], numbers[1::2]))
             if line.startswith("tran "):
                 self.trans += 1
-                if "alter vdd dc=0" in lines:
-                    if self.fail_ramps:
-                        self.fail_ramps -= 1
-                        raise rig.spice.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small after")
+                if "alter @vdd[pwl] = [ 0 0 3e-05 3.3 1 3.3 ]" in lines:
                     self.ramp_starts += 1
-                    self.ramps.append(self.pwl["vdd"][1][0])
                 elif self.fail_starts:
                     self.fail_starts -= 1
                     raise rig.spice.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small after")
@@ -194,20 +189,6 @@ def test_failed_optran_starts_fall_back_to_a_supply_ramp():
     driver = rig.SteppedDriver(session)
     assert driver.error_pct(HERE, 16, 1.0, 1000.0) == pytest.approx(FakeSession.error_pct(1.0, 1000.0))
     assert session.ramp_starts == 1
-    assert session.ramps == [1e-05]
-
-
-def test_a_failed_supply_ramp_falls_back_to_a_slower_one():
-    session = SteppedSession(fail_starts=len(rig.OPTRANS), fail_ramps=1)
-    driver = rig.SteppedDriver(session)
-    assert driver.error_pct(HERE, 16, 1.0, 1000.0) == pytest.approx(FakeSession.error_pct(1.0, 1000.0))
-    assert session.ramps == [3e-05]
-
-
-def test_a_point_that_no_start_starts_fails():
-    session = SteppedSession(fail_starts=len(rig.OPTRANS), fail_ramps=len(rig.RAMP_STARTS))
-    with pytest.raises(rig.spice.SimulationError, match="Timestep too small"):
-        rig.SteppedDriver(session).error_pct(HERE, 16, 1.0, 1000.0)
 
 
 def test_a_failure_other_than_a_timestep_is_raised():

@@ -184,6 +184,14 @@ point of the whole extracted macro. doc/macro_layout.png (`make layout_png`, lay
 
 ## Results
 
+The substrate-tie rows that rule LU.b needs (see Layout) moved the extracted core's wiring capacitances by under 2%.
+In the whole run of `.ci/run` on a clean clone of commit f0e7a56, tlmult_loops then read tlmult_pm_i1 at ss_cold,
+I1 = 1 uA, as 47.9 deg against at least 50 deg, where the layout before read 59.3 deg: that reading follows the
+transient start that ngspice linearizes rather than the circuit, and signoff/pending
+(saaflowheater:spec:tlmult_pm_i1) gives it with the readings from other starts. With that row open,
+signoff/saaflowheater.toml ends SIGNOFF OPEN and the other ten configurations SIGNOFF PASS. The rest of this
+section is from the earlier run named below.
+
 Figures from one whole run of `.ci/run` on a clean clone of commit 4d83faa (`make test`, the second command
 above), beside ../shared with an empty HOME, on 8 cores and otherwise quiet. All 11 configurations ended SIGNOFF PASS. make test runs
 signoff/core.toml alone first, then signoff/saaflowheater.toml on every core while the other configurations run
@@ -214,8 +222,7 @@ ramp) and then walks it through its points in one stepped transient: the load, t
 and the trim bits move by 1 us ramps, and each point is read 40 us after its change, and again at half the step
 as a settling figure (rig.SteppedDriver). The trim deck holds each of the 32 codes for 40 us in Gray order, and
 the model's block benches step their points the same way. A stepped point that stops on a timestep too small
-starts afresh, and a sample whose every transient start fails starts from 0 V up a plain supply ramp of 10 us,
-or of 30 us where that one stops on a timestep too small too. The
+starts afresh, and a sample whose every transient start fails starts from 0 V up a plain 30 us supply ramp. The
 benches of signoff/saaflowheater.toml took these times in the run above, each summed over its corners and
 samples from the file times of its run folders, with eight runs at a time on 8 cores (each ngspice runs on one
 thread, so a run's wall time is close to its CPU time):
