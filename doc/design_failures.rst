@@ -190,6 +190,14 @@ Latch-up ties too far apart
    any active area to its well or substrate tie. The Wilson mirror now has ntap strips along its PMOS bands,
    and the resistor and device rows of rtrim and vtoi have a tie every 8 um.
 
+N+ active out of reach of its one substrate tap
+   Rule LU.b bounds the space from any part of N+ active to a substrate tie at 20 um, but the kit's deck flags
+   a shape only when all of it is out of reach, so drc passed while the far ends of wide nmos (the 400u/0.5u
+   cascode, the 80u/40u and 160u/20u sinks) and the tops of 25 um fingers lay beyond 20 um of the one ptap at
+   each device's left: 9 parts in core, 12 in ctamp, 1 in ctsel and 5 in vtoi. mos in layout/common.tcl now
+   runs a row of substrate tie above the gates of every nmos wider than 14 um or with fingers over 16 um, and
+   below one that is both, and layout/latchup.py checks each part in make signoff.
+
 R1 on narrow wiring
    R1 is only two rppd units, so its first wiring on narrow metal added about 130 ohm, 1.3% of 10 kohm,
    which R_REF's wider nets did not share. Its heads now reach wide tracks, for 21.8 ohm.
@@ -428,6 +436,20 @@ Quad servo margin read from an unsettled start
    bench with its start doubled to 120 us after a 40 us ramp read 70.8 deg there (63.6 deg at I1 = 1 uA),
    so the ac analysis had again linearized a start that had not settled. tlmult_loops now starts from
    120 us.
+
+The plain start stopped 7.7 us up its supply ramp
+   With the substrate-tie rows drawn, ss_cold mismatch sample 1 of the match bench failed all three optran
+   starts and then the plain transient up a 10 us supply ramp, on a timestep too small in a quad unit, so
+   pretrim_mc lost a run. The plain start now climbs a 30 us ramp: it starts that sample, and the six other
+   samples that reach it read the same pretrim errors to four digits as from the 10 us ramp.
+
+The i1 servo margin follows the transient start
+   With the substrate-tie rows drawn, tlmult_loops read tlmult_pm_i1 at ss_cold, I1 = 1 uA, as 47.9 deg
+   against 59.3 deg before, with the operating points of both layouts equal to a microvolt. Newton, gmin and
+   source stepping all fail at that point, so ngspice linearizes the transient's last state: from a 240 us
+   start the new layout read 59.1 deg and the old one no margin at all, and a 600 us transient of the point
+   is settled to seven digits from 150 us on. So a longer start, as in the note on the unsettled start
+   above, does not settle this reading. Not fixed: the row is open (signoff/pending).
 
 Every ac analysis ran its own transient start
    ngspice finds the operating point again before each ac analysis, and with optran set that is a whole

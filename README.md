@@ -189,8 +189,10 @@ In the whole run of `.ci/run` on a clean clone of commit f0e7a56, tlmult_loops t
 I1 = 1 uA, as 47.9 deg against at least 50 deg, where the layout before read 59.3 deg: that reading follows the
 transient start that ngspice linearizes rather than the circuit, and signoff/pending
 (saaflowheater:spec:tlmult_pm_i1) gives it with the readings from other starts. With that row open,
-signoff/saaflowheater.toml ends SIGNOFF OPEN and the other ten configurations SIGNOFF PASS. The rest of this
-section is from the earlier run named below.
+signoff/saaflowheater.toml ends SIGNOFF OPEN and the other ten configurations SIGNOFF PASS, as in the whole run
+of 2e31390. That run's make test took 32 min 45 s of wall time and 3 h 44 min of CPU, and it printed "make test
+took 56.6 times the CPU of signoff/core.toml (13439 s against 237 s; at most 12)", so the CPU bound is still
+missed (signoff/pending, ci-cpu-time). The rest of this section is from the earlier run named below.
 
 Figures from one whole run of `.ci/run` on a clean clone of commit 4d83faa (`make test`, the second command
 above), beside ../shared with an empty HOME, on 8 cores and otherwise quiet. All 11 configurations ended SIGNOFF PASS. make test runs
